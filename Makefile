@@ -1,0 +1,31 @@
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+DESIGNS := trim_2p_miller
+SIZER := $(PYTHON) -m bowbuffer_sizer
+
+.PHONY: all views layout signoff test unit clean $(DESIGNS)
+
+all: $(DESIGNS)
+
+# Committed views are rebuilt into build/views, and signoff's [[rebuilt]] compares the two.
+views:
+	$(foreach design,$(DESIGNS),$(SIZER) netlist designs/$(design).json --cells build/views/cells &&) true
+	$(foreach design,$(DESIGNS),$(SIZER) benches designs/$(design).json --benches build/views/benches &&) true
+
+layout:
+	$(foreach design,$(DESIGNS),$(SIZER) layout designs/$(design).json --gds build/gds &&) true
+
+$(DESIGNS): views layout
+	signoff run signoff/$@.toml
+
+signoff: $(DESIGNS)
+
+unit:
+	$(PYTHON) -m pytest -q
+
+test: unit signoff
+
+clean:
+	rm -rf build spec

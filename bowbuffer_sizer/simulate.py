@@ -1,0 +1,63 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE = re.compile(rf"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:[ \t].*)?$", re.M)
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|^Undefined parameter", re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root, "ihp-sg13g2")
+    if not path.is_dir():
+        raise SimulationError(f"the kit ihp-sg13g2 is not under {root}")
+    return path
+
+
+def header(corner, mismatch_seed=None, options=""):
+    models = kit_root() / "libs.tech/ngspice/models"
+    end = "_mismatch" if mismatch_seed is not None else ""
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}{end}",
+        f".lib {models}/cornerRES.lib res_typ{end}",
+        f".lib {models}/cornerCAP.lib cap_typ{end}",
+        f".option seed={mismatch_seed or 1} {options}".rstrip(),
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+    lines += [f".param {name}={value}" for name, value in corner.params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, corner, folder, netlists=(), mismatch_seed=None, options="", timeout_count=None):
+    """Run one deck body at one corner in its own folder, and return {name: value} of what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit_root() / "libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
+
+    title, body = deck_text.split("\n", 1)
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
+    (folder / "deck.sp").write_text(f"{title}\n{header(corner, mismatch_seed, options)}{includes}{body}\n.end\n")
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+    if done.returncode != 0 or _ERROR.search(log):
+        found = _ERROR.search(log)
+        raise SimulationError(f"ngspice failed in {folder}: {found.group(0) if found else f'exit code {done.returncode}'}")
+    return {name.lower(): float(value) for name, value in _VALUE.findall(done.stdout)}

@@ -1,0 +1,265 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from bowbuffer_sizer import simulate, spec
+from bowbuffer_sizer.design import load
+from bowbuffer_sizer.topology import MOS_MODELS
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "trim_2p_miller"
+NETLIST = ROOT / "cells" / f"{CELL}.spice"
+DESIGN = ROOT / "designs" / f"{CELL}.json"
+TT = spec.corner(ROOT / "specs" / "trim_2p.toml", "tt")
+
+MOS_PINS = ("drain", "gate", "source", "bulk")
+PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({simulate.NUMBER})(?:[ \t].*)?$")
+SHIFTS_MV = pytest.mark.parametrize("shift_mv", [2.0, -2.0], ids=["plus_2mv", "minus_2mv"])
+
+
+def bench(name):
+    return (ROOT / "benches" / f"{CELL}_{name}.sp").read_text()
+
+
+def edit(text, old, new):
+    # Every edit must hit exactly once, so that a bench whose text has changed
+    # stops the test instead of running unedited.
+    found = text.count(old)
+    if found != 1:
+        raise AssertionError(f"expected one {old!r} in the deck, found {found}")
+    return text.replace(old, new)
+
+
+def printed(folder):
+    # Read deck.log line by line rather than trusting run()'s result, because its
+    # pattern lets a value's tail run over the newline and drop the next line.
+    values = {}
+    for line in (Path(folder) / "deck.log").read_text().splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def simulate_deck(text, folder, netlists=(NETLIST,)):
+    simulate.run(text, TT, folder, netlists=[str(path) for path in netlists])
+    return printed(folder)
+
+
+def figure(values, name):
+    if name not in values:
+        raise AssertionError(f"the deck printed no {name}; it printed {sorted(values)}")
+    value = values[name]
+    if not math.isfinite(value):
+        raise AssertionError(f"{name} is {value}")
+    return value
+
+
+def table(path):
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    names, rows = lines[0], [[float(cell) for cell in line] for line in lines[1:]]
+    if len(rows) < 10 or any(len(row) != len(names) or not all(map(math.isfinite, row)) for row in rows):
+        raise AssertionError(f"{path} is short or garbled")
+    return {name: [row[column] for row in rows] for column, name in enumerate(names)}
+
+
+def write_table(vectors, file):
+    return f"set wr_singlescale\nset wr_vecnames\nwrdata {file} {' '.join(vectors)}\n"
+
+
+def complex_table(path, real, imaginary):
+    columns = table(path)
+    return columns["frequency"], [complex(a, b) for a, b in zip(columns[real], columns[imaginary])]
+
+
+def crossing(frequencies, values, level):
+    """Frequency where values first fall through level, interpolated in log frequency."""
+    for index in range(1, len(frequencies)):
+        if values[index - 1] >= level > values[index]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            return math.exp(low + fraction * (high - low)), index, fraction
+    raise AssertionError(f"the response never falls through {level}")
+
+
+def unwrapped_degrees(values):
+    phases = []
+    for value in values:
+        phase = math.degrees(math.atan2(value.imag, value.real))
+        if phases:
+            phase -= 360 * round((phase - phases[-1]) / 360)
+        phases.append(phase)
+    return phases
+
+
+def db(values):
+    return [20 * math.log10(abs(value)) for value in values]
+
+
+def probed_subcircuit(text):
+    """Copy of the cell with a 0 V source in every pin that the cell ties to vdd."""
+    lines, branches, inside = [], [], False
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            inside = True
+        elif tokens and tokens[0].lower() == ".ends":
+            inside = False
+        elif inside and tokens and tokens[0][0] in "xX":
+            split = next(index for index, token in enumerate(tokens) if "=" in token)
+            model = tokens[split - 1]
+            for position in range(1, split - 1):
+                if tokens[position] != "vdd":
+                    continue
+                pin = MOS_PINS[position - 1] if model in MOS_MODELS else f"pin{position}"
+                name = f"{tokens[0]}_{pin}".lower()
+                tokens[position] = f"vdd_{name}"
+                lines.append(f"vsense_{name} vdd vdd_{name} 0")
+                branches.append(name)
+            line = " ".join(tokens)
+        lines.append(line)
+    return "\n".join(lines) + "\n", branches
+
+
+def shifted(text, shift_mv):
+    old = f"xdut vdd 0 ibias inp out out {CELL}"
+    return edit(text, old, f"vshift inp_cell inp {shift_mv:g}m\n" + old.replace(" inp ", " inp_cell "))
+
+
+def test_iq_equals_sum_of_vdd_branches(tmp_path, record_property):
+    subcircuit, branches = probed_subcircuit(NETLIST.read_text())
+    (tmp_path / "probed.spice").write_text(subcircuit)
+    sources = [f"x{device.name}_source" for device in load(DESIGN).devices if device.nets[1:3] == ("ibias", "vdd")]
+    assert len(sources) == 3 and set(sources) <= set(branches)
+
+    prints = "".join(f"let branch_{name} = i(v.xdut.vsense_{name}) * 1e6\nprint branch_{name}\n" for name in branches)
+    deck = edit(bench("op"), "print iq_ua\n", "print iq_ua\n" + prints)
+    values = simulate_deck(deck, tmp_path / "op", netlists=[tmp_path / "probed.spice"])
+
+    currents = {name: figure(values, f"branch_{name}") for name in branches}
+    iq = figure(values, "iq_ua")
+    for name in sources:
+        record_property(name, currents[name])
+    record_property("iq_ua", iq)
+    record_property("branch_sum_ua", sum(currents.values()))
+    assert iq == pytest.approx(sum(currents.values()), rel=0.01)
+
+
+def test_iq_matches_unit_arithmetic(tmp_path, record_property):
+    design = load(DESIGN)
+
+    # Mirror ratios from the drawn sizes
+    sources = [device for device in design.devices if device.nets[1:3] == ("ibias", "vdd")]
+    diode = design.device("mb")
+    units = sum((device.w * device.units / device.l) / (diode.w * diode.units / diode.l) for device in sources)
+    expected_ua = design.raw["currents_na"]["reference"] * units / 1000
+
+    iq = figure(simulate_deck(bench("op"), tmp_path / "op"), "iq_ua")
+    record_property("units", units)
+    record_property("expected_ua", expected_ua)
+    record_property("iq_ua", iq)
+    assert units == pytest.approx(15)
+    assert iq == pytest.approx(expected_ua, rel=0.05)
+
+
+def test_probe_gain_predicts_closed_loop(tmp_path, record_property):
+    loop = bench("loop")
+    sweep = re.search(r"(?m)^ac .*$", loop).group(0)
+
+    # Probe's T as the bench forms it
+    deck = edit(loop, "print pm_deg\n", "print pm_deg\nlet probe_re = real(loop_gain)\nlet probe_im = imag(loop_gain)\n"
+                + write_table(["probe_re", "probe_im"], "probe.txt"))
+    figure(simulate_deck(deck, tmp_path / "probe"), "pm_deg")
+    frequencies, gain = complex_table(tmp_path / "probe" / "probe.txt", "probe_re", "probe_im")
+    predicted = [value / (1 + value) for value in gain]
+
+    # Buffer without the probe
+    closed = edit(loop, "vinput inp 0 {vcm}", "vinput inp 0 dc {vcm} ac 1")
+    closed = edit(closed, "vprobe inn out dc 0 ac 1\n", "")
+    closed = edit(closed, "iprobe 0 out dc 0 ac 0\n", "")
+    closed = edit(closed, f"inp inn out {CELL}", f"inp out out {CELL}")
+    closed = closed[:closed.index(".control")] + (
+        f".control\n{sweep}\nlet closed_re = real(v(out))\nlet closed_im = imag(v(out))\n"
+        + write_table(["closed_re", "closed_im"], "closed.txt") + ".endc\n.end\n")
+    simulate_deck(closed, tmp_path / "closed")
+    closed_frequencies, response = complex_table(tmp_path / "closed" / "closed.txt", "closed_re", "closed_im")
+    assert closed_frequencies == frequencies
+
+    # Bandwidth and peaking of both
+    figures = {}
+    for label, values in (("predicted", predicted), ("closed", response)):
+        levels = db(values)
+        figures[f"{label}_f3db_khz"] = crossing(frequencies, levels, levels[0] - 3)[0] / 1000
+        figures[f"{label}_peaking_db"] = max(levels) - levels[0]
+    for name, value in figures.items():
+        record_property(name, value)
+    assert figures["predicted_f3db_khz"] == pytest.approx(figures["closed_f3db_khz"], rel=0.02)
+    assert figures["predicted_peaking_db"] == pytest.approx(figures["closed_peaking_db"], abs=0.2)
+
+
+def test_ugb_and_pm_match_probe_gain(tmp_path, record_property):
+    deck = edit(bench("loop"), "print pm_deg\n", "print pm_deg\nlet probe_re = real(loop_gain)\nlet probe_im = imag(loop_gain)\n"
+                + write_table(["probe_re", "probe_im"], "probe.txt"))
+    values = simulate_deck(deck, tmp_path / "loop")
+    ugb_khz, pm_deg = figure(values, "ugb_khz"), figure(values, "pm_deg")
+
+    # Unity crossing of |T| and the phase there
+    frequencies, gain = complex_table(tmp_path / "loop" / "probe.txt", "probe_re", "probe_im")
+    magnitudes = [math.log(abs(value)) for value in gain]
+    ugb_hz, index, fraction = crossing(frequencies, magnitudes, 0.0)
+    phases = unwrapped_degrees(gain)
+    margin = 180 + phases[index - 1] + fraction * (phases[index] - phases[index - 1])
+
+    record_property("ugb_khz", ugb_khz)
+    record_property("own_ugb_khz", ugb_hz / 1000)
+    record_property("pm_deg", pm_deg)
+    record_property("own_pm_deg", margin)
+    assert ugb_khz == pytest.approx(ugb_hz / 1000, rel=0.01)
+    assert pm_deg == pytest.approx(margin, rel=0.01)
+
+
+@SHIFTS_MV
+def test_offset_follows_shift_at_inp(tmp_path, record_property, shift_mv):
+    plain = figure(simulate_deck(bench("offset"), tmp_path / "plain"), "vos_mv")
+    moved = figure(simulate_deck(shifted(bench("offset"), shift_mv), tmp_path / "shifted"), "vos_mv")
+    record_property("vos_mv", plain)
+    record_property("change_mv", moved - plain)
+    assert moved - plain == pytest.approx(shift_mv, rel=0.02)
+
+
+@SHIFTS_MV
+def test_tracking_ends_follow_shift_at_inp(tmp_path, record_property, shift_mv):
+    plain = simulate_deck(bench("track"), tmp_path / "plain")
+    moved = simulate_deck(shifted(bench("track"), shift_mv), tmp_path / "shifted")
+    for name in ("err_lo_mv", "err_hi_mv"):
+        change = figure(moved, name) - figure(plain, name)
+        record_property(name, figure(plain, name))
+        record_property(f"{name}_change", change)
+        assert change == pytest.approx(shift_mv, rel=0.02), name
+
+
+def test_noise_total_matches_spectrum(tmp_path, record_property):
+    deck = edit(bench("noise"), "print vn_uv\n", "print vn_uv\nsetplot noise1\n" + write_table(["onoise_spectrum"], "spectrum.txt"))
+    vn_uv = figure(simulate_deck(deck, tmp_path / "noise"), "vn_uv")
+    columns = table(tmp_path / "noise" / "spectrum.txt")
+    frequencies, density = columns["frequency"], columns["onoise_spectrum"]
+    assert frequencies[0] == pytest.approx(1) and frequencies[-1] == pytest.approx(1e7)
+
+    # Trapezoid of S^2 f over ln f
+    power = sum(
+        (density[index] ** 2 * frequencies[index] + density[index - 1] ** 2 * frequencies[index - 1]) / 2
+        * math.log(frequencies[index] / frequencies[index - 1])
+        for index in range(1, len(frequencies))
+    )
+    record_property("vn_uv", vn_uv)
+    record_property("own_vn_uv", 1e6 * math.sqrt(power))
+    assert vn_uv == pytest.approx(1e6 * math.sqrt(power), rel=0.03)
+
+
+@pytest.mark.xfail(strict=True, reason="simulate.py _VALUE ends in (?:\\s.*)?$ and \\s matches the newline, "
+                   "so run() drops every line printed right after a value (track err_hi_mv, loop ugb_hz and ugb_khz)")
+def test_run_returns_every_printed_figure(tmp_path):
+    returned = simulate.run(bench("track"), TT, tmp_path / "track", netlists=[str(NETLIST)])
+    assert set(returned) == set(printed(tmp_path / "track"))

@@ -1,0 +1,42 @@
+# bowbuffer-sizer
+
+bowbuffer-sizer turns a buffer specification into a sized, laid-out and signed-off OTA on IHP SG13G2 at 1.2 V, with sg13_lv_nmos and sg13_lv_pmos devices. The first part is the nano-power unity-gain buffer that holds the trim references of a wake-up receiver's offset-calibration ladder, described in Section III of "A Fully-Integrated Backscatter Modulation System with High Image Rejection and Near Zero Power Wake-up Receiver Offset Cancellation".
+
+## Set-up
+
+On a fresh machine of the chip kind, from the repository's root:
+
+    bash tools/setup.sh
+    make test
+
+The first command installs the Debian packages that may be missing and the Python environment in .venv. The second runs the unit tests, rebuilds every netlist, bench and layout from its design point, and runs the sign-off on each configuration. `make` alone builds and signs off the designs without the unit tests.
+
+The tools come with the machine image and are not installed by the project: ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`.
+
+## Sign-off
+
+The project signs its blocks off with `signoff`, the machine's sign-off command. `signoff run signoff/NAME.toml` judges a design on what was just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints at the end of every run. The locked specifications and limits are byte-equal copies of the lead's lock, and signoff compares them itself.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `python3 -m bowbuffer_sizer netlist DESIGN` | writes cells/CELL.spice from a design point |
+| `python3 -m bowbuffer_sizer benches DESIGN` | writes the bench decks benches/CELL_*.sp |
+| `python3 -m bowbuffer_sizer layout DESIGN` | draws build/gds/CELL.gds with KLayout and the kit's SG13_dev PCells |
+| `python3 -m bowbuffer_sizer build DESIGN` | all three |
+
+A design point is a JSON file in designs/. The netlist, the benches and the layout are pure functions of it. A design point with a missing field, a size that is not positive or off the 10 nm grid, or an unknown device is refused with a message, and nothing is written.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| bowbuffer_sizer/ | the Python package |
+| bowbuffer_sizer/layout/ | the KLayout generator |
+| specs/ | locked buffer specifications |
+| designs/ | design points |
+| cells/, benches/ | generated netlists and bench decks, committed |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | pytest cases, tests/cases (written here) and tests/fixtures (taken from elsewhere) |
+| doc/ | design notes and the review table |
