@@ -28,7 +28,7 @@ def header(corner, mismatch_seed=None, options=""):
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}{end}",
         f".lib {models}/cornerRES.lib res_typ{end}",
         f".lib {models}/cornerCAP.lib cap_typ{end}",
-        f".option seed={mismatch_seed or 1} {options}".rstrip(),
+        f".option seed={1 if mismatch_seed is None else mismatch_seed} {options}".rstrip(),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]

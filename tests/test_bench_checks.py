@@ -15,7 +15,6 @@ DESIGN = ROOT / "designs" / f"{CELL}.json"
 TT = spec.corner(ROOT / "specs" / "trim_2p.toml", "tt")
 
 MOS_PINS = ("drain", "gate", "source", "bulk")
-PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({simulate.NUMBER})(?:[ \t].*)?$")
 SHIFTS_MV = pytest.mark.parametrize("shift_mv", [2.0, -2.0], ids=["plus_2mv", "minus_2mv"])
 
 
@@ -32,20 +31,8 @@ def edit(text, old, new):
     return text.replace(old, new)
 
 
-def printed(folder):
-    # Read deck.log line by line rather than trusting run()'s result, because its
-    # pattern lets a value's tail run over the newline and drop the next line.
-    values = {}
-    for line in (Path(folder) / "deck.log").read_text().splitlines():
-        match = PRINTED.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
-
-
 def simulate_deck(text, folder, netlists=(NETLIST,)):
-    simulate.run(text, TT, folder, netlists=[str(path) for path in netlists])
-    return printed(folder)
+    return simulate.run(text, TT, folder, netlists=[str(path) for path in netlists])
 
 
 def figure(values, name):
@@ -67,6 +54,11 @@ def table(path):
 
 def write_table(vectors, file):
     return f"set wr_singlescale\nset wr_vecnames\nwrdata {file} {' '.join(vectors)}\n"
+
+
+def probe_deck(loop):
+    vectors = "let probe_re = real(loop_gain)\nlet probe_im = imag(loop_gain)\n"
+    return edit(loop, "print pm_deg\n", "print pm_deg\n" + vectors + write_table(["probe_re", "probe_im"], "probe.txt"))
 
 
 def complex_table(path, real, imaginary):
@@ -164,14 +156,18 @@ def test_iq_matches_unit_arithmetic(tmp_path, record_property):
     assert iq == pytest.approx(expected_ua, rel=0.05)
 
 
-def test_probe_gain_predicts_closed_loop(tmp_path, record_property):
+# With only a gate on inn the current injection barely moves T, so a wrong sign in the
+# current ratio would pass. The loaded case puts a second cload on the inn side of the
+# probe, and on out in the closed loop, to make that half of the probe count.
+@pytest.mark.parametrize("inn_load", [False, True], ids=["bench", "loaded_inn"])
+def test_probe_gain_predicts_closed_loop(tmp_path, record_property, inn_load):
     loop = bench("loop")
     sweep = re.search(r"(?m)^ac .*$", loop).group(0)
+    if inn_load:
+        loop = edit(loop, "vprobe inn out", "cinn inn 0 {cload}\nvprobe inn out")
 
     # Probe's T as the bench forms it
-    deck = edit(loop, "print pm_deg\n", "print pm_deg\nlet probe_re = real(loop_gain)\nlet probe_im = imag(loop_gain)\n"
-                + write_table(["probe_re", "probe_im"], "probe.txt"))
-    figure(simulate_deck(deck, tmp_path / "probe"), "pm_deg")
+    figure(simulate_deck(probe_deck(loop), tmp_path / "probe"), "pm_deg")
     frequencies, gain = complex_table(tmp_path / "probe" / "probe.txt", "probe_re", "probe_im")
     predicted = [value / (1 + value) for value in gain]
 
@@ -180,6 +176,7 @@ def test_probe_gain_predicts_closed_loop(tmp_path, record_property):
     closed = edit(closed, "vprobe inn out dc 0 ac 1\n", "")
     closed = edit(closed, "iprobe 0 out dc 0 ac 0\n", "")
     closed = edit(closed, f"inp inn out {CELL}", f"inp out out {CELL}")
+    closed = closed.replace("cinn inn 0", "cinn out 0")
     closed = closed[:closed.index(".control")] + (
         f".control\n{sweep}\nlet closed_re = real(v(out))\nlet closed_im = imag(v(out))\n"
         + write_table(["closed_re", "closed_im"], "closed.txt") + ".endc\n.end\n")
@@ -200,22 +197,29 @@ def test_probe_gain_predicts_closed_loop(tmp_path, record_property):
 
 
 def test_ugb_and_pm_match_probe_gain(tmp_path, record_property):
-    deck = edit(bench("loop"), "print pm_deg\n", "print pm_deg\nlet probe_re = real(loop_gain)\nlet probe_im = imag(loop_gain)\n"
-                + write_table(["probe_re", "probe_im"], "probe.txt"))
-    values = simulate_deck(deck, tmp_path / "loop")
-    ugb_khz, pm_deg = figure(values, "ugb_khz"), figure(values, "pm_deg")
+    values = simulate_deck(probe_deck(bench("loop")), tmp_path / "loop")
+    gain_db, ugb_khz, pm_deg = figure(values, "gain_db"), figure(values, "ugb_khz"), figure(values, "pm_deg")
+
+    # Gain at 0.1 Hz
+    frequencies, gain = complex_table(tmp_path / "loop" / "probe.txt", "probe_re", "probe_im")
+    levels = db(gain)
+    index = next(index for index, frequency in enumerate(frequencies) if frequency >= 0.1)
+    fraction = math.log(0.1 / frequencies[index - 1]) / math.log(frequencies[index] / frequencies[index - 1])
+    low_gain_db = levels[index - 1] + fraction * (levels[index] - levels[index - 1])
 
     # Unity crossing of |T| and the phase there
-    frequencies, gain = complex_table(tmp_path / "loop" / "probe.txt", "probe_re", "probe_im")
     magnitudes = [math.log(abs(value)) for value in gain]
     ugb_hz, index, fraction = crossing(frequencies, magnitudes, 0.0)
     phases = unwrapped_degrees(gain)
     margin = 180 + phases[index - 1] + fraction * (phases[index] - phases[index - 1])
 
+    record_property("gain_db", gain_db)
+    record_property("own_gain_db", low_gain_db)
     record_property("ugb_khz", ugb_khz)
     record_property("own_ugb_khz", ugb_hz / 1000)
     record_property("pm_deg", pm_deg)
     record_property("own_pm_deg", margin)
+    assert gain_db == pytest.approx(low_gain_db, abs=0.1)
     assert ugb_khz == pytest.approx(ugb_hz / 1000, rel=0.01)
     assert pm_deg == pytest.approx(margin, rel=0.01)
 
@@ -240,6 +244,30 @@ def test_tracking_ends_follow_shift_at_inp(tmp_path, record_property, shift_mv):
         assert change == pytest.approx(shift_mv, rel=0.02), name
 
 
+def test_track_figures_match_own_reading(tmp_path, record_property):
+    track = bench("track")
+    vectors = "let vout_v = v(out)\nlet vin_v = v(inp)\n" + write_table(["vout_v", "vin_v"], "sweep.txt")
+    values = simulate_deck(edit(track, ".endc\n", vectors + ".endc\n"), tmp_path / "track")
+
+    # Largest error over the sweep
+    columns = table(tmp_path / "track" / "sweep.txt")
+    largest_mv = max(abs(vout - vin) * 1000 for vout, vin in zip(columns["vout_v"], columns["vin_v"]))
+    record_property("err_mv", figure(values, "err_mv"))
+    record_property("own_err_mv", largest_mv)
+    assert figure(values, "err_mv") == pytest.approx(largest_mv, rel=0.01)
+
+    # Each end from an op at that input
+    # The op decks take the track bench's .options line, so both solve to the same tolerances.
+    options = re.search(r"(?m)^\.options .*\n", track).group(0)
+    for name, level in (("err_lo_mv", "vin_lo"), ("err_hi_mv", "vin_hi")):
+        deck = edit(bench("offset"), "vinput inp 0 {vcm}", f"vinput inp 0 {{{level}}}")
+        deck = edit(deck, "\nvsupply", f"\n{options}vsupply")
+        end_mv = figure(simulate_deck(deck, tmp_path / level), "vos_mv")
+        record_property(name, figure(values, name))
+        record_property(f"op_{name}", end_mv)
+        assert figure(values, name) == pytest.approx(end_mv, abs=0.005), name
+
+
 def test_noise_total_matches_spectrum(tmp_path, record_property):
     deck = edit(bench("noise"), "print vn_uv\n", "print vn_uv\nsetplot noise1\n" + write_table(["onoise_spectrum"], "spectrum.txt"))
     vn_uv = figure(simulate_deck(deck, tmp_path / "noise"), "vn_uv")
@@ -257,9 +285,3 @@ def test_noise_total_matches_spectrum(tmp_path, record_property):
     record_property("own_vn_uv", 1e6 * math.sqrt(power))
     assert vn_uv == pytest.approx(1e6 * math.sqrt(power), rel=0.03)
 
-
-@pytest.mark.xfail(strict=True, reason="simulate.py _VALUE ends in (?:\\s.*)?$ and \\s matches the newline, "
-                   "so run() drops every line printed right after a value (track err_hi_mv, loop ugb_hz and ugb_khz)")
-def test_run_returns_every_printed_figure(tmp_path):
-    returned = simulate.run(bench("track"), TT, tmp_path / "track", netlists=[str(NETLIST)])
-    assert set(returned) == set(printed(tmp_path / "track"))

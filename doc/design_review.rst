@@ -1,0 +1,89 @@
+Design review table
+===================
+
+This table carries each finding of the design review of the first plan, with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. The cases from the second review of the plan follow as C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fine ladder spans the coarse step plus the offset difference of OTA_C and OTA_D, so a search that leaves gaps between fine windows leaves more than 2·LSB_f. The paper's 1.5625 mV was locked as the pass mark.
+     - high
+     - The residual row is the residual over the tool's own bound for the ladder, the codes and the Δ of each run. The bound reduces to 2·LSB_f at Δ = 0, and step III moves the fine window without gaps.
+     - Not built yet. The ladder bench (trim_ladder) and the offset-budget study are open in signoff/pending.
+   * - R2
+     - In weak inversion a wrong width leaves gm and gds where they were and moves VGS by only n·UT·ln 2, so a swapped table was not proven to be caught.
+     - high
+     - Each device is compared by VGS at its own VSB within ±8 mV and by Cgg within ±20 %, and the tables are looked up by current density in weak inversion.
+     - Not built yet. The tables, the prediction test and the swapped_tables fault belong to the sizer (sizer:tables, sizer:predictions, faults:swapped_tables).
+   * - R3
+     - A 0.15 mV floor on tracking hides a factor of 2 for every normal prediction, and a magnitude hides a swapped sign.
+     - medium
+     - Tracking errors are compared signed at vin_lo and vin_hi, within ±40 % or 20 µV, simulated with reltol 1e-6 and vntol 1 nV.
+     - The track bench prints err_lo_mv and err_hi_mv signed and runs at reltol 1e-6 and vntol 1 nV. tests/test_bench_checks.py shows both follow a ±2 mV source in series with inp. The comparison with a prediction belongs to sizer:predictions.
+   * - R4
+     - A doubled second pole moves a 74° margin to 81.6°, inside a ±8° tolerance.
+     - medium
+     - Phase margin is compared as tan(90° − PM) within ±30 %.
+     - Not built yet (sizer:predictions).
+   * - R5
+     - A quarter-width input pair only doubles the pair's share of σ, so a well-matched design still passes with it.
+     - high
+     - The pair is sized at the least area that meets the offset row with a margin, the load mirror's share is kept small, and σ with a quarter-width pair is predicted.
+     - The hand design point sizes the pair for about 2.9 mV against the 4 mV row, with the mirror's share near 1.2 mV (doc/design_point.md). The quarter_input_pair fault and the sizer's prediction are open (faults:quarter_input_pair, sizer:miller).
+   * - R6
+     - With Rz above 1/gm6 a left-half-plane zero can sit near p2, and a halved Cc still passes.
+     - high
+     - Rz·gm6 stays at or below 1 at every corner, and the margin with Cc halved is predicted.
+     - tests/test_nulling_resistor.py measures gm6 and the rhigh resistance at all nine corners and requires the product to stay at or below 1. The halved_miller_cap fault is open (faults:halved_miller_cap).
+   * - R7
+     - Voltage injection alone reads T(1 + Zs/Zl) + Zs/Zl, which is about 2° off at the crossing with a wide pair.
+     - medium
+     - The probe's T is checked against a plain closed-loop AC run through T/(1 + T), within 2 % in −3 dB frequency and 0.2 dB in peaking.
+     - The loop bench uses the double-injection probe, and tests/test_bench_checks.py makes the closed-loop comparison at tt.
+   * - R8
+     - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
+     - high
+     - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
+     - signoff/trim_2p_miller.toml has the iq_floor row at 0.643 µA (85 % of the predicted 0.756 µA). The generator draws the tail-mirror gate strap as its own step, ready for the patch. The fault itself is open (faults:open_tail_mirror_iq, faults:open_tail_mirror_lvs).
+   * - R9
+     - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
+     - medium
+     - The figure is the signed distance from the sample's total offset to the nearer end of the coarse range.
+     - Not built yet (trim_ladder).
+   * - R10
+     - The area row's figure is printed by no bench, so the tool refused both locked specification files.
+     - medium
+     - Layout figures are accepted and predicted from the design point, and a test loads both locked files.
+     - Sign-off measures $top.area_um2 on the drawn layout here. The specification reader and its test belong to the sizer (sizer:miller).
+   * - R11
+     - One unmet row made the sizer exit non-zero, so make stopped before layout and sign-off.
+     - medium
+     - A design point with marked misses is written and the tool exits 0, and each topology has its own make target.
+     - Each design has its own make target, and a miss only shows in the sign-off verdict. The sizer's exit rule belongs to sizer:miller.
+   * - R12
+     - The sign-off and refinement runs of four designs do not fit 60 minutes on two cores at one second a run.
+     - high
+     - Trial counts are fixed so that two cores fit, CI prints its run counts and time, and a committed best trial is replayed if the search does not fit.
+     - .ci/run prints the number of sign-off decks and its own time. Refinement is not built yet (sizer:refine).
+   * - R13
+     - At 80 kHz into 5 pF the hand budget leaves about 8 % of room on 0.4 µA.
+     - medium
+     - The trim_5p bandwidth row was set to 60 kHz before the file was locked, and the bound counts C1(1 + CL/Cc), the crossing factor and every bias leg.
+     - Not built yet (trim_5p_miller, trim_5p_folded).
+   * - C1
+     - The residual bound grows with the codes that step I settled on, so a step I that cannot reduce the fine span (18.25 mV at Δ = +12 mV) still prints a passing residual ratio.
+     - high
+     - The ladder bench measures the fine-ladder span after step I and prints a failing residual_ratio whenever the span lies outside one to two coarse LSBs.
+     - Not built yet. The rule is part of the ladder bench's description in signoff/pending (trim_ladder:*).
+   * - C2
+     - The fine ladder, a resistor between two buffer outputs, is not stated, and the benches load out only with cload, so a buffer with a high closed-loop output resistance passes every row and still misses tracking in the ladder.
+     - high
+     - The fine ladder's total resistance is stated as 1 MΩ, and every topology is held to the tracking limit with that load between two buffers two coarse steps apart.
+     - The fine_load bench and the fine_load_tracking row of signoff/trim_2p_miller.toml. The folded buffer is not built yet, and its configuration must carry the same row (trim_2p_folded:*).

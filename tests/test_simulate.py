@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from bowbuffer_sizer import simulate, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/specs"
+
+
+def test_both_locked_specifications_give_nine_corners():
+    for name in ("trim_2p", "trim_5p"):
+        corners = spec.corners(ROOT / f"specs/{name}.toml")
+        assert [corner.name for corner in corners][:2] == ["tt", "ss_cold"]
+        assert len(corners) == 9
+        assert {corner.process for corner in corners} == {"tt", "ss", "ff", "sf", "fs"}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("corner_without_temp.toml", "lacks temp"),
+    ("garbled.toml", "not valid TOML"),
+    ("no_corners.toml", "no [[corner]] entries"),
+    ("no_such_file.toml", "cannot read"),
+])
+def test_bad_specification_is_refused(case, words):
+    with pytest.raises(spec.SpecError, match=words.replace("[", r"\[").replace("]", r"\]")):
+        spec.corners(CASES / case)
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(spec.SpecError, match="no corner named 'hot'"):
+        spec.corner(ROOT / "specs/trim_2p.toml", "hot")
+
+
+def test_printed_values_are_read(tmp_path):
+    deck = "* divider\nvsource a 0 1\nrtop a b 1k\nrbottom b 0 3k\n.control\nop\nlet tap = v(b)\nprint tap\n.endc\n.end\n"
+    values = simulate.run(deck, spec.corner(ROOT / "specs/trim_2p.toml", "tt"), tmp_path)
+    assert values == {"tap": pytest.approx(0.75, rel=1e-9)}
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "* broken\nvsource a 0 1\nxmissing a 0 no_such_subcircuit\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(deck, spec.corner(ROOT / "specs/trim_2p.toml", "tt"), tmp_path)
