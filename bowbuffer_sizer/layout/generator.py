@@ -14,6 +14,8 @@ LIBRARY = "SG13_dev"
 PCELLS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
 SUPPLIES = {"sg13_lv_pmos": "vdd", "sg13_lv_nmos": "vss"}
 TAIL = "m5"
+PAIR = ("m1", "m2")
+DUMMY = "dummy"
 
 # GDS layer and datatype. Ports go on the metal's pin (2) and label (25) datatypes, which Magic and the kit's deck both read.
 LAYERS = {
@@ -26,6 +28,8 @@ LAYERS = {
     "metal2": (10, 0),
     "psd": (14, 0),
     "via1": (19, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
     "nwell": (31, 0),
     "topmetal1": (126, 0),
 }
@@ -103,6 +107,10 @@ class Part:
     def gate(self):
         return self.nets[1]
 
+    @property
+    def dummy(self):
+        return self.role == DUMMY
+
     def moved(self, box):
         return box.moved(self.x, self.y)
 
@@ -126,10 +134,14 @@ class Part:
         bottom = poly_top - OVERLAP
         return pya.Box(left, bottom, right, bottom + POLY_BAR_HEIGHT)
 
-    def bar(self, poly_top):
-        columns = self.gate_columns()
+    def gate_pad(self, poly_top):
+        """The Metal1 over the gate's one contact, at the last finger.
+
+        The poly bar alone joins the fingers. A Metal1 bar along it would add about 0.05 fF per um to the
+        gate net, while the poly's kilohm or less is of no account below a megahertz."""
+        column = self.gate_columns()[-1]
         middle = self.gate_poly(poly_top).center().y
-        return pya.Box(columns[0] - CONT // 2 - BAR_END, middle - BAR_HALF, columns[-1] + CONT // 2 + BAR_END, middle + BAR_HALF)
+        return pya.Box(column - CONT // 2 - BAR_END, middle - BAR_HALF, column + CONT // 2 + BAR_END, middle + BAR_HALF)
 
     @property
     def strap_x(self):
@@ -175,6 +187,19 @@ class Region:
         return ring.enlarged(margin, margin)
 
 
+@dataclass
+class Spine:
+    x: int
+    heights: list = field(default_factory=list)
+
+    @property
+    def middle(self):
+        return (min(self.heights) + max(self.heights)) // 2
+
+    def box(self):
+        return pya.Box(self.x - SPINE_WIDTH // 2, min(self.heights) - SPINE_END, self.x + SPINE_WIDTH // 2, max(self.heights) + SPINE_END)
+
+
 class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
@@ -191,6 +216,9 @@ class Canvas:
 
     def via1(self, x, y):
         self.draw("via1", square(x, y, VIA // 2))
+
+    def via2(self, x, y):
+        self.draw("via2", square(x, y, VIA // 2))
 
     def pad(self, x, y):
         self.draw("metal1", pya.Box(x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y))
@@ -262,7 +290,7 @@ def matched_group(library, design, left, right):
     first, second = design.device(left), design.device(right)
     supply = SUPPLIES[first.model]
     footprint = library.mos(first.model, first.w, first.l, first.fingers)
-    dummies = [Part("dummy", f"dummy_{left}_{right}_{side}", (supply,) * 4, footprint) for side in ("left", "right")]
+    dummies = [Part(DUMMY, f"dummy_{left}_{right}_{side}", (supply,) * 4, footprint) for side in ("left", "right")]
     return [dummies[0]] + interleave(unit_parts(library, first), unit_parts(library, second)) + [dummies[1]]
 
 
@@ -270,19 +298,11 @@ def span(parts):
     return sum(part.footprint.body.width() for part in parts) + PART_GAP * (len(parts) - 1)
 
 
-def pack(groups, limit):
-    """First fit, widest group first: a row takes groups until it is as wide as the widest one."""
-    rows = []
-    for group in sorted(groups, key=span, reverse=True):
-        for row in rows:
-            if span(row) + PART_GAP + span(group) <= limit:
-                row += group
-                break
-        else:
-            rows.append(list(group))
+def place_rows(rows, width):
+    """Each row flush right, so that the pair, the load mirror and m6 stack up beside the passives."""
     placed = []
     for parts in rows:
-        x = 0
+        x = width - span(parts)
         for part in parts:
             part.x = x - part.footprint.body.left
             x += part.footprint.body.width() + PART_GAP
@@ -292,8 +312,12 @@ def pack(groups, limit):
 
 # Channels
 
-def plan_channels(region):
-    """Each channel holds the source and drain tracks of the row above it, then the gate tracks of the row below."""
+def plan_channels(region, quiet):
+    """Each channel holds the source and drain tracks of the row above it, then the gate tracks of the row below.
+
+    Quiet tracks gather in the middle of the channel, where one net's tracks can lie side by side. The
+    supply track runs between the other source and drain tracks and whatever follows them, or else
+    next to the row, between its gates and those tracks."""
     rows = region.rows
     for index in range(len(rows) + 1):
         upper, lower = {}, {}
@@ -301,8 +325,20 @@ def plan_channels(region):
             for strip, net in part.strip_nets():
                 upper.setdefault(net, Track(net)).columns.append(strip.center().x)
         for part in rows[index].parts if index < len(rows) else []:
-            lower.setdefault(part.gate, Track(part.gate)).columns.append(part.strap_x)
-        region.channels.append((list(upper.values()), list(lower.values())))
+            if not part.dummy:
+                lower.setdefault(part.gate, Track(part.gate)).columns.append(part.strap_x)
+        followed = bool(lower) or bool(upper.keys() & quiet)
+        upper = sorted(upper.values(), key=lambda track: track_rank(track.net, region.supply, quiet, followed))
+        lower = sorted(lower.values(), key=lambda track: track.net not in quiet)
+        region.channels.append((upper, lower))
+
+
+def track_rank(net, supply, quiet, followed):
+    if net in quiet:
+        return 3
+    if net == supply:
+        return 2 if followed else 0
+    return 1
 
 
 def spine_nets(regions, external):
@@ -315,16 +351,22 @@ def spine_nets(regions, external):
     return {net for net, count in sections.items() if net not in supplies and (count > 1 or net in external)}
 
 
-def plan_heights(region):
+def plan_heights(region, quiet):
+    """Tracks from the top down.
+
+    A quiet net is a drain of the input pair, a high-impedance node whose capacitance costs phase margin.
+    Its track keeps a free track's width from any other net's, which cuts the side coupling, most of a
+    short Metal2 track's capacitance, to about a third."""
     cursor = -CONTENT_EDGE
     for index, (upper, lower) in enumerate(region.channels):
         if index > 0:
             cursor -= ROW_TO_TRACK
         tracks = upper + lower
-        for offset, track in enumerate(tracks):
-            track.y = cursor - offset * TRACK_PITCH
-        if tracks:
-            cursor = tracks[-1].y
+        for previous, track in zip([None] + tracks, tracks):
+            if previous is not None:
+                apart = previous.net != track.net and {previous.net, track.net} & quiet
+                cursor -= 2 * TRACK_PITCH if apart else TRACK_PITCH
+            track.y = cursor
         if index < len(region.rows):
             row = region.rows[index]
             row.poly_top = cursor - TRACK_TO_ROW - POLY_BAR_HEIGHT + OVERLAP
@@ -352,6 +394,47 @@ def content_box(region):
     for track in region.tracks:
         box += pya.Box(box.left, track.y - PAD_HALF_Y, box.right, track.y + PAD_HALF_Y)
     return box
+
+
+# Spines
+
+def added_length(spans, x):
+    return sum(max(0, low - x) + max(0, x - high) for low, high in spans)
+
+
+def cheapest_x(spans):
+    """The middle of the places where a spine adds the least track length."""
+    ends = sorted({end for span in spans for end in span})
+    least = min(added_length(spans, x) for x in ends)
+    cheapest = [x for x in ends if added_length(spans, x) == least]
+    return (cheapest[0] + cheapest[-1]) // 2 // GRID * GRID
+
+
+def local_spines(regions, nets, exits):
+    """Metal3 spines over the devices, each where its tracks need the least extra length.
+
+    exits maps a net to the x where it leaves the block for a passive."""
+    spans = {net: [] for net in nets}
+    for region in regions:
+        for track in region.tracks:
+            if track.net in spans:
+                spans[track.net].append((min(track.columns), max(track.columns)))
+    for net, x in exits.items():
+        spans[net].append((x, x))
+    spines = {}
+    for net in sorted(nets, key=lambda net: (cheapest_x(spans[net]), net)):
+        x = cheapest_x(spans[net])
+        if spines:
+            x = max(x, max(spine.x for spine in spines.values()) + SPINE_PITCH)
+        spines[net] = Spine(x)
+    return spines
+
+
+def spine_heights(regions, spines):
+    for region in regions:
+        for track in region.tracks:
+            if track.net in spines:
+                spines[track.net].heights.append(track.y)
 
 
 # Drawing
@@ -385,9 +468,10 @@ def draw_devices(canvas, region):
             canvas.place(part.footprint.cell, part.x, part.y)
             poly = part.gate_poly(row.poly_top)
             canvas.draw("poly", poly)
-            canvas.draw("metal1", part.bar(row.poly_top))
-            for x in part.gate_columns():
-                canvas.draw("cont", square(x, poly.center().y, CONT // 2))
+            canvas.draw("metal1", part.gate_pad(row.poly_top))
+            canvas.draw("cont", square(part.gate_columns()[-1], poly.center().y, CONT // 2))
+            if part.dummy:
+                draw_dummy_tie(canvas, part, row.poly_top)
 
         # One implant over the row, so that no notch opens between devices of unequal width
         if region.supply == "vdd":
@@ -396,6 +480,15 @@ def draw_devices(canvas, region):
                 for shape in part.footprint.cell.shapes(psd).each():
                     implant += part.moved(shape.bbox())
             canvas.draw("psd", implant)
+
+
+def draw_dummy_tie(canvas, part, poly_top):
+    """A dummy's contact strips up to a Metal1 bar through its gate pad."""
+    pad = part.gate_pad(poly_top)
+    strips = [part.moved(strip) for strip in part.footprint.strips]
+    canvas.draw("metal1", pya.Box(strips[0].left, pad.bottom, strips[-1].right, pad.top))
+    for strip in strips:
+        canvas.draw("metal1", pya.Box(strip.left, strip.top - OVERLAP, strip.right, pad.bottom + OVERLAP))
 
 
 def draw_strips(canvas, region):
@@ -421,7 +514,8 @@ def gate_straps(region):
     for row, (_, lower) in zip(region.rows, region.channels):
         heights = {track.net: track.y for track in lower}
         for part in row.parts:
-            straps.append(GateStrap(part, part.strap_x, part.bar(row.poly_top).top - OVERLAP, heights[part.gate]))
+            if not part.dummy:
+                straps.append(GateStrap(part, part.strap_x, part.gate_pad(row.poly_top).top - OVERLAP, heights[part.gate]))
     return straps
 
 
@@ -431,29 +525,36 @@ def draw_gate_strap(canvas, strap):
 
 
 def draw_tail_gate_strap(canvas, straps):
-    """The Metal1 strap and via from the tail source's gate bar up to its ibias track."""
+    """The Metal1 strap and via from the tail source's gate pad up to its ibias track."""
     for strap in straps:
         if strap.part.role == TAIL:
             draw_gate_strap(canvas, strap)
 
 
-def draw_tracks(canvas, region, spines):
+def draw_tracks(canvas, region, edge, local):
     ring = region.ring_line()
     for track in region.tracks:
         left, right = min(track.columns), max(track.columns)
+
+        # Supplies to the nearer side of the ring
         if track.net == region.supply:
-            left = ring.left
-            canvas.via1(left, track.y)
-        if track.net in spines:
-            right = spines[track.net]
+            side = ring.left if left - ring.left <= ring.right - right else ring.right
+            left, right = min(left, side), max(right, side)
+            canvas.via1(side, track.y)
+
+        if track.net in edge:
+            right = edge[track.net].x
             canvas.via1(right, track.y)
+        if track.net in local:
+            x = local[track.net].x
+            left, right = min(left, x), max(right, x)
+            canvas.via2(x, track.y)
         canvas.track(track.y, left - TRACK_END, right + TRACK_END)
 
 
-def draw_spines(canvas, spines, reach):
-    for net, x in spines.items():
-        low, high = reach[net]
-        canvas.draw("metal1", pya.Box(x - SPINE_WIDTH // 2, low - SPINE_END, x + SPINE_WIDTH // 2, high + SPINE_END))
+def draw_spines(canvas, spines, layer):
+    for spine in spines.values():
+        canvas.draw(layer, spine.box())
 
 
 # Resistor and capacitor
@@ -495,7 +596,7 @@ def draw_resistor(canvas, library, pieces, x):
     return ends[0][0], last, x - SEGMENT_GAP
 
 
-def draw_passives(canvas, library, design, regions, spines, reach, x):
+def draw_passives(canvas, library, design, regions, edge, local, x):
     resistor, capacitor = design.device("rz"), design.device("cc")
     foot_net = resistor.nets[0]
     plus_net = capacitor.nets[0]
@@ -504,13 +605,14 @@ def draw_passives(canvas, library, design, regions, spines, reach, x):
     height = max(max(region.outline().top for region in regions), round(capacitor.l * 1000) + 2 * CAP_PLATE_MARGIN)
     foot, head, right = draw_resistor(canvas, library, resistor_pieces(library, resistor, height), x)
 
-    # Its lower end to its spine
+    # Its lower end to its local spine over Metal3, across the ring and the edge spines
     foot = foot.center()
-    canvas.draw("metal2", pya.Box(spines[foot_net] - TRACK_END, foot.y - TRACK_HALF, foot.x + TRACK_END, foot.y + TRACK_HALF))
-    canvas.via1(spines[foot_net], foot.y)
+    spine = local[foot_net]
+    canvas.draw("metal3", pya.Box(spine.x - TRACK_END, foot.y - TRACK_HALF, foot.x + TRACK_END, foot.y + TRACK_HALF))
+    canvas.via2(foot.x, foot.y)
+    canvas.track(foot.y, foot.x - TRACK_END, foot.x + TRACK_END)
     canvas.via1(foot.x, foot.y)
-    low, high = reach[foot_net]
-    reach[foot_net] = (min(low, foot.y), high)
+    spine.heights.append(foot.y)
 
     # Miller capacitor, with a stack to each plate
     mim = library.pcell("cmim", w=microns(capacitor.w), l=microns(capacitor.l))
@@ -519,16 +621,15 @@ def draw_passives(canvas, library, design, regions, spines, reach, x):
     minus_x = plus_x + STACK_GAP
     cap_x = minus_x + STACK_HALF - PLATE_OVERLAP + CAP_PLATE_MARGIN
     cap_y = CAP_PLATE_MARGIN
-    plus_y = choose_plus_height(regions, plus_net, top_plate.bottom + cap_y)
-    half = TOPMETAL_WIDTH // 2
-    if not top_plate.bottom + cap_y + half <= plus_y <= top_plate.top + cap_y - half:
-        cap_y = plus_y - half - top_plate.bottom
     canvas.place(mim, cap_x, cap_y)
     top_plate = top_plate.moved(cap_x, cap_y)
 
-    # Top plate to its spine over TopMetal1
-    canvas.draw("metal2", pya.Box(spines[plus_net], plus_y - TRACK_HALF, plus_x + STACK_HALF, plus_y + TRACK_HALF))
-    canvas.via1(spines[plus_net], plus_y)
+    # Top plate to its spine over TopMetal1, halfway up the spine and so away from the resistor's ends
+    half = TOPMETAL_WIDTH // 2
+    plus_y = min(max(edge[plus_net].middle, top_plate.bottom + half), top_plate.top - half)
+    edge[plus_net].heights.append(plus_y)
+    canvas.draw("metal2", pya.Box(edge[plus_net].x - TRACK_END, plus_y - TRACK_HALF, plus_x + STACK_HALF, plus_y + TRACK_HALF))
+    canvas.via1(edge[plus_net].x, plus_y)
     canvas.place(library.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1"), plus_x, plus_y)
     canvas.draw("topmetal1", pya.Box(plus_x - half, plus_y - half, top_plate.center().x, plus_y + half))
 
@@ -542,13 +643,6 @@ def draw_passives(canvas, library, design, regions, spines, reach, x):
     canvas.place(library.pcell("via_stack", b_layer="Metal1", t_layer="Metal5"), minus_x, minus_y)
 
 
-def choose_plus_height(regions, net, floor):
-    """The lowest track of net that leaves room for the TopMetal1 strap over the plate."""
-    heights = [track.y for region in regions for track in region.tracks if track.net == net]
-    fitting = [y for y in heights if y >= floor + TOPMETAL_WIDTH // 2]
-    return min(fitting) if fitting else min(heights)
-
-
 def generate(design, out):
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -557,30 +651,32 @@ def generate(design, out):
     canvas = Canvas(layout, top)
     library = Library(layout)
 
-    # Groups and rows
-    pmos_groups = [
+    # Rows from the top of each region: the pair at the foot of the PMOS, the load mirror at the head of the NMOS
+    pmos_rows = [
         unit_parts(library, design.device("m7")),
-        matched_group(library, design, "m1", "m2"),
-        unit_parts(library, design.device("mb")) + unit_parts(library, design.device(TAIL)),
+        unit_parts(library, design.device("mb")) + unit_parts(library, design.device(TAIL)) + matched_group(library, design, *PAIR),
     ]
-    nmos_groups = [
-        unit_parts(library, design.device("m6")),
+    nmos_rows = [
         matched_group(library, design, "m3", "m4"),
+        unit_parts(library, design.device("m6")),
     ]
-    row_width = max(span(group) for group in pmos_groups + nmos_groups)
-    pmos = Region("sg13_lv_pmos", pack(pmos_groups, row_width))
-    nmos = Region("sg13_lv_nmos", pack(nmos_groups, row_width))
+    width = max(span(parts) for parts in pmos_rows + nmos_rows)
+    pmos = Region("sg13_lv_pmos", place_rows(pmos_rows, width))
+    nmos = Region("sg13_lv_nmos", place_rows(nmos_rows, width))
     regions = (pmos, nmos)
 
-    # Channels and spines
+    # Nets
     resistor, capacitor = design.device("rz"), design.device("cc")
+    foot_net, plus_net = resistor.nets[0], capacitor.nets[0]
     signals = [port for port in PORTS if port not in SUPPLIES.values()]
-    external = set(signals) | {resistor.nets[0], capacitor.nets[0]}
+    quiet = {design.device(name).nets[0] for name in PAIR}
+
+    # Channels
     for region in regions:
-        plan_channels(region)
-        plan_heights(region)
+        plan_channels(region, quiet)
+        plan_heights(region, quiet)
         region.content = content_box(region)
-    needed = spine_nets(regions, external)
+    needed = spine_nets(regions, set(signals) | {foot_net, plus_net})
 
     # NMOS on the floor, PMOS above it
     shift(nmos, -nmos.outline().bottom)
@@ -595,17 +691,15 @@ def generate(design, out):
         draw_devices(canvas, region)
         draw_strips(canvas, region)
 
-    # Spines beside the rings, those that reach the passives outermost
-    outermost = [resistor.nets[0], capacitor.nets[0]]
-    order = sorted(needed - set(outermost)) + outermost
-    first_x = max(region.outline().right for region in regions) + SPINE_CLEARANCE
-    spines = {net: first_x + index * SPINE_PITCH for index, net in enumerate(order)}
-    reach = {}
-    for region in regions:
-        for track in region.tracks:
-            if track.net in spines:
-                low, high = reach.get(track.net, (track.y, track.y))
-                reach[track.net] = (min(low, track.y), max(high, track.y))
+    # Ports on Metal1 spines beside the rings, the one to the Miller capacitor outermost
+    ring_right = max(region.outline().right for region in regions)
+    order = sorted(needed & set(signals) - {plus_net}) + [plus_net]
+    edge = {net: Spine(ring_right + SPINE_CLEARANCE + index * SPINE_PITCH) for index, net in enumerate(order)}
+    spine_heights(regions, edge)
+
+    # Inner nets on Metal3 spines over their own devices
+    local = local_spines(regions, needed - set(signals), {foot_net: ring_right})
+    spine_heights(regions, local)
 
     # Gate straps, the tail source's on its own
     straps = [strap for region in regions for strap in gate_straps(region)]
@@ -615,14 +709,14 @@ def generate(design, out):
     draw_tail_gate_strap(canvas, straps)
 
     for region in regions:
-        draw_tracks(canvas, region, spines)
-    draw_passives(canvas, library, design, regions, spines, reach, max(spines.values()) + SPINE_WIDTH // 2 + PASSIVE_GAP)
-    draw_spines(canvas, spines, reach)
+        draw_tracks(canvas, region, edge, local)
+    draw_passives(canvas, library, design, regions, edge, local, max(spine.x for spine in edge.values()) + SPINE_WIDTH // 2 + PASSIVE_GAP)
+    draw_spines(canvas, edge, "metal1")
+    draw_spines(canvas, local, "metal3")
 
     # Ports
     for net in signals:
-        low, high = reach[net]
-        canvas.port(net, spines[net], (low + high) // 2)
+        canvas.port(net, edge[net].x, edge[net].middle)
     for region in regions:
         line = region.ring_line()
         canvas.port(region.supply, line.center().x, line.top if region.supply == "vdd" else line.bottom)
