@@ -36,12 +36,12 @@ This table carries each finding of the design review of the first plan, with the
      - A quarter-width input pair only doubles the pair's share of σ, so a well-matched design still passes with it.
      - high
      - The pair is sized at the least area that meets the offset row with a margin, the load mirror's share is kept small, and σ with a quarter-width pair is predicted.
-     - The hand design point sizes the pair for about 2.9 mV against the 4 mV row, with the mirror's share near 1.2 mV (doc/design_point.md). The quarter_input_pair fault and the sizer's prediction are open (faults:quarter_input_pair, sizer:miller).
+     - The hand design point sizes the pair for 2.4 mV after extraction against the 4 mV row (doc/design_point.md). The quarter_input_pair fault in signoff/trim_2p_miller.toml is caught by offset_sigma at all nine corners. The sizer's least-area rule and its prediction are open (sizer:miller).
    * - R6
      - With Rz above 1/gm6 a left-half-plane zero can sit near p2, and a halved Cc still passes.
      - high
      - Rz·gm6 stays at or below 1 at every corner, and the margin with Cc halved is predicted.
-     - tests/test_nulling_resistor.py measures gm6 and the rhigh resistance at all nine corners and requires the product to stay at or below 1. The halved_miller_cap fault is open (faults:halved_miller_cap).
+     - tests/test_nulling_resistor.py measures gm6 and the rhigh resistance at all nine corners and requires the product to stay at or below 1. The halved_miller_cap fault is caught by phase_margin at all nine corners. The sizer's prediction with Cc halved is open (sizer:predictions).
    * - R7
      - Voltage injection alone reads T(1 + Zs/Zl) + Zs/Zl, which is about 2° off at the crossing with a wide pair.
      - medium
@@ -51,7 +51,7 @@ This table carries each finding of the design review of the first plan, with the
      - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
      - high
      - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
-     - signoff/trim_2p_miller.toml has the iq_floor row at 0.643 µA (85 % of the predicted 0.756 µA). The generator draws the tail-mirror gate strap as its own step, ready for the patch. The fault itself is open (faults:open_tail_mirror_iq, faults:open_tail_mirror_lvs).
+     - signoff/trim_2p_miller.toml has the iq_floor row at 0.643 µA (85 % of the predicted 0.756 µA). The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs and open_tail_mirror_iq by iq_floor, which read 0.256 µA at ss_cold and failed at two corners. The floating gate went towards vdd, so the current fell.
    * - R9
      - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
      - medium
