@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of the design review of the first plan, with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. The cases from the second review of the plan follow as C1 and C2.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2.
 
 .. list-table::
    :header-rows: 1

@@ -243,6 +243,11 @@ def test_tracking_ends_follow_shift_at_inp(tmp_path, record_property, shift_mv):
         record_property(f"{name}_change", change)
         assert change == pytest.approx(shift_mv, rel=0.02), name
 
+    # With -2 mV the error is negative over the whole sweep, so a largest signed error
+    # in place of the largest magnitude would read negative here.
+    ends = [abs(figure(moved, name)) for name in ("err_lo_mv", "err_hi_mv")]
+    assert figure(moved, "err_mv") == pytest.approx(max(ends), rel=0.02)
+
 
 def test_track_figures_match_own_reading(tmp_path, record_property):
     track = bench("track")

@@ -33,4 +33,4 @@ No bench was found wrong. Note that vn_uv, at 214 uV, is above the 150 uV stretc
 
 The probe check runs twice because with only a MOS gate on inn, almost none of the injected current flows into the inn side. The current ratio then barely moves T, and a wrong sign there would still pass the plain comparison. With a second cload on inn, the current half counts. Copies of the loop bench with `into_inn` negated, or with -2 in place of +2 in the denominator of `loop_gain`, fail the loaded case and pass the plain one.
 
-The ±2 mV shifts move both ends of the track bench by the same amount, so they cannot tell err_lo_mv from err_hi_mv. The op runs at vin_lo and vin_hi do, because the two ends differ by 38 uV and the tolerance is 5 uV. The track error is positive across the whole sweep at tt, so a `meas max` of the signed error would give the same err_mv as the magnitude does, and this file would not notice that mistake.
+The ±2 mV shifts move both ends of the track bench by the same amount, so they cannot tell err_lo_mv from err_hi_mv. The op runs at vin_lo and vin_hi do, because the two ends differ by 38 uV and the tolerance is 5 uV. The track error is positive across the whole sweep at tt, so in the plain run a `meas max` of the signed error would give the same err_mv as the magnitude does. With -2 mV in series with inp the error is negative everywhere, and test_tracking_ends_follow_shift_at_inp then requires err_mv to equal the larger magnitude of the two ends within 2 %. A copy of the track bench with the signed maximum fails that case.
