@@ -1,7 +1,9 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import benches, netlist
@@ -22,15 +24,21 @@ def write_netlist(design, folder):
 def write_layout(design, folder):
     path = Path(folder) / f"{design.cell}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
+    path.unlink(missing_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit / "libs.tech/klayout"))
     command = ["klayout", "-zz", "-r", str(GENERATOR), "-rd", f"design={design.path}", "-rd", f"out={path}"]
-    try:
-        done = subprocess.run(command, env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise DesignError("klayout is not on PATH") from None
-    if done.returncode != 0 or not path.is_file():
-        raise DesignError(f"the layout generator failed for {design.path}:\n{(done.stdout + done.stderr).strip()[-2000:]}")
+
+    # The kit's PCell library writes fixed file names into the temporary folder while it loads,
+    # and KLayout still exits 0 when two loads collide, so each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="bowbuffer-klayout-") as scratch:
+        environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit / "libs.tech/klayout"), TMPDIR=scratch)
+        try:
+            done = subprocess.run(command, env=environment, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise DesignError("klayout is not on PATH") from None
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or not path.is_file() or re.search(r"(?m)^ERROR\b", output):
+        raise DesignError(f"the layout generator failed for {design.path}:\n{output.strip()[-2000:]}")
     return [path]
 
 

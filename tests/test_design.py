@@ -80,3 +80,19 @@ def test_committed_benches_are_the_generated_ones(tmp_path, monkeypatch):
     written = benches.write_all(design.load(Path("designs/trim_2p_miller.json")), tmp_path)
     for path in written:
         assert (ROOT / "benches" / path.name).read_text() == path.read_text()
+
+
+def test_layout_run_that_prints_an_error_fails(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from bowbuffer_sizer import cli
+
+    def quiet_failure(command, **options):
+        # KLayout exits 0 when the kit's PCell library fails to load, and writes no layout.
+        return SimpleNamespace(returncode=0, stdout="ERROR: FileNotFoundError: bondpad_code_pre.py\n", stderr="")
+
+    monkeypatch.setattr(cli.subprocess, "run", quiet_failure)
+    (tmp_path / "trim_2p_miller.gds").write_text("left over from an earlier run")
+    with pytest.raises(design.DesignError, match="layout generator failed"):
+        cli.write_layout(design.load(GOOD), tmp_path)
+    assert not (tmp_path / "trim_2p_miller.gds").exists()
