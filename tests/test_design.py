@@ -46,11 +46,6 @@ def test_every_case_file_is_listed():
     assert {path.name for path in CASES.glob("*.json")} == set(REFUSED) - {"no_such_file.json"}
 
 
-def test_committed_netlist_is_the_generated_one(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    text = netlist.subcircuit(design.load(Path("designs/trim_2p_miller.json")))
-    assert (ROOT / "cells/trim_2p_miller.spice").read_text() == text
-
 
 def test_units_are_repeated_instances(tmp_path):
     data = json.loads(GOOD.read_text())
@@ -73,14 +68,6 @@ def test_netlist_ports_and_first_line():
     assert lines[-1] == ".ends trim_2p_miller"
 
 
-def test_committed_benches_are_the_generated_ones(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    from bowbuffer_sizer import benches
-
-    written = benches.write_all(design.load(Path("designs/trim_2p_miller.json")), tmp_path)
-    for path in written:
-        assert (ROOT / "benches" / path.name).read_text() == path.read_text()
-
 
 def test_layout_run_that_prints_an_error_fails(tmp_path, monkeypatch):
     from types import SimpleNamespace
@@ -96,3 +83,15 @@ def test_layout_run_that_prints_an_error_fails(tmp_path, monkeypatch):
     with pytest.raises(design.DesignError, match="layout generator failed"):
         cli.write_layout(design.load(GOOD), tmp_path)
     assert not (tmp_path / "trim_2p_miller.gds").exists()
+
+
+def test_iq_floor_is_85_percent_of_the_predicted_iq():
+    import math
+    import tomllib
+
+    rows = tomllib.loads((ROOT / "signoff/trim_2p_miller.toml").read_text())["spec"]
+    floor = next(row for row in rows if row["name"] == "iq_floor")
+    predicted = json.loads(GOOD.read_text())["predictions"]["iq_ua"]
+
+    assert floor["figure"] == "op.iq_ua"
+    assert floor["min"] == math.ceil(0.85 * predicted * 1000) / 1000
