@@ -3,11 +3,22 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DESIGNS := trim_2p_miller
+SPECS := specs/trim_2p.toml specs/trim_5p.toml
 SIZER := $(PYTHON) -m bowbuffer_sizer
+TABLES := build/tables/built
 
-.PHONY: all views layout signoff test unit clean $(DESIGNS)
+.PHONY: all tables plots views layout signoff test unit clean $(DESIGNS)
 
 all: $(DESIGNS)
+
+tables: $(TABLES)
+
+$(TABLES): bowbuffer_sizer/tables.py bowbuffer_sizer/simulate.py $(SPECS)
+	$(SIZER) tables $(SPECS)
+	touch $@
+
+plots: $(TABLES)
+	$(SIZER) plots
 
 # Committed views are rebuilt into build/views, and signoff's [[rebuilt]] compares the two.
 views:
@@ -22,7 +33,7 @@ $(DESIGNS): views layout
 
 signoff: $(DESIGNS)
 
-unit:
+unit: $(TABLES)
 	$(PYTHON) -m pytest -q
 
 test: unit signoff

@@ -6,8 +6,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, netlist
+from . import benches, netlist, tables
 from .design import DesignError, load
+from .simulate import SimulationError
+from .spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = Path(__file__).resolve().parent / "layout" / "generator.py"
@@ -42,9 +44,47 @@ def write_layout(design, folder):
     return [path]
 
 
+def build_tables(args):
+    written, runs, seconds, jobs = tables.build(args.specifications, args.out, args.jobs)
+    for path in written:
+        print(f"wrote {path}")
+    print(f"tables: {runs} ngspice runs for {len(written)} tables in {seconds:.1f} s of wall time on {jobs} workers")
+    return 0
+
+
+def draw_plots(args):
+    # matplotlib is needed by this command alone, and loading it slows every other command by half a second.
+    from . import plots
+
+    for path in plots.draw_all(args.tables, args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def build_views(args):
+    design = load(args.design)
+    written = []
+    if args.command in ("netlist", "build"):
+        written += write_netlist(design, args.cells)
+    if args.command in ("benches", "build"):
+        written += benches.write_all(design, args.benches)
+    if args.command in ("layout", "build"):
+        written += write_layout(design, args.gds)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bowbuffer-sizer", description="Netlist, benches and layout of a buffer design point.")
+    parser = argparse.ArgumentParser(prog="bowbuffer-sizer", description="Device tables, and the netlist, benches and layout of a buffer design point.")
     commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("tables", help="sweep both devices at every condition of the specifications")
+    command.add_argument("specifications", nargs="+", help="specification files, such as specs/trim_2p.toml")
+    command.add_argument("--out", default="build/tables", help="folder of the tables (default build/tables)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    command = commands.add_parser("plots", help="draw gm/ID, intrinsic gain and fT of both devices from the tables")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
+    command.add_argument("--out", default="doc/tables", help="folder of the figures (default doc/tables)")
     for name, about in (("netlist", "write the cell's subcircuit"), ("benches", "write the bench decks"),
                         ("layout", "draw the GDS with KLayout"), ("build", "netlist, benches and layout")):
         command = commands.add_parser(name, help=about)
@@ -55,20 +95,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        design = load(args.design)
-        written = []
-        if args.command in ("netlist", "build"):
-            written += write_netlist(design, args.cells)
-        if args.command in ("benches", "build"):
-            written += benches.write_all(design, args.benches)
-        if args.command in ("layout", "build"):
-            written += write_layout(design, args.gds)
-    except DesignError as error:
+        if args.command == "tables":
+            return build_tables(args)
+        if args.command == "plots":
+            return draw_plots(args)
+        return build_views(args)
+    except (DesignError, SpecError, SimulationError, tables.TableError) as error:
         print(f"bowbuffer-sizer: {error}", file=sys.stderr)
         return 2
-    for path in written:
-        print(f"wrote {path}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -36,28 +37,53 @@ def header(corner, mismatch_seed=None, options=""):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, corner, folder, netlists=(), mismatch_seed=None, options="", timeout_count=None):
-    """Run one deck body at one corner in its own folder, and return {name: value} of what it printed."""
+def prepare(folder):
+    """Make a run folder with the kit's .spiceinit, held to one ngspice thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = kit_root() / "libs.tech/ngspice/.spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as stream:
         stream.write("\nset num_threads=1\n")
+    return folder
 
+
+def ngspice(folder, deck="deck.sp"):
+    """Run a deck in batch mode in its folder, keep the log beside it and return the printed output."""
+    folder = Path(folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    log = done.stdout + done.stderr
+    (folder / Path(deck).with_suffix(".log").name).write_text(log)
+    if done.returncode != 0 or _ERROR.search(log):
+        found = _ERROR.search(log)
+        raise SimulationError(f"ngspice failed in {folder}: {found.group(0) if found else f'exit code {done.returncode}'}")
+    return done.stdout
+
+
+def run(deck_text, corner, folder, netlists=(), mismatch_seed=None, options="", timeout_count=None):
+    """Run one deck body at one corner in its own folder, and return {name: value} of what it printed."""
+    folder = prepare(folder)
     title, body = deck_text.split("\n", 1)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
     includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
     (folder / "deck.sp").write_text(f"{title}\n{header(corner, mismatch_seed, options)}{includes}{body}\n.end\n")
 
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    if done.returncode != 0 or _ERROR.search(log):
-        found = _ERROR.search(log)
-        raise SimulationError(f"ngspice failed in {folder}: {found.group(0) if found else f'exit code {done.returncode}'}")
-    return {name.lower(): float(value) for name, value in _VALUE.findall(done.stdout)}
+    return printed_values(ngspice(folder))
+
+
+def printed_values(text):
+    return {name.lower(): float(value) for name, value in _VALUE.findall(text)}
+
+
+def figure(values, name):
+    """A printed figure by name; a missing or non-finite one is an error, never a zero."""
+    if name not in values:
+        raise SimulationError(f"the deck printed no {name}; it printed {', '.join(sorted(values)) or 'nothing'}")
+    value = values[name]
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is {value}")
+    return value

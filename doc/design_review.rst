@@ -21,7 +21,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - In weak inversion a wrong width leaves gm and gds where they were and moves VGS by only n·UT·ln 2, so a swapped table was not proven to be caught.
      - high
      - Each device is compared by VGS at its own VSB within ±8 mV and by Cgg within ±20 %, and the tables are looked up by current density in weak inversion.
-     - Not built yet. The tables, the prediction test and the swapped_tables fault belong to the sizer (sizer:tables, sizer:predictions, faults:swapped_tables).
+     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm (doc/tables.md). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The per-device VGS and Cgg comparison, the prediction test and the swapped_tables fault are not built yet (sizer:predictions, faults:swapped_tables).
    * - R3
      - A 0.15 mV floor on tracking hides a factor of 2 for every normal prediction, and a magnitude hides a swapped sign.
      - medium

@@ -35,15 +35,6 @@ def simulate_deck(text, folder, netlists=(NETLIST,)):
     return simulate.run(text, TT, folder, netlists=[str(path) for path in netlists])
 
 
-def figure(values, name):
-    if name not in values:
-        raise AssertionError(f"the deck printed no {name}; it printed {sorted(values)}")
-    value = values[name]
-    if not math.isfinite(value):
-        raise AssertionError(f"{name} is {value}")
-    return value
-
-
 def table(path):
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     names, rows = lines[0], [[float(cell) for cell in line] for line in lines[1:]]
@@ -130,8 +121,8 @@ def test_iq_equals_sum_of_vdd_branches(tmp_path, record_property):
     deck = edit(bench("op"), "print iq_ua\n", "print iq_ua\n" + prints)
     values = simulate_deck(deck, tmp_path / "op", netlists=[tmp_path / "probed.spice"])
 
-    currents = {name: figure(values, f"branch_{name}") for name in branches}
-    iq = figure(values, "iq_ua")
+    currents = {name: simulate.figure(values, f"branch_{name}") for name in branches}
+    iq = simulate.figure(values, "iq_ua")
     for name in sources:
         record_property(name, currents[name])
     record_property("iq_ua", iq)
@@ -148,7 +139,7 @@ def test_iq_matches_unit_arithmetic(tmp_path, record_property):
     units = sum((device.w * device.units / device.l) / (diode.w * diode.units / diode.l) for device in sources)
     expected_ua = design.raw["currents_na"]["reference"] * units / 1000
 
-    iq = figure(simulate_deck(bench("op"), tmp_path / "op"), "iq_ua")
+    iq = simulate.figure(simulate_deck(bench("op"), tmp_path / "op"), "iq_ua")
     record_property("units", units)
     record_property("expected_ua", expected_ua)
     record_property("iq_ua", iq)
@@ -167,7 +158,7 @@ def test_probe_gain_predicts_closed_loop(tmp_path, record_property, inn_load):
         loop = edit(loop, "vprobe inn out", "cinn inn 0 {cload}\nvprobe inn out")
 
     # Probe's T as the bench forms it
-    figure(simulate_deck(probe_deck(loop), tmp_path / "probe"), "pm_deg")
+    simulate.figure(simulate_deck(probe_deck(loop), tmp_path / "probe"), "pm_deg")
     frequencies, gain = complex_table(tmp_path / "probe" / "probe.txt", "probe_re", "probe_im")
     predicted = [value / (1 + value) for value in gain]
 
@@ -198,7 +189,7 @@ def test_probe_gain_predicts_closed_loop(tmp_path, record_property, inn_load):
 
 def test_ugb_and_pm_match_probe_gain(tmp_path, record_property):
     values = simulate_deck(probe_deck(bench("loop")), tmp_path / "loop")
-    gain_db, ugb_khz, pm_deg = figure(values, "gain_db"), figure(values, "ugb_khz"), figure(values, "pm_deg")
+    gain_db, ugb_khz, pm_deg = simulate.figure(values, "gain_db"), simulate.figure(values, "ugb_khz"), simulate.figure(values, "pm_deg")
 
     # Gain at 0.1 Hz
     frequencies, gain = complex_table(tmp_path / "loop" / "probe.txt", "probe_re", "probe_im")
@@ -226,8 +217,8 @@ def test_ugb_and_pm_match_probe_gain(tmp_path, record_property):
 
 @SHIFTS_MV
 def test_offset_follows_shift_at_inp(tmp_path, record_property, shift_mv):
-    plain = figure(simulate_deck(bench("offset"), tmp_path / "plain"), "vos_mv")
-    moved = figure(simulate_deck(shifted(bench("offset"), shift_mv), tmp_path / "shifted"), "vos_mv")
+    plain = simulate.figure(simulate_deck(bench("offset"), tmp_path / "plain"), "vos_mv")
+    moved = simulate.figure(simulate_deck(shifted(bench("offset"), shift_mv), tmp_path / "shifted"), "vos_mv")
     record_property("vos_mv", plain)
     record_property("change_mv", moved - plain)
     assert moved - plain == pytest.approx(shift_mv, rel=0.02)
@@ -238,15 +229,15 @@ def test_tracking_ends_follow_shift_at_inp(tmp_path, record_property, shift_mv):
     plain = simulate_deck(bench("track"), tmp_path / "plain")
     moved = simulate_deck(shifted(bench("track"), shift_mv), tmp_path / "shifted")
     for name in ("err_lo_mv", "err_hi_mv"):
-        change = figure(moved, name) - figure(plain, name)
-        record_property(name, figure(plain, name))
+        change = simulate.figure(moved, name) - simulate.figure(plain, name)
+        record_property(name, simulate.figure(plain, name))
         record_property(f"{name}_change", change)
         assert change == pytest.approx(shift_mv, rel=0.02), name
 
     # With -2 mV the error is negative over the whole sweep, so a largest signed error
     # in place of the largest magnitude would read negative here.
-    ends = [abs(figure(moved, name)) for name in ("err_lo_mv", "err_hi_mv")]
-    assert figure(moved, "err_mv") == pytest.approx(max(ends), rel=0.02)
+    ends = [abs(simulate.figure(moved, name)) for name in ("err_lo_mv", "err_hi_mv")]
+    assert simulate.figure(moved, "err_mv") == pytest.approx(max(ends), rel=0.02)
 
 
 def test_track_figures_match_own_reading(tmp_path, record_property):
@@ -257,9 +248,9 @@ def test_track_figures_match_own_reading(tmp_path, record_property):
     # Largest error over the sweep
     columns = table(tmp_path / "track" / "sweep.txt")
     largest_mv = max(abs(vout - vin) * 1000 for vout, vin in zip(columns["vout_v"], columns["vin_v"]))
-    record_property("err_mv", figure(values, "err_mv"))
+    record_property("err_mv", simulate.figure(values, "err_mv"))
     record_property("own_err_mv", largest_mv)
-    assert figure(values, "err_mv") == pytest.approx(largest_mv, rel=0.01)
+    assert simulate.figure(values, "err_mv") == pytest.approx(largest_mv, rel=0.01)
 
     # Each end from an op at that input
     # The op decks take the track bench's .options line, so both solve to the same tolerances.
@@ -267,15 +258,15 @@ def test_track_figures_match_own_reading(tmp_path, record_property):
     for name, level in (("err_lo_mv", "vin_lo"), ("err_hi_mv", "vin_hi")):
         deck = edit(bench("offset"), "vinput inp 0 {vcm}", f"vinput inp 0 {{{level}}}")
         deck = edit(deck, "\nvsupply", f"\n{options}vsupply")
-        end_mv = figure(simulate_deck(deck, tmp_path / level), "vos_mv")
-        record_property(name, figure(values, name))
+        end_mv = simulate.figure(simulate_deck(deck, tmp_path / level), "vos_mv")
+        record_property(name, simulate.figure(values, name))
         record_property(f"op_{name}", end_mv)
-        assert figure(values, name) == pytest.approx(end_mv, abs=0.005), name
+        assert simulate.figure(values, name) == pytest.approx(end_mv, abs=0.005), name
 
 
 def test_noise_total_matches_spectrum(tmp_path, record_property):
     deck = edit(bench("noise"), "print vn_uv\n", "print vn_uv\nsetplot noise1\n" + write_table(["onoise_spectrum"], "spectrum.txt"))
-    vn_uv = figure(simulate_deck(deck, tmp_path / "noise"), "vn_uv")
+    vn_uv = simulate.figure(simulate_deck(deck, tmp_path / "noise"), "vn_uv")
     columns = table(tmp_path / "noise" / "spectrum.txt")
     frequencies, density = columns["frequency"], columns["onoise_spectrum"]
     assert frequencies[0] == pytest.approx(1) and frequencies[-1] == pytest.approx(1e7)

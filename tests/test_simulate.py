@@ -42,3 +42,18 @@ def test_ngspice_error_fails(tmp_path):
     deck = "* broken\nvsource a 0 1\nxmissing a 0 no_such_subcircuit\n.control\nop\n.endc\n.end\n"
     with pytest.raises(simulate.SimulationError):
         simulate.run(deck, spec.corner(ROOT / "specs/trim_2p.toml", "tt"), tmp_path)
+
+
+def test_figure_is_read_by_name():
+    assert simulate.figure({"gain_db": 61.5, "pm_deg": 58.0}, "pm_deg") == 58.0
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"gain_db": 61.5}, "printed no pm_deg; it printed gain_db"),
+    ({}, "printed no pm_deg; it printed nothing"),
+    ({"pm_deg": float("nan")}, "pm_deg is nan"),
+    ({"pm_deg": float("inf")}, "pm_deg is inf"),
+])
+def test_missing_or_unfinished_figure_fails(values, words):
+    with pytest.raises(simulate.SimulationError, match=words):
+        simulate.figure(values, "pm_deg")

@@ -9,7 +9,7 @@ On a fresh machine of the chip kind, from the repository's root:
     bash tools/setup.sh
     make test
 
-The first command installs the Debian packages that may be missing and the Python environment in .venv. The second runs the unit tests, rebuilds every netlist, bench and layout from its design point, and runs the sign-off on each configuration. `make` alone builds and signs off the designs without the unit tests.
+The first command installs the Debian packages that may be missing and the Python environment in .venv. The second builds the device tables, runs the unit tests, rebuilds every netlist, bench and layout from its design point, and runs the sign-off on each configuration. `make` alone builds and signs off the designs without the tables and the unit tests.
 
 The tools come with the machine image and are not installed by the project: ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`.
 
@@ -21,6 +21,8 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 
 | Command | What it does |
 |---|---|
+| `python3 -m bowbuffer_sizer tables SPEC [SPEC ...]` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specifications into build/tables (`make tables`) |
+| `python3 -m bowbuffer_sizer plots` | draws gm/ID, gm/gds and fT of both devices from the tables into doc/tables (`make plots`) |
 | `python3 -m bowbuffer_sizer netlist DESIGN` | writes cells/CELL.spice from a design point |
 | `python3 -m bowbuffer_sizer benches DESIGN` | writes the bench decks benches/CELL_*.sp |
 | `python3 -m bowbuffer_sizer layout DESIGN` | draws build/gds/CELL.gds with KLayout and the kit's SG13_dev PCells |
@@ -39,4 +41,4 @@ A design point is a JSON file in designs/. The netlist, the benches and the layo
 | cells/, benches/ | generated netlists and bench decks, committed |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest cases, tests/cases (written here) and tests/fixtures (taken from elsewhere) |
-| doc/ | design notes and the review table |
+| doc/ | design notes, the review table, and the device tables' description and figures |
