@@ -197,7 +197,7 @@ def test_weak_inversion_gm_id_lies_between_slope_factor_bounds(model, process, t
 
 @pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
 def test_pmos_table_is_not_the_nmos_table(temp):
-    # 25 nA in a 2/2 device, as in the bias diode check of the plan
+    # A 2/2 diode at 25 nA
     density = 25e-9 / 2.0
     nmos = table("sg13_lv_nmos", "tt", temp).lookup(2.0, vds=0.4, finger_width=2.0, density=density)
     pmos = table("sg13_lv_pmos", "tt", temp).lookup(2.0, vds=0.4, finger_width=2.0, density=density)
@@ -269,6 +269,7 @@ def test_edge_capacitance_is_shared_by_the_fingers(model):
     for quantity in ("cgg", "cgd"):
         edge = device.data[f"{quantity}_edge"][tables.FINGER_WIDTHS.index(1.0), tables.LENGTHS.index(0.5)]
         assert getattr(one, quantity) - getattr(four, quantity) == pytest.approx(0.75 * edge, rel=1e-6)
+        print(f"{model}: a one-finger {quantity} overstates a four-finger device by {getattr(one, quantity) / getattr(four, quantity) - 1:.1%}")
 
 
 def test_density_and_gm_id_lookups_agree():
