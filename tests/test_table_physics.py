@@ -214,3 +214,32 @@ def test_small_signal_quantities_are_derivatives(tmp_path, record_property, mode
     comparison.relative("cgg", point.cgg * finger, simulate.figure(values, "cgg"), 0.03)
     comparison.relative("cgd", point.cgd * finger, simulate.figure(values, "cgd"), 0.05)
     comparison.check()
+
+
+# In weak inversion PSP puts vdss at about 4 UT, while DIBL keeps the NMOS current bending up to
+# 0.4 V and the PMOS knee sits nearer 3 UT. Headroom in weak inversion must not rest on vdsat alone.
+WEAK_KNEE = pytest.mark.xfail(strict=True, reason="vdsat misses the knee of the output curve in weak inversion")
+
+
+@pytest.mark.parametrize("model, vgs", [
+    ("sg13_lv_nmos", 0.6), ("sg13_lv_nmos", 0.9), ("sg13_lv_pmos", 0.6), ("sg13_lv_pmos", 0.9),
+    pytest.param("sg13_lv_nmos", 0.15, marks=WEAK_KNEE), pytest.param("sg13_lv_pmos", 0.15, marks=WEAK_KNEE),
+])
+def test_vdsat_marks_the_knee_of_the_output_curve(tmp_path, record_property, model, vgs):
+    length, finger, vsb = 2.0, 1.0, 0.0
+    point = load(model).curve(length, 0.6, vsb, finger).at_vgs(vgs)
+    polarity = sign(model)
+
+    # The knee is where the current reaches 95 % of the saturation line through 0.9 and 1.2 V.
+    control = [
+        f"dc vdrain 0 {polarity * 1.2:g} {polarity * 0.001:g}",
+        f"let current = {-polarity} * i(vdrain)",
+        "let line = current[900] + (abs(v(drain)) - 0.9) * (current[1200] - current[900]) / 0.3",
+        "let share = current / line",
+        "meas dc knee when share=0.95 cross=1",
+    ]
+    values = run(tmp_path / "knee", deck(model, vgs, 0.6, vsb, finger, length, 1, control))
+
+    comparison = Comparison(record_property)
+    comparison.relative("vdsat", point.vdsat, abs(simulate.figure(values, "knee")), 0.25)
+    comparison.check()

@@ -47,7 +47,7 @@ The figures in doc/tables show gm/ID against current density, the intrinsic gain
 
 tests/test_tables.py checks the files and the lookups. Weak-inversion gm/ID must lie between 1/(1.7 UT) and 1/UT at every condition and length. At equal current density the PMOS VGS must exceed the NMOS VGS by more than 50 mV. Lookups just past each end of every axis fail, and missing, truncated and garbled files are refused.
 
-tests/test_table_physics.py compares the tables with direct simulations of one device at tt and 27 °C. The figures below come from running that file on the tables of commit 4979648.
+tests/test_table_physics.py compares the tables with direct simulations of one device at tt and 27 °C. The figures below come from running that file on the tables of commit 4979648. The vdsat check was added two commits later and was run on the same tables.
 
 | Check | Device | Table | Simulation | Error | Limit |
 |---|---|---|---|---|---|
@@ -65,8 +65,14 @@ tests/test_table_physics.py compares the tables with direct simulations of one d
 | | PMOS | 689.9 nS | 690.3 nS | −0.06 % | 3 % |
 | gmb against a ±5 mV difference in VSB | NMOS | 90.43 nS | 90.53 nS | −0.12 % | 5 % |
 | | PMOS | 110.6 nS | 110.7 nS | −0.06 % | 5 % |
+| vdsat against the knee of the output curve, VGS 0.9 V | NMOS | 520.5 mV | 458.4 mV | +13.6 % | 25 % |
+| | PMOS | 441.6 mV | 401.5 mV | +10.0 % | 25 % |
+| the same at VGS 0.15 V, weak inversion | NMOS | 108.0 mV | 440.2 mV | −75.5 % | 25 %, missed |
+| | PMOS | 101.9 mV | 72.1 mV | +41.2 % | 25 %, missed |
 
 fT from the simulation is f·|h21| at a tenth of the table's fT, on the 20 dB per decade slope. The unity crossing itself reads 7 to 8 % higher (2.196 GHz for the NMOS above), because near fT the drain transcapacitance adds to the drain current. The off-grid point lies between grid values on every axis (L 1.2 µm, finger 0.7 µm, VDS 0.5 V, VSB 0.25 V, 40 nA/µm), and there the current, gm, Cgg and vth agree within 2.6 % and 1 mV. The same file also compares gds, Cgg and Cgd with finite differences and AC gate currents at a grid point, all within 0.6 %.
+
+The knee of the output curve is taken where the drain current reaches 95 % of the saturation line through 0.9 and 1.2 V, at L 2 µm. In strong inversion vdsat lands within 14 % of it (at VGS 0.6 V the errors are +6.2 % and +8.8 %). In weak inversion PSP puts vdsat at about 4 UT, but DIBL keeps the NMOS current bending up to about 0.44 V, and the PMOS knee sits nearer 3 UT. Those two cases are kept as expected failures. A headroom check for a weakly inverted NMOS must therefore look at gds at its VDS and not at vdsat alone. vth is compared only with PSP's own operating-point output at the off-grid point, so that check covers the interpolation and not the meaning.
 
 ## Build time
 
