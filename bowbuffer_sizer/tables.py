@@ -247,7 +247,9 @@ def build(spec_paths, out_folder, jobs=None):
     """Sweep every model at every condition of the specifications and write one table file each."""
     out_folder = Path(out_folder)
     pairs = conditions(spec_paths)
-    jobs = jobs or len(os.sched_getaffinity(0))
+    jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
+    if jobs < 1:
+        raise TableError(f"jobs must be at least 1, not {jobs}")
     work = []
     for model in MODELS:
         for process, temp in pairs:

@@ -65,6 +65,16 @@ def test_missing_specification_is_refused(tmp_path):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("jobs", ["0", "-2"])
+def test_worker_count_below_one_is_refused(jobs, tmp_path):
+    out = tmp_path / "tables"
+    done = subprocess.run([sys.executable, "-m", "bowbuffer_sizer", "tables", str(SPECS[0]), "--out", str(out), "--jobs", jobs],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert f"jobs must be at least 1, not {jobs}" in done.stderr
+    assert not out.exists()
+
+
 def test_failed_sweep_names_its_run(tmp_path):
     with pytest.raises(simulate.SimulationError, match="ngspice failed in .*sweep"):
         tables._sweep(("sg13_lv_nmos", "xx", 27.0, 0.0, tmp_path / "sweep"))
