@@ -26,6 +26,7 @@ SOURCE_BULK = (0.0, 0.15, 0.3, 0.45, 0.6)
 DRAIN_SOURCE = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
 GATE_STEP = 0.01
 GATE_TOP = 1.2
+AXES = ("finger_width", "length", "source_bulk", "drain_source", "gate_source")
 
 # Quantities per point. Currents, transconductances and capacitances are per um of drawn width.
 # Cgg is the whole gate capacitance and Cgd includes the overlap, because PSP reports the
@@ -40,6 +41,7 @@ POSITIVE = ("id", "cgg")
 # does not depend on bias.
 EDGES = ("cgg_edge", "cgd_edge")
 EDGE_BIAS = 0.6
+EDGE_SAVED = ("cgg", "cgsol", "cgdol", "cgd")
 
 # Between grid points the current is interpolated in its logarithm and gm, gds and gmb as
 # shares of it, because those ratios are smooth where the currents span decades. A deep-off
@@ -66,8 +68,12 @@ def temperature_label(temp):
     return f"m{-temp:g}C" if temp < 0 else f"{temp:g}C"
 
 
+def condition_label(model, process, temp):
+    return f"{model}_{process}_{temperature_label(temp)}"
+
+
 def file_name(model, process, temp):
-    return f"{model}_{process}_{temperature_label(temp)}.npz"
+    return f"{condition_label(model, process, temp)}.npz"
 
 
 def conditions(spec_paths):
@@ -94,7 +100,7 @@ def _vector(model, instance, quantity):
     return f"@n.{instance}.n{model}[{quantity}]"
 
 
-def _polarity(model):
+def polarity(model):
     return -1 if model == "sg13_lv_pmos" else 1
 
 
@@ -105,7 +111,7 @@ def _deck_start(title, process, temp):
 
 def sweep_deck(model, process, temp, source_bulk):
     """One run: every finger width and length at one source-bulk voltage, a VGS sweep per VDS."""
-    sign = _polarity(model)
+    sign = polarity(model)
     lines = _deck_start(f"table sweep of {model} at mos_{process}, {temp:g} C, vsb {source_bulk:g} V", process, temp)
     lines += [
         "vgate gate 0 0",
@@ -128,7 +134,7 @@ def sweep_deck(model, process, temp, source_bulk):
 
 def edge_deck(model, process, temp):
     """An op of one and of two fingers of every finger width and length, for the edge capacitance."""
-    sign = _polarity(model)
+    sign = polarity(model)
     lines = _deck_start(f"edge capacitance of {model} at mos_{process}, {temp:g} C", process, temp)
     lines += [
         f"vgate gate 0 {sign * EDGE_BIAS:g}",
@@ -140,7 +146,7 @@ def edge_deck(model, process, temp):
             for fingers in (1, 2):
                 instance = f"{_instance(i, j)}f{fingers}"
                 lines.append(f"{instance} drain gate 0 0 {model} w={fingers * width:g}u l={length:g}u ng={fingers}")
-                saves.append(".save " + " ".join(_vector(model, instance, quantity) for quantity in ("cgg", "cgsol", "cgdol", "cgd")))
+                saves.append(".save " + " ".join(_vector(model, instance, quantity) for quantity in EDGE_SAVED))
     lines += saves
     lines += [".control", "op", "write edges.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -179,13 +185,20 @@ def read_raw(path):
     return plots
 
 
+def _plots(folder, text, raw):
+    """Run a deck in a fresh run folder and read the raw file it wrote, which is then deleted."""
+    folder = simulate.prepare(folder)
+    (folder / raw).unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(text)
+    simulate.ngspice(folder)
+    plots = read_raw(folder / raw)
+    (folder / raw).unlink()
+    return plots
+
+
 def _sweep(job):
     model, process, temp, source_bulk, folder = job
-    folder = simulate.prepare(folder)
-    (folder / "sweep.raw").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(sweep_deck(model, process, temp, source_bulk))
-    simulate.ngspice(folder)
-    plots = read_raw(folder / "sweep.raw")
+    plots = _plots(folder, sweep_deck(model, process, temp, source_bulk), "sweep.raw")
     if len(plots) != len(DRAIN_SOURCE):
         raise TableError(f"{folder}: {len(plots)} sweeps written, {len(DRAIN_SOURCE)} expected")
 
@@ -211,17 +224,12 @@ def _sweep(job):
                 for quantity in QUANTITIES:
                     scale = width if quantity in PER_WIDTH else 1.0
                     out[quantity][i, j, k, :] = values[quantity] / scale
-    (folder / "sweep.raw").unlink()
     return out
 
 
 def _edges(job):
     model, process, temp, folder = job
-    folder = simulate.prepare(folder)
-    (folder / "edges.raw").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(edge_deck(model, process, temp))
-    simulate.ngspice(folder)
-    plots = read_raw(folder / "edges.raw")
+    plots = _plots(folder, edge_deck(model, process, temp), "edges.raw")
     if len(plots) != 1:
         raise TableError(f"{folder}: {len(plots)} operating points written, one expected")
 
@@ -233,13 +241,12 @@ def _edges(job):
             for fingers in (1, 2):
                 instance = f"{_instance(i, j)}f{fingers}"
                 try:
-                    read = {quantity: float(plots[0][_vector(model, instance, quantity)][0]) for quantity in ("cgg", "cgsol", "cgdol", "cgd")}
+                    read = {quantity: float(plots[0][_vector(model, instance, quantity)][0]) for quantity in EDGE_SAVED}
                 except KeyError as error:
                     raise TableError(f"{folder}: the operating point lacks {error.args[0]}") from None
                 found[fingers] = (read["cgg"] + read["cgsol"] + read["cgdol"], read["cgd"] + read["cgdol"])
             out["cgg_edge"][i, j] = (2 * found[1][0] - found[2][0]) / width
             out["cgd_edge"][i, j] = (2 * found[1][1] - found[2][1]) / width
-    (folder / "edges.raw").unlink()
     return out
 
 
@@ -254,10 +261,10 @@ def build(spec_paths, out_folder, jobs=None):
     for model in MODELS:
         for process, temp in pairs:
             for source_bulk in SOURCE_BULK:
-                folder = out_folder / "runs" / f"{model}_{process}_{temperature_label(temp)}_vsb{source_bulk:g}"
+                folder = out_folder / "runs" / f"{condition_label(model, process, temp)}_vsb{source_bulk:g}"
                 work.append((model, process, temp, source_bulk, folder))
 
-    edge_work = [(model, process, temp, out_folder / "runs" / f"{model}_{process}_{temperature_label(temp)}_edges")
+    edge_work = [(model, process, temp, out_folder / "runs" / f"{condition_label(model, process, temp)}_edges")
                  for model in MODELS for process, temp in pairs]
 
     def assemble(condition, edges):
@@ -284,7 +291,7 @@ def build(spec_paths, out_folder, jobs=None):
 def save(path, model, process, temp, data):
     meta = {
         "format": FORMAT, "model": model, "process": process, "temp": temp,
-        "axes": ["finger_width", "length", "source_bulk", "drain_source", "gate_source"],
+        "axes": list(AXES),
         "generator": "bowbuffer_sizer.tables",
     }
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -292,8 +299,8 @@ def save(path, model, process, temp, data):
     with open(partial, "wb") as stream:
         np.savez_compressed(
             stream, meta=np.array(json.dumps(meta)),
-            finger_width=np.array(FINGER_WIDTHS), length=np.array(LENGTHS), source_bulk=np.array(SOURCE_BULK),
-            drain_source=np.array(DRAIN_SOURCE), gate_source=gate_axis(), **data,
+            **dict(zip(AXES, (np.array(FINGER_WIDTHS), np.array(LENGTHS), np.array(SOURCE_BULK), np.array(DRAIN_SOURCE), gate_axis()))),
+            **data,
         )
     os.replace(partial, path)
     return path
@@ -309,7 +316,7 @@ def load(path):
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
         raise TableError(f"{path}: not a readable table file ({type(error).__name__}: {error})") from None
 
-    missing = [key for key in ("meta", "finger_width", "length", "source_bulk", "drain_source", "gate_source", *QUANTITIES) if key not in contents]
+    missing = [key for key in ("meta", *AXES, *QUANTITIES) if key not in contents]
     if missing:
         raise TableError(f"{path}: the table lacks {', '.join(missing)}")
     try:
@@ -322,8 +329,8 @@ def load(path):
     if model not in MODELS or process not in PROCESSES:
         raise TableError(f"{path}: the table is for {model} at {process}, which the tables do not cover")
 
-    axes = [np.asarray(contents[name], dtype=float) for name in ("finger_width", "length", "source_bulk", "drain_source", "gate_source")]
-    for name, axis in zip(("finger_width", "length", "source_bulk", "drain_source", "gate_source"), axes):
+    axes = [np.asarray(contents[name], dtype=float) for name in AXES]
+    for name, axis in zip(AXES, axes):
         if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
             raise TableError(f"{path}: axis {name} is not a rising list of at least two values")
     shape = tuple(axis.size for axis in axes)

@@ -15,14 +15,10 @@ def load(model):
     return tables.load_for(TABLES, model, PROCESS, TEMP)
 
 
-def sign(model):
-    return -1 if model == "sg13_lv_pmos" else 1
-
-
 def deck(model, vgs, vds, vsb, width, length, fingers, control):
     """One device with its source at 0 and DC sources on gate, drain and bulk; control lines follow."""
     models = simulate.kit_root() / "libs.tech/ngspice/models"
-    polarity = sign(model)
+    polarity = tables.polarity(model)
     lines = [
         f"* {model} against its table",
         f".lib {models}/cornerMOSlv.lib mos_{PROCESS}",
@@ -48,7 +44,7 @@ def run(folder, text):
 
 def drain_current(model, name):
     """Magnitude of the current from source to drain, printed as name."""
-    return [f"let {name} = {-sign(model)} * i(vdrain)", f"print {name}"]
+    return [f"let {name} = {-tables.polarity(model)} * i(vdrain)", f"print {name}"]
 
 
 def gate_capacitance(name, frequency=1e6):
@@ -150,7 +146,7 @@ def test_off_grid_lookup_matches_device(tmp_path, record_property, model):
         assert all(abs(value - grid) > 1e-6 for grid in axis)
     point = load(model).lookup(length, vds, vsb, finger, density=density)
     target = density * finger
-    polarity = sign(model)
+    polarity = tables.polarity(model)
 
     # VGS for the target current, read off a 1 mV sweep around the table's VGS
     control = [
@@ -178,7 +174,7 @@ def test_off_grid_lookup_matches_device(tmp_path, record_property, model):
 def test_small_signal_quantities_are_derivatives(tmp_path, record_property, model):
     length, finger, vds, vsb, density = 2.0, 1.0, 0.6, 0.3, 25e-9
     point = load(model).lookup(length, vds, vsb, finger, density=density)
-    polarity = sign(model)
+    polarity = tables.polarity(model)
     steps = {
         "gate": ("vgate", point.vgs, 0.001, polarity),
         "drain": ("vdrain", vds, 0.005, polarity),
@@ -228,7 +224,7 @@ WEAK_KNEE = pytest.mark.xfail(strict=True, reason="vdsat misses the knee of the 
 def test_vdsat_marks_the_knee_of_the_output_curve(tmp_path, record_property, model, vgs):
     length, finger, vsb = 2.0, 1.0, 0.0
     point = load(model).curve(length, 0.6, vsb, finger).at_vgs(vgs)
-    polarity = sign(model)
+    polarity = tables.polarity(model)
 
     # The knee is where the current reaches 95 % of the saturation line through 0.9 and 1.2 V.
     control = [
