@@ -7,21 +7,26 @@ SPECS := specs/trim_2p.toml specs/trim_5p.toml
 SIZER := $(PYTHON) -m bowbuffer_sizer
 TABLES := build/tables/built
 
-.PHONY: all tables plots views layout signoff test unit clean $(DESIGNS)
+.PHONY: all tables plots designs views layout predictions signoff test unit clean $(DESIGNS)
 
 all: $(DESIGNS)
 
 tables: $(TABLES)
 
-$(TABLES): bowbuffer_sizer/tables.py bowbuffer_sizer/simulate.py $(SPECS)
+$(TABLES): bowbuffer_sizer/tables.py bowbuffer_sizer/noise.py bowbuffer_sizer/simulate.py $(SPECS)
 	$(SIZER) tables $(SPECS)
 	touch $@
 
 plots: $(TABLES)
 	$(SIZER) plots
 
-# Committed views are rebuilt into build/views, and signoff's [[rebuilt]] compares the two.
-views:
+# The committed design points are sized again into build/views, as are the netlists and benches made
+# from them, and signoff's [[rebuilt]] compares each with its committed copy.
+designs: $(TABLES)
+	$(SIZER) size specs/trim_2p.toml --topology miller
+
+views: $(TABLES)
+	$(SIZER) size specs/trim_2p.toml --topology miller --out build/views/designs
 	$(foreach design,$(DESIGNS),$(SIZER) netlist designs/$(design).json --cells build/views/cells &&) true
 	$(foreach design,$(DESIGNS),$(SIZER) benches designs/$(design).json --benches build/views/benches &&) true
 
@@ -36,7 +41,10 @@ signoff: $(DESIGNS)
 unit: $(TABLES)
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+predictions: $(TABLES)
+	$(SIZER) prediction-test specs/trim_2p.toml --topology miller
+
+test: unit predictions signoff
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -6,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, netlist, tables
+from . import benches, miller, netlist, noise, predictions, spec, tables
 from .design import DesignError, load
 from .simulate import SimulationError
 from .spec import SpecError
@@ -49,7 +50,61 @@ def build_tables(args):
     for path in written:
         print(f"wrote {path}")
     print(f"tables: {runs} ngspice runs for {len(written)} tables in {seconds:.1f} s of wall time on {jobs} workers")
+    written, runs, seconds, jobs = noise.build(args.specifications, args.out, args.jobs)
+    for path in written:
+        print(f"wrote {path}")
+    print(f"noise: {runs} ngspice runs for {len(written)} files in {seconds:.1f} s of wall time on {jobs} workers")
     return 0
+
+
+def design_text(data, command):
+    text = json.dumps({"generator": command, **data}, indent=2)
+    return "{" + text[1:].lstrip("\n ") + "\n"
+
+
+def size_design(args):
+    specification = spec.load(args.specification)
+    sizers = {"miller": miller.size}
+    jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
+    if jobs < 1:
+        raise SimulationError(f"jobs must be at least 1, not {jobs}")
+    with tempfile.TemporaryDirectory(prefix="bowbuffer-size-") as scratch:
+        data = sizers[args.topology](specification, args.tables, scratch, jobs)
+    command = f"python3 -m bowbuffer_sizer size {args.specification} --topology {args.topology}"
+    path = Path(args.out) / f"{data['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(design_text(data, command))
+    print(f"wrote {path}")
+    for name, row in data["rows"].items():
+        limit = " and ".join(f"{key} {row[key]:g}" for key in ("min", "max") if row[key] is not None)
+        state = "met" if row["met"] else ("missed (stretch)" if row["stretch"] else "MISSED")
+        where = f" at {row['corner']}" if row["corner"] else ""
+        print(f"{name:14} {row['figure']:16} predicted {row['predicted']:<10g}{where:12} limit {limit:14} {state}")
+    bound = data["predictions"]
+    print(f"iq bound {bound['iq_bound_ua']:g} uA, worst iq to bound {bound['iq_to_bound']:g}")
+    return 0
+
+
+def check_predictions(args):
+    return predictions.main(args.design, args.out, args.jobs)
+
+
+def prediction_test(args):
+    """Size afresh from the specification and compare the new design point's predictions with ngspice.
+    A sizer that cannot size from its tables fails the test as a missed prediction would."""
+    out = Path(args.out)
+    sizing = argparse.Namespace(specification=args.specification, topology=args.topology, out=out / "design",
+                                tables=args.tables, jobs=args.jobs)
+    try:
+        size_design(sizing)
+        cell = f"{Path(args.specification).stem}_{args.topology}"
+        status = predictions.main(out / "design" / f"{cell}.json", out / "runs", args.jobs)
+    except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError) as error:
+        print(f"prediction test failed: {error}")
+        return 1
+    if status != 0:
+        print("prediction test failed: a prediction is outside its tolerance")
+    return status
 
 
 def draw_plots(args):
@@ -85,6 +140,22 @@ def main(argv=None):
     command = commands.add_parser("plots", help="draw gm/ID, intrinsic gain and fT of both devices from the tables")
     command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
     command.add_argument("--out", default="doc/tables", help="folder of the figures (default doc/tables)")
+    command = commands.add_parser("size", help="size a buffer for a specification from the device tables")
+    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
+    command.add_argument("--topology", choices=("miller",), required=True)
+    command.add_argument("--out", default="designs", help="folder of the design point (default designs)")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    command = commands.add_parser("predictions", help="simulate a design point's schematic and compare it with its predictions")
+    command.add_argument("design", help="design point, such as designs/trim_2p_miller.json")
+    command.add_argument("--out", default="build/predictions", help="folder of the runs and the report (default build/predictions)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    command = commands.add_parser("prediction-test", help="size afresh and compare the predictions with the schematic benches")
+    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
+    command.add_argument("--topology", choices=("miller",), required=True)
+    command.add_argument("--out", default="build/predictions", help="folder of the design, runs and report (default build/predictions)")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     for name, about in (("netlist", "write the cell's subcircuit"), ("benches", "write the bench decks"),
                         ("layout", "draw the GDS with KLayout"), ("build", "netlist, benches and layout")):
         command = commands.add_parser(name, help=about)
@@ -99,8 +170,14 @@ def main(argv=None):
             return build_tables(args)
         if args.command == "plots":
             return draw_plots(args)
+        if args.command == "size":
+            return size_design(args)
+        if args.command == "predictions":
+            return check_predictions(args)
+        if args.command == "prediction-test":
+            return prediction_test(args)
         return build_views(args)
-    except (DesignError, SpecError, SimulationError, tables.TableError) as error:
+    except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError) as error:
         print(f"bowbuffer-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -46,7 +46,10 @@ EDGE_SAVED = ("cgg", "cgsol", "cgdol", "cgd")
 # Between grid points the current is interpolated in its logarithm and gm, gds and gmb as
 # shares of it, because those ratios are smooth where the currents span decades. A deep-off
 # short device at -40 C reports a slightly negative gm, so gm itself cannot go through a log.
+# Across the grid, gds goes through the logarithm of its share, because near the knee it falls
+# exponentially with VDS and a straight blend between 0.1 and 0.2 V read a diode's gds 20 % high.
 RATIOS = ("gm", "gds", "gmb")
+LOGARITHMIC = ("gds",)
 SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cgd", "vth", "vdss")
 
 # Above this share of its peak, gm/ID is too flat to fix the bias, so weak inversion is looked
@@ -481,7 +484,9 @@ class Table:
         current = self.data["id"][corners]
         values = {"id": np.exp(blend(np.log(current)))}
         for quantity in QUANTITIES:
-            if quantity in RATIOS:
+            if quantity in LOGARITHMIC:
+                values[quantity] = values["id"] * np.exp(blend(np.log(self.data[quantity][corners] / current)))
+            elif quantity in RATIOS:
                 values[quantity] = values["id"] * blend(self.data[quantity][corners] / current)
             elif quantity != "id":
                 values[quantity] = blend(self.data[quantity][corners])

@@ -143,7 +143,8 @@ def test_iq_matches_unit_arithmetic(tmp_path, record_property):
     record_property("units", units)
     record_property("expected_ua", expected_ua)
     record_property("iq_ua", iq)
-    assert units == pytest.approx(15)
+    currents = design.raw["currents_na"]
+    assert units == pytest.approx(sum(currents.values()) / currents["reference"])
     assert iq == pytest.approx(expected_ua, rel=0.05)
 
 

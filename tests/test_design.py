@@ -91,7 +91,7 @@ def test_iq_floor_is_85_percent_of_the_predicted_iq():
 
     rows = tomllib.loads((ROOT / "signoff/trim_2p_miller.toml").read_text())["spec"]
     floor = next(row for row in rows if row["name"] == "iq_floor")
-    predicted = json.loads(GOOD.read_text())["predictions"]["iq_ua"]
+    predicted = json.loads(GOOD.read_text())["predictions"]["corners"]["tt"]["figures"]["op.iq_ua"]
 
     assert floor["figure"] == "op.iq_ua"
     assert floor["min"] == math.ceil(0.85 * predicted * 1000) / 1000

@@ -40,3 +40,7 @@ def test_rz_times_gm6_at_most_one(corner_name, tmp_path):
     assert 1e-6 < gm6 < 1e-4
     assert 1e4 < rz < 1e6
     assert rz * gm6 <= 1.0, f"Rz {rz:.4g} ohm times gm6 {gm6:.4g} S is {rz * gm6:.3f} at {corner_name}"
+
+    predicted = point.raw["predictions"]["corners"][corner_name]["rz_gm6"]
+    print(f"{corner_name}: Rz gm6 {rz * gm6:.4f} simulated, {predicted:.4f} predicted")
+    assert predicted == pytest.approx(rz * gm6, rel=0.10)

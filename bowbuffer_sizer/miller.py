@@ -1,0 +1,814 @@
+import math
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from . import noise, passives, tables
+from .tables import TableError
+
+GRID_UM = 0.01
+
+# Kit mismatch, from sg13g2_moslv_mismatch.lib: threshold and mobility in V um and 1 um, width and length in um.
+MISMATCH = {
+    "sg13_lv_nmos": {"threshold": 0.0039, "mobility": 0.005, "width": 0.004, "length": 0.002},
+    "sg13_lv_pmos": {"threshold": 0.0022, "mobility": 0.0033, "width": 0.004, "length": 0.002},
+}
+
+# Bias leg and mirror ratios
+BIAS_FINGER_UM = 1.0
+BIAS_LENGTH_UM = 4.0
+TAIL_UNITS = (2, 3, 4)
+SECOND_STAGE_UNITS = tuple(range(6, 17))
+
+# Candidate geometries
+PAIR_FINGER_UM = (0.5, 1.0, 2.0)
+PAIR_LENGTH_UM = (1.0, 1.4, 2.0, 2.8, 4.0)
+PAIR_FINGERS = (1, 2, 3, 4)
+PAIR_UNITS = 2
+MIRROR_FINGER_UM = (0.3, 0.5, 1.0)
+MIRROR_LENGTH_UM = (5.6, 8.0, 10.0)
+MIRROR_FINGERS = (1, 2)
+SECOND_STAGE_LENGTH_UM = (2.0, 2.8, 4.0, 5.6)
+RESISTOR_WIDTH_UM = passives.RESISTOR_WIDTH
+
+# Margins that the schematic prediction keeps for extraction, sampling and prediction error
+UGB_MARGIN = 0.10
+PHASE_MARGIN_DEG = 2.5
+GAIN_MARGIN_DB = 1.0
+IQ_MARGIN = 0.02
+OFFSET_MARGIN = 1.30
+MIRROR_VARIANCE_SHARE = 0.5
+TRACKING_MARGIN = 0.7
+RZ_GM6 = 0.8
+
+# The loop crosses a little below gm1/Cc, and the second pole must sit near 1.7 times the crossing.
+CROSSING_SHARE = 0.9
+SECOND_POLE_RATIO = 1.7
+
+FREQUENCIES = np.logspace(-2, 8, 1001)
+
+# Fixed-point bias loops stop once a node moves by less than SETTLED_V, and fail after DIODE_STEPS.
+SETTLED_V = 1e-5
+DIODE_STEPS = 20
+
+# m6's width is searched within CENTRING_SPAN either side of the balanced width, in a fixed count of steps.
+CENTRING_SPAN = 3.0
+CENTRING_STEPS = 10
+
+# Corrections of Cc from the predicted crossing
+CAPACITOR_STEPS = 3
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    model: str
+    finger: float
+    length: float
+    fingers: int = 1
+    units: int = 1
+
+    @property
+    def width(self):
+        return round(self.finger * self.fingers, 6)
+
+    @property
+    def area(self):
+        return self.width * self.length * self.units
+
+
+@dataclass(frozen=True)
+class Sizes:
+    mb: Mos
+    m5: Mos
+    m7: Mos
+    m1: Mos
+    m2: Mos
+    m3: Mos
+    m4: Mos
+    m6: Mos
+    cc_side: float
+    rz_length: float
+
+    def mos(self):
+        return {name: getattr(self, name) for name in ("mb", "m5", "m7", "m1", "m2", "m3", "m4", "m6")}
+
+
+@dataclass(frozen=True)
+class Bias:
+    """One device at its bias: magnitudes per instance, with the table's values per um scaled to the instance."""
+    vgs: float
+    vds: float
+    vsb: float
+    id: float
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cgd: float
+    vdsat: float
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 2)
+
+
+# Table access
+
+class Corner:
+    def __init__(self, corner, folder, parts):
+        self.corner = corner
+        self.name = corner.name
+        self.nmos = tables.load_for(folder, "sg13_lv_nmos", corner.process, corner.temp)
+        self.pmos = tables.load_for(folder, "sg13_lv_pmos", corner.process, corner.temp)
+        self.noise = {model: noise.load_for(folder, model, corner.process, corner.temp) for model in tables.MODELS}
+        self.first_stages = {}
+        self.parts = parts
+        self.vdd = corner.vdd
+        self.temp = corner.temp
+
+    def table(self, device):
+        return self.nmos if device.model == "sg13_lv_nmos" else self.pmos
+
+    def curve(self, device, vds, vsb=0.0):
+        return self.table(device).curve(device.length, vds, vsb, device.finger, device.fingers)
+
+    def at_current(self, device, current, vds, vsb=0.0):
+        return self._bias(device, self.curve(device, vds, vsb).at_density(current / device.width), vds, vsb)
+
+    def at_gate(self, device, vgs, vds, vsb=0.0):
+        return self._bias(device, self.curve(device, vds, vsb).at_vgs(vgs), vds, vsb)
+
+    def diode(self, device, current, vsb=0.0):
+        vds = 0.4
+        for _ in range(DIODE_STEPS):
+            point = self.at_current(device, current, vds, vsb)
+            if abs(point.vgs - vds) < SETTLED_V:
+                return point
+            vds = point.vgs
+        raise SizingError(f"{device.model} diode at {self.name} does not settle at {current:.3g} A")
+
+    @staticmethod
+    def _bias(device, point, vds, vsb):
+        width = device.width
+        return Bias(point.vgs, vds, vsb, point.density * width, point.gm * width, point.gds * width,
+                    point.gmb * width, point.cgg * width, point.cgd * width, point.vdsat)
+
+
+# Operating point from the tables
+
+def first_stage(sizes, corner, vin, iref):
+    """Bias leg, tail, pair and mirror diode, with the tail's drain found by iteration. The result is
+    kept on the corner, because every second stage of a search shares it."""
+    key = (sizes.mb, sizes.m5, sizes.m1, sizes.m3, vin, iref)
+    if key not in corner.first_stages:
+        corner.first_stages[key] = _first_stage(sizes, corner, vin, iref)
+    devices, vtail = corner.first_stages[key]
+    return dict(devices), vtail
+
+
+def _first_stage(sizes, corner, vin, iref):
+    vdd = corner.vdd
+    mb = corner.diode(sizes.mb, iref)
+    vtail = vin + 0.3
+    for _ in range(DIODE_STEPS):
+        m5 = corner.at_gate(sizes.m5, mb.vgs, vdd - vtail)
+        half = m5.id / 2
+        m3 = corner.diode(sizes.m3, half)
+        m1 = corner.at_current(sizes.m1, half / sizes.m1.units, vtail - m3.vgs, vdd - vtail)
+        if abs(vin + m1.vgs - vtail) < SETTLED_V:
+            return {"mb": mb, "m5": m5, "m1": m1, "m3": m3}, vtail
+        vtail = vin + m1.vgs
+    raise SizingError(f"the tail voltage at {corner.name} does not settle")
+
+
+def operating_point(sizes, corner, vin, iref):
+    """Every device's bias in the buffer connection at input vin, and the signed error vout - vin."""
+    vdd = corner.vdd
+    vout = vin
+    devices, vtail = first_stage(sizes, corner, vin, iref)
+    m3 = devices["m3"]
+    half = devices["m5"].id / 2
+    m7 = corner.at_gate(sizes.m7, devices["mb"].vgs, vdd - vout)
+    m6 = corner.at_current(sizes.m6, m7.id, vout)
+    first = m6.vgs
+    m4 = corner.at_gate(sizes.m4, m3.vgs, first)
+    m2 = corner.at_current(sizes.m2, half / sizes.m2.units, vtail - first, vdd - vtail)
+
+    # The mirror output and the pair's drain see first instead of the diode voltage, and the pair
+    # makes up the difference in current with a differential input. Near the knee gds moves fast with
+    # VDS, so the current step is taken with the mean of gds at the two drain voltages.
+    units = sizes.m2.units
+    extra = ((m3.gds + m4.gds) / 2 + (devices["m1"].gds + m2.gds) / 2 * units) * (first - m3.vgs)
+    error = extra / ((devices["m1"].gm + m2.gm) / 2 * units)
+
+    devices.update({"m7": m7, "m2": m2, "m4": m4, "m6": m6})
+    nodes = {"bias": vdd - devices["mb"].vgs, "tail": vtail, "mirror": m3.vgs, "first": first, "out": vout}
+    return {name: devices[name] for name in sizes.mos()}, nodes, error
+
+
+# Small-signal loop
+
+NODES = ("tail", "mirror", "first", "zero", "out")
+
+
+def loop_gain(sizes, devices, corner, cload, cc=None, rz=None):
+    """T(f) of the buffer loop broken at the inn gate, from the devices' small-signal values."""
+    part = corner.parts
+    cc = part.capacitance(sizes.cc_side, sizes.cc_side) if cc is None else cc
+    rz = part.resistance(sizes.rz_length) if rz is None else rz
+    index = {name: number for number, name in enumerate(NODES)}
+    size = len(NODES)
+    conductance = np.zeros((size, size + 1))
+    capacitance = np.zeros((size, size + 1))
+    driven = size
+
+    def node(name):
+        if name == "inn":
+            return driven
+        return index.get(name)
+
+    def branch(matrix, a, b, value):
+        for one, other, sign in ((a, b, 1), (b, a, 1)):
+            if one is None or one == driven:
+                continue
+            matrix[one, one] += value * sign
+            if other is not None:
+                matrix[one, other] -= value * sign
+
+    def transconductance(d, a, b, value):
+        # Current value * (v(a) - v(b)) into the drain node d, out of the source.
+        for terminal, sign in ((d[0], 1), (d[1], -1)):
+            if terminal is None or terminal == driven:
+                continue
+            if a is not None:
+                conductance[terminal, a] += sign * value
+            if b is not None:
+                conductance[terminal, b] -= sign * value
+
+    def mos(bias, drain, gate, source, bulk, copies=1):
+        d, g, s, b = (node(name) for name in (drain, gate, source, bulk))
+        for _ in range(copies):
+            transconductance((d, s), g, s, bias.gm)
+            transconductance((d, s), b, s, bias.gmb)
+            branch(conductance, d, s, bias.gds)
+            branch(capacitance, g, d, bias.cgd)
+            branch(capacitance, g, s, bias.cgg - bias.cgd)
+
+    mos(devices["m1"], "mirror", "inn", "tail", None, sizes.m1.units)
+    mos(devices["m2"], "first", None, "tail", None, sizes.m2.units)
+    mos(devices["m5"], "tail", None, None, None)
+    mos(devices["m3"], "mirror", "mirror", None, None)
+    mos(devices["m4"], "first", "mirror", None, None)
+    mos(devices["m6"], "out", "first", None, None)
+    mos(devices["m7"], "out", None, None, None)
+    branch(conductance, index["first"], index["zero"], 1 / rz)
+    branch(capacitance, index["zero"], index["out"], cc)
+    branch(capacitance, index["out"], None, cload + devices["m1"].cgg * sizes.m1.units)
+
+    omega = 2j * math.pi * FREQUENCIES
+    matrix = conductance[:, :size][None] + omega[:, None, None] * capacitance[:, :size][None]
+    source = -(conductance[:, driven][None] + omega[:, None] * capacitance[:, driven][None])
+    voltages = np.linalg.solve(matrix, source[..., None])[..., 0]
+    return -voltages[:, index["out"]]
+
+
+def loop_figures(gain):
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    gain_db = float(np.interp(math.log10(0.1), np.log10(FREQUENCIES), 20 * np.log10(magnitude)))
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise SizingError("the loop gain does not cross unity inside 10 mHz to 100 MHz")
+    k = below[0]
+    share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    log_ugb = math.log10(FREQUENCIES[k - 1]) + share * (math.log10(FREQUENCIES[k]) - math.log10(FREQUENCIES[k - 1]))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return {"gain_db": gain_db, "ugb_khz": 10 ** log_ugb / 1e3, "pm_deg": float(180 + phase_at)}
+
+
+# Mismatch
+
+def _side_variances(device, bias_point, units):
+    """Threshold and current-factor variances of one side made of `units` instances."""
+    spread = MISMATCH[device.model]
+    area = device.width * device.length
+    threshold = spread["threshold"] ** 2 / area / units
+    current = (spread["mobility"] ** 2 / area + (spread["width"] / device.width) ** 2
+               + (spread["length"] / device.length) ** 2) / units
+    return threshold, current
+
+
+def offset_shares(sizes, devices):
+    """Offset variance in V^2 of the pair and of the load mirror, input-referred."""
+    pair, load = devices["m1"], devices["m3"]
+    gm_pair = pair.gm * sizes.m1.units
+    side = pair.id * sizes.m1.units
+    pair_threshold, pair_current = _side_variances(sizes.m1, pair, sizes.m1.units)
+    load_threshold, load_current = _side_variances(sizes.m3, load, 1)
+    pair_variance = 2 * (pair_threshold + (side / gm_pair) ** 2 * pair_current)
+    load_variance = 2 * ((load.gm / gm_pair) ** 2 * load_threshold + (side / gm_pair) ** 2 * load_current)
+    return pair_variance, load_variance
+
+
+# Predictions at one corner
+
+def predict_corner(sizes, corner, params):
+    iref = params["ibias"]
+    devices, nodes, _ = operating_point(sizes, corner, params["vcm"], iref)
+    errors = {}
+    for side in ("vin_lo", "vin_hi"):
+        errors[side] = operating_point(sizes, corner, params[side], iref)[2]
+    gain = loop_gain(sizes, devices, corner, params["cload"])
+    figures = loop_figures(gain)
+    pair_variance, load_variance = offset_shares(sizes, devices)
+    halved = loop_figures(loop_gain(sizes, devices, corner, params["cload"],
+                                    cc=corner.parts.capacitance(sizes.cc_side, sizes.cc_side) / 2))
+    quarter = replace(sizes, m1=_quarter(sizes.m1), m2=_quarter(sizes.m2))
+    quarter_devices = operating_point(quarter, corner, params["vcm"], iref)[0]
+    quarter_variance = sum(offset_shares(quarter, quarter_devices))
+
+    iq = iref + devices["m5"].id + devices["m7"].id
+    rz = corner.parts.resistance(sizes.rz_length)
+    return {
+        "figures": {
+            "op.iq_ua": iq * 1e6,
+            "loop.gain_db": figures["gain_db"],
+            "loop.ugb_khz": figures["ugb_khz"],
+            "loop.pm_deg": figures["pm_deg"],
+            "offset.vos_mv": math.sqrt(pair_variance + load_variance) * 1e3,
+            "track.err_lo_mv": errors["vin_lo"] * 1e3,
+            "track.err_hi_mv": errors["vin_hi"] * 1e3,
+            "track.err_mv": max(abs(errors["vin_lo"]), abs(errors["vin_hi"])) * 1e3,
+            "noise.vn_uv": output_noise(sizes, devices, corner, gain) * 1e6,
+        },
+        "devices": devices,
+        "nodes": nodes,
+        "offset_pair_mv": math.sqrt(pair_variance) * 1e3,
+        "offset_load_mv": math.sqrt(load_variance) * 1e3,
+        "offset_quarter_pair_mv": math.sqrt(quarter_variance) * 1e3,
+        "pm_halved_cc_deg": halved["pm_deg"],
+        "rz_ohms": rz,
+        "rz_gm6": rz * devices["m6"].gm,
+    }
+
+
+def _quarter(device):
+    fingers = max(1, device.fingers // 4)
+    return replace(device, finger=max(tables.FINGER_WIDTHS[0], snap(device.width / 4 / fingers)), fingers=fingers)
+
+
+
+# Sizing
+
+PARAMETERS = ("cload", "ibias", "vcm", "vin_lo", "vin_hi")
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: Corner
+    params: dict
+
+
+def _bias_device(model, fingers):
+    return Mos(model, BIAS_FINGER_UM, BIAS_LENGTH_UM, fingers)
+
+
+def _candidates_first_stage():
+    pairs = [Mos("sg13_lv_pmos", finger, length, fingers, PAIR_UNITS)
+             for finger in PAIR_FINGER_UM for length in PAIR_LENGTH_UM for fingers in PAIR_FINGERS]
+    mirrors = [Mos("sg13_lv_nmos", finger, length, fingers)
+               for finger in MIRROR_FINGER_UM for length in MIRROR_LENGTH_UM for fingers in MIRROR_FINGERS]
+    return sorted(pairs, key=lambda device: (device.area, -device.length)), sorted(mirrors, key=lambda device: (device.area, -device.length))
+
+
+def choose_first_stage(conditions, tail_units, offset_target):
+    """The mirror that gives the first stage the most gain at its worst corner among those whose offset
+    share can meet the rule, then the pair of least area that meets the offset target with it.
+
+    m4's drain sits at m6's gate, which the balance rule puts at the mirror diode's voltage, so the first
+    stage's gain is read with both mirror devices at the diode voltage. The pair and the mirror are
+    looked up apart, at the tail current and tail voltage of a reference pair, because each moves the
+    other's bias by little."""
+    P = "sg13_lv_pmos"
+    pairs, mirrors = _candidates_first_stage()
+    reference = Sizes(mb=_bias_device(P, 1), m5=_bias_device(P, tail_units), m7=_bias_device(P, 1),
+                      m1=Mos(P, 1.0, 2.0, 1, PAIR_UNITS), m2=Mos(P, 1.0, 2.0, 1, PAIR_UNITS),
+                      m3=mirrors[0], m4=mirrors[0], m6=mirrors[0], cc_side=1.0, rz_length=1.0)
+    references = []
+    for condition in conditions:
+        devices, vtail = first_stage(reference, condition.corner, condition.params["vcm"], condition.params["ibias"])
+        references.append((condition, devices["m5"].id / 2, vtail, devices["m1"]))
+
+    def stage(pair, mirror):
+        """Worst offset, worst mirror share and least gain over the corners, or None off the tables."""
+        totals, shares, gains = [], [], []
+        for condition, half, vtail, _ in references:
+            corner = condition.corner
+            try:
+                diode = corner.diode(mirror, half)
+                unit = corner.at_current(pair, half / pair.units, vtail - diode.vgs, corner.vdd - vtail)
+            except TableError:
+                return None
+            pair_variance, load_variance = offset_shares(replace(reference, m1=pair, m3=mirror), {"m1": unit, "m3": diode})
+            totals.append(math.sqrt(pair_variance + load_variance))
+            shares.append(load_variance / (pair_variance + load_variance))
+            gains.append(20 * math.log10(unit.gm * pair.units / (unit.gds * pair.units + diode.gds)))
+        return max(totals), max(shares), min(gains)
+
+    # The mirror alone may carry at most its share of the target variance.
+    ceiling = offset_target * math.sqrt(MIRROR_VARIANCE_SHARE)
+    best = None
+    for mirror in mirrors:
+        found = stage(reference.m1, mirror)
+        if found is None:
+            continue
+        total, share, gain = found
+        mirror_alone = total * math.sqrt(share)
+        if mirror_alone <= ceiling and (best is None or gain > best[0]):
+            best = (gain, mirror)
+    if best is None:
+        return None
+    mirror = best[1]
+
+    for pair in pairs:
+        found = stage(pair, mirror)
+        if found is not None and found[0] <= offset_target and found[1] <= MIRROR_VARIANCE_SHARE:
+            return pair, mirror
+    return None
+
+
+def second_stage(corner, mirror, length, current, vcm):
+    """m6 at the mirror diode's gate voltage, so that the first stage balances with no systematic offset
+    at the typical corner, in fingers of the mirror's width."""
+    diode = corner.diode(mirror, current["half"])
+    probe = Mos("sg13_lv_nmos", mirror.finger, length, 1)
+    width = current["second"] / corner.curve(probe, vcm).at_vgs(diode.vgs).density
+    return Mos("sg13_lv_nmos", mirror.finger, length, max(1, round(width / mirror.finger)))
+
+
+def centre_second_stage(sizes, conditions):
+    """m6's finger count that makes the worst tracking error over the corners least, by golden-section
+    search in ln W6 around the balanced width. m6 and the mirror differ in length, so their gate voltages
+    part over the corners, and a wider m6 lowers first, which starves m4 of drain voltage at the fast hot
+    corner. The fingers keep the mirror's width, because the narrow-width effect would otherwise move
+    m6's gate voltage by more than the tracking error can take."""
+    mirror = sizes.m3
+
+    def trial(log_width):
+        fingers = max(1, round(math.exp(log_width) / mirror.finger))
+        candidate = replace(sizes, m6=replace(sizes.m6, finger=mirror.finger, fingers=fingers))
+        try:
+            errors = [operating_point(candidate, condition.corner, condition.params[side], condition.params["ibias"])[2]
+                      for condition in conditions for side in ("vin_lo", "vin_hi")]
+        except (TableError, SizingError):
+            return math.inf, candidate
+        return max(abs(error) for error in errors), candidate
+
+    golden = (math.sqrt(5) - 1) / 2
+    low, high = math.log(sizes.m6.width / CENTRING_SPAN), math.log(sizes.m6.width * CENTRING_SPAN)
+    inner = high - golden * (high - low), low + golden * (high - low)
+    found = [trial(inner[0]), trial(inner[1])]
+    best = min(found + [trial(math.log(sizes.m6.width))], key=lambda entry: entry[0])
+    for _ in range(CENTRING_STEPS):
+        if found[0][0] <= found[1][0]:
+            high = inner[1]
+            inner = (high - golden * (high - low), inner[0])
+            found = [trial(inner[0]), found[0]]
+        else:
+            low = inner[0]
+            inner = (inner[1], low + golden * (high - low))
+            found = [found[1], trial(inner[1])]
+        best = min(found + [best], key=lambda entry: entry[0])
+    return best[1]
+
+
+def _capacitor_side(corner, capacitance):
+    # Solve a s^2 + 4 e s = C for the side of a square cap_cmim.
+    part = corner.parts
+    area, edge = part.farads_per_um2, part.farads_per_um
+    return (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area)
+
+
+def evaluate(sizes, conditions):
+    """Op points at vcm, vin_lo and vin_hi and the loop at every corner."""
+    found = {}
+    for condition in conditions:
+        corner, params = condition.corner, condition.params
+        devices, nodes, _ = operating_point(sizes, corner, params["vcm"], params["ibias"])
+        errors = [operating_point(sizes, corner, params[side], params["ibias"])[2] for side in ("vin_lo", "vin_hi")]
+        found[corner.name] = (devices, nodes, errors)
+    return found
+
+
+def loop_everywhere(sizes, conditions, biases):
+    return {condition.corner.name: loop_figures(loop_gain(sizes, biases[condition.corner.name][0], condition.corner,
+                                                          condition.params["cload"]))
+            for condition in conditions}
+
+
+def assemble(conditions, targets, tail_units, second_units, pair, mirror, length):
+    """A whole design from its unit counts, pair, mirror and second-stage length: m6 by the balance rule,
+    Cc from the slowest crossing and Rz from the largest gm6."""
+    P, N = "sg13_lv_pmos", "sg13_lv_nmos"
+    typical = next(condition for condition in conditions if condition.corner.corner.process == "tt")
+    sizes = Sizes(mb=_bias_device(P, 1), m5=_bias_device(P, tail_units), m7=_bias_device(P, second_units),
+                  m1=pair, m2=pair, m3=mirror, m4=mirror, m6=Mos(N, mirror.finger, length, 1),
+                  cc_side=20.0, rz_length=20.0)
+    corner, params = typical.corner, typical.params
+    bias = first_stage(sizes, corner, params["vcm"], params["ibias"])[0]
+    second = corner.at_gate(sizes.m7, bias["mb"].vgs, corner.vdd - params["vcm"]).id
+    sizes = replace(sizes, m6=second_stage(corner, mirror, length, {"half": bias["m5"].id / 2, "second": second}, params["vcm"]))
+    biases = evaluate(sizes, conditions)
+
+    sizes = centre_second_stage(sizes, conditions)
+    biases = evaluate(sizes, conditions)
+
+    # Cc from gm1 at the slowest corner: ugb is about CROSSING_SHARE gm1 / (2 pi Cc).
+    wanted = targets["ugb_khz"] * 1e3
+    capacitance = min(CROSSING_SHARE * biases[condition.corner.name][0]["m1"].gm * pair.units / (2 * math.pi * wanted)
+                      for condition in conditions)
+    side = max(_capacitor_side(condition.corner, capacitance) for condition in conditions)
+
+    # Rz from the largest gm6 over the corners, so that Rz gm6 stays at or below RZ_GM6 everywhere.
+    length_rz = min(condition.corner.parts.length_for(RZ_GM6 / biases[condition.corner.name][0]["m6"].gm)
+                    for condition in conditions)
+    sizes = replace(sizes, cc_side=snap(side), rz_length=max(1.0, math.floor(length_rz / GRID_UM) * GRID_UM))
+
+    # Cc corrected from the predicted crossing, which the second pole pulls below gm1/Cc.
+    loops = loop_everywhere(sizes, conditions, biases)
+    for _ in range(CAPACITOR_STEPS):
+        slowest = min(figures["ugb_khz"] for figures in loops.values()) * 1e3
+        side = sizes.cc_side * math.sqrt(slowest / wanted)
+        sizes = replace(sizes, cc_side=round(math.floor(side / GRID_UM) * GRID_UM, 2))
+        loops = loop_everywhere(sizes, conditions, biases)
+    return sizes, biases, loops
+
+
+def shortfalls(sizes, conditions, biases, loops, limits):
+    """Each row's worst predicted figure against its target with margin, as a signed share (negative misses)."""
+    worst = {}
+    for condition in conditions:
+        name = condition.corner.name
+        devices, _, errors = biases[name]
+        iq = (condition.params["ibias"] + devices["m5"].id + devices["m7"].id) * 1e6
+        values = {"iq": iq, "dc_gain": loops[name]["gain_db"], "ugb": loops[name]["ugb_khz"],
+                  "phase_margin": loops[name]["pm_deg"], "tracking": max(abs(error) for error in errors) * 1e3}
+        for row, value in values.items():
+            worst.setdefault(row, []).append(value)
+    found = {}
+    for row, (kind, target) in limits.items():
+        if row not in worst:
+            continue
+        if kind == "max":
+            found[row] = (target - max(worst[row])) / abs(target)
+        else:
+            found[row] = (min(worst[row]) - target) / abs(target)
+    return found
+
+
+def targets(rows, margins=True):
+    """Each row's limit, moved inwards by the sizer's margin, as (kind, value) in the units the benches print."""
+    share = 1 if margins else 0
+    moves = {"iq": ("max", lambda limit: limit * (1 - share * IQ_MARGIN)),
+             "dc_gain": ("min", lambda limit: limit + share * GAIN_MARGIN_DB),
+             "ugb": ("min", lambda limit: limit * (1 + share * UGB_MARGIN)),
+             "phase_margin": ("min", lambda limit: limit + share * PHASE_MARGIN_DEG),
+             "tracking": ("max", lambda limit: limit * (1 - share * (1 - TRACKING_MARGIN)))}
+    found = {}
+    for name, (kind, move) in moves.items():
+        limit = None if name not in rows else (rows[name].maximum if kind == "max" else rows[name].minimum)
+        if limit is not None:
+            found[name] = (kind, move(limit))
+    return found
+
+
+def search(conditions, rows, jobs=1):
+    """Every tail and second-stage unit count whose nominal current fits the iq row, at every second-stage
+    length. Of the designs whose every row holds with margin, the one of least worst iq wins, ties going
+    to the least area. With none, the designs that hold every limit come first, and among them the one
+    whose worst shortfall is least."""
+    goals, limits = targets(rows), targets(rows, margins=False)
+    offset_target = rows["offset_sigma"].maximum * 1e-3 / OFFSET_MARGIN
+    reference = conditions[0].params["ibias"] * 1e6
+    counts = [(tail_units, second_units) for tail_units in TAIL_UNITS for second_units in SECOND_STAGE_UNITS]
+    nominal = {count: (1 + sum(count)) * reference for count in counts}
+    within = [count for count in counts if nominal[count] <= rows["iq"].maximum]
+    if not within:
+        least = min(nominal.values())
+        within = [count for count in counts if nominal[count] == least]
+    firsts = {tail_units: choose_first_stage(conditions, tail_units, offset_target) for tail_units in TAIL_UNITS}
+    tasks = [(tail_units, second_units, *firsts[tail_units], length)
+             for tail_units, second_units in within if firsts[tail_units] is not None
+             for length in SECOND_STAGE_LENGTH_UM]
+
+    global _SEARCH
+    _SEARCH = (conditions, goals, limits)
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+            tried = list(pool.map(_try_candidate, tasks))
+    else:
+        tried = [_try_candidate(task) for task in tasks]
+    tried = [entry for entry in tried if entry is not None]
+    if not tried:
+        raise SizingError("no candidate design stays inside the device tables at every corner")
+    passing = [entry for entry in tried if min(entry[1].values()) >= 0]
+    if passing:
+        return min(passing, key=lambda entry: (entry[3], area_estimate(entry[0])))[0], len(tried)
+    return max(tried, key=lambda entry: (min(entry[2].values()) >= 0, min(entry[1].values())))[0], len(tried)
+
+
+# Set by search before its workers fork, so that the tables are not pickled for every candidate.
+_SEARCH = None
+
+
+def _try_candidate(task):
+    conditions, goals, limits = _SEARCH
+    tail_units, second_units, pair, mirror, length = task
+    try:
+        sizes, biases, loops = assemble(conditions, {"ugb_khz": goals["ugb"][1]}, tail_units, second_units, pair, mirror, length)
+    except (TableError, SizingError):
+        return None
+    with_margin = shortfalls(sizes, conditions, biases, loops, goals)
+    bare = shortfalls(sizes, conditions, biases, loops, limits)
+    return sizes, with_margin, bare, max(_iq_values(conditions, biases))
+
+
+def _iq_values(conditions, biases):
+    return [condition.params["ibias"] + biases[condition.corner.name][0]["m5"].id + biases[condition.corner.name][0]["m7"].id
+            for condition in conditions]
+
+
+# Area
+
+# Drawn area per um2 of gate area and per device, from the first layout of this topology: 2034 um2
+# bounding box for 59 um2 of gate and a 441 um2 capacitor.
+AREA_PER_GATE = 4.0
+AREA_PER_DEVICE_UM2 = 80.0
+AREA_CAPACITOR_RING_UM = 3.0
+
+
+def area_estimate(sizes):
+    gates = sum(device.area for device in sizes.mos().values())
+    devices = sum(device.units for device in sizes.mos().values())
+    capacitor = (sizes.cc_side + 2 * AREA_CAPACITOR_RING_UM) ** 2
+    return AREA_PER_GATE * gates + AREA_PER_DEVICE_UM2 * devices + capacitor
+
+
+# Physical bound on current
+
+def iq_bound(sizes, conditions, rows, predictions):
+    """Least current any Miller buffer could draw for the ugb row: the reference, a tail that gives
+    gm1 = 2 pi GBW Cc in weak inversion, and a second stage whose pole sits SECOND_POLE_RATIO times above
+    the crossing with the load, m6's gate and the first stage's output carried as C1 (1 + CL / Cc).
+    The worst corner over Cc is taken at its best Cc."""
+    wanted = rows["ugb"].minimum * 1e3 / CROSSING_SHARE
+    found = []
+    for condition in conditions:
+        name = condition.corner.name
+        slope = _weak_inversion_slope(condition.corner)
+        devices = predictions[name]["devices"]
+        first_node = devices["m6"].cgg + devices["m4"].cgd + devices["m2"].cgd * sizes.m2.units
+        load = condition.params["cload"]
+        best = math.inf
+        for capacitance in np.geomspace(0.05e-12, 5e-12, 400):
+            tail = 2 * 2 * math.pi * wanted * capacitance * slope
+            second = SECOND_POLE_RATIO * 2 * math.pi * wanted * slope * (load + first_node * (1 + load / capacitance))
+            best = min(best, tail + second)
+        found.append(condition.params["ibias"] + best)
+    return max(found)
+
+
+def _weak_inversion_slope(corner):
+    """n UT of the PMOS pair device, from the peak of its gm/ID."""
+    curve = corner.pmos.curve(2.0, 0.3, 0.3, 1.0, 1)
+    return float(np.min(curve.values["id"] / curve.values["gm"]))
+
+
+# Noise
+
+NOISE_BAND_HZ = (1.0, 1e7)
+
+
+def output_noise(sizes, devices, corner, gain):
+    """Output noise in V rms over NOISE_BAND_HZ in the buffer connection, from the pair and the mirror.
+    The second stage and the bias leg are left out: their noise reaches the input divided by the first
+    stage's gain, or is common to both sides."""
+    band = (FREQUENCIES >= NOISE_BAND_HZ[0]) & (FREQUENCIES <= NOISE_BAND_HZ[1])
+    frequencies = FREQUENCIES[band]
+
+    def gate(name):
+        device, bias = getattr(sizes, name), devices[name]
+        return corner.noise[device.model].gate_psd(device.width, device.length, device.fingers, bias.id, bias.gm, frequencies)
+
+    pair_gm = devices["m1"].gm * sizes.m1.units
+    mirror_share = (devices["m3"].gm / pair_gm) ** 2
+    referred = 2 * (gate("m1") / sizes.m1.units + mirror_share * gate("m3"))
+    closed = np.abs(gain[band] / (1 + gain[band])) ** 2
+    return math.sqrt(float(np.trapezoid(referred * closed, frequencies)))
+
+
+# Design point
+
+def size(specification, tables_folder, scratch, jobs=1):
+    """The design point of the Miller buffer for a specification, as a dict ready for JSON."""
+    rows = {row.name: row for row in specification.rows}
+    for needed in ("iq", "ugb", "offset_sigma"):
+        if needed not in rows:
+            raise SizingError(f"{specification.path}: the Miller sizer needs the row {needed!r}")
+    parts = passives.measure(specification.corners, scratch, jobs)
+    conditions = [Condition(Corner(corner, tables_folder, parts[passives.condition(corner)]),
+                            {name: corner.parameter(name) for name in PARAMETERS})
+                  for corner in specification.corners]
+    sizes, tried = search(conditions, rows, jobs)
+    return design_point(specification, sizes, conditions, rows, tried)
+
+
+def _significant(value, digits=5):
+    if value == 0 or not math.isfinite(value):
+        return value
+    return float(f"{value:.{digits}g}")
+
+
+def _device_entry(device):
+    return {"model": device.model, "w": round(device.width, 2), "l": device.length, "fingers": device.fingers, "units": device.units}
+
+
+def _bias_entry(bias):
+    return {key: _significant(getattr(bias, key)) for key in ("vgs", "vds", "vsb", "id", "gm", "gds", "cgg")}
+
+
+def _worst_row(row, values):
+    """The corner whose prediction comes nearest to failing the row, or goes furthest past it."""
+    if row.maximum is not None:
+        corner = max(values, key=values.get)
+    else:
+        corner = min(values, key=values.get)
+    return corner, values[corner]
+
+
+def design_point(specification, sizes, conditions, rows, tried):
+    predicted = {condition.corner.name: predict_corner(sizes, condition.corner, condition.params) for condition in conditions}
+    stem = specification.path.stem
+    area = area_estimate(sizes)
+    bound = iq_bound(sizes, conditions, rows, predicted)
+
+    summary, misses = {}, []
+    for name, row in rows.items():
+        if row.layout:
+            corner, value = "", area
+        else:
+            corner, value = _worst_row(row, {corner: entry["figures"][row.figure] for corner, entry in predicted.items()})
+        held = bool(row.holds(value))
+        summary[name] = {"figure": row.figure, "min": row.minimum, "max": row.maximum, "predicted": _significant(value, 4),
+                         "corner": corner, "met": held, "stretch": row.stretch}
+        if not held:
+            misses.append(name)
+
+    worst_iq = max(entry["figures"]["op.iq_ua"] for entry in predicted.values())
+    corners = {}
+    for name, entry in predicted.items():
+        corners[name] = {
+            "figures": {key: _significant(value) for key, value in entry["figures"].items()},
+            "devices": {device: _bias_entry(bias) for device, bias in entry["devices"].items()},
+            "offset_pair_mv": _significant(entry["offset_pair_mv"], 4),
+            "offset_load_mv": _significant(entry["offset_load_mv"], 4),
+            "rz_gm6": _significant(entry["rz_gm6"], 4),
+        }
+
+    def worst_of(key, greatest):
+        values = {name: entry[key] for name, entry in predicted.items()}
+        corner = (max if greatest else min)(values, key=values.get)
+        return {"value": _significant(values[corner], 4), "corner": corner}
+
+    iref = conditions[0].params["ibias"]
+    return {
+        "cell": f"{stem}_miller",
+        "topology": "miller",
+        "specification": specification.path.as_posix(),
+        "origin": (f"Sized by bowbuffer_sizer.miller from {specification.path.as_posix()} and the device tables, "
+                   f"by hand equations in gm/ID form; {tried} candidate designs were predicted at every corner."),
+        "devices": {
+            **{name: _device_entry(device) for name, device in sizes.mos().items()},
+            "cc": {"model": "cap_cmim", "w": sizes.cc_side, "l": sizes.cc_side},
+            "rz": {"model": "rhigh", "w": RESISTOR_WIDTH_UM, "l": round(sizes.rz_length, 2)},
+        },
+        "currents_na": {"reference": _significant(iref * 1e9), "tail": _significant(iref * 1e9 * sizes.m5.fingers),
+                        "second_stage": _significant(iref * 1e9 * sizes.m7.fingers)},
+        "rows": summary,
+        "misses": misses,
+        "predictions": {
+            "corners": corners,
+            "offset_sigma_quarter_pair_mv": worst_of("offset_quarter_pair_mv", True),
+            "phase_margin_halved_cc_deg": worst_of("pm_halved_cc_deg", False),
+            "rz_gm6": worst_of("rz_gm6", True),
+            "area_um2": _significant(area, 4),
+            "iq_bound_ua": _significant(bound * 1e6, 4),
+            "iq_to_bound": _significant(worst_iq / (bound * 1e6), 4),
+        },
+    }

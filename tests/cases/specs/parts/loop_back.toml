@@ -1,0 +1,1 @@
+include = "tests/cases/specs/include_loop.toml"
