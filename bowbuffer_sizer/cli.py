@@ -130,6 +130,14 @@ def build_views(args):
     return 0
 
 
+def sizing_arguments(command, out, about):
+    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
+    command.add_argument("--topology", choices=("miller",), required=True)
+    command.add_argument("--out", default=out, help=f"{about} (default {out})")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bowbuffer-sizer", description="Device tables, and the netlist, benches and layout of a buffer design point.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -141,21 +149,13 @@ def main(argv=None):
     command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
     command.add_argument("--out", default="doc/tables", help="folder of the figures (default doc/tables)")
     command = commands.add_parser("size", help="size a buffer for a specification from the device tables")
-    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
-    command.add_argument("--topology", choices=("miller",), required=True)
-    command.add_argument("--out", default="designs", help="folder of the design point (default designs)")
-    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
-    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    sizing_arguments(command, "designs", "folder of the design point")
     command = commands.add_parser("predictions", help="simulate a design point's schematic and compare it with its predictions")
     command.add_argument("design", help="design point, such as designs/trim_2p_miller.json")
     command.add_argument("--out", default="build/predictions", help="folder of the runs and the report (default build/predictions)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     command = commands.add_parser("prediction-test", help="size afresh and compare the predictions with the schematic benches")
-    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
-    command.add_argument("--topology", choices=("miller",), required=True)
-    command.add_argument("--out", default="build/predictions", help="folder of the design, runs and report (default build/predictions)")
-    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
-    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    sizing_arguments(command, "build/predictions", "folder of the design, runs and report")
     for name, about in (("netlist", "write the cell's subcircuit"), ("benches", "write the bench decks"),
                         ("layout", "draw the GDS with KLayout"), ("build", "netlist, benches and layout")):
         command = commands.add_parser(name, help=about)

@@ -6,9 +6,8 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import noise, passives, tables
+from .design import GRID_UM
 from .tables import TableError
-
-GRID_UM = 0.01
 
 # Kit mismatch, from sg13g2_moslv_mismatch.lib: threshold and mobility in V um and 1 um, width and length in um.
 MISMATCH = {
@@ -40,7 +39,7 @@ GAIN_MARGIN_DB = 1.0
 IQ_MARGIN = 0.02
 OFFSET_MARGIN = 1.30
 MIRROR_VARIANCE_SHARE = 0.5
-TRACKING_MARGIN = 0.7
+TRACKING_MARGIN = 0.3
 RZ_GM6 = 0.8
 
 # The loop crosses a little below gm1/Cc, and the second pole must sit near 1.7 times the crossing.
@@ -579,7 +578,7 @@ def targets(rows, margins=True):
              "dc_gain": ("min", lambda limit: limit + share * GAIN_MARGIN_DB),
              "ugb": ("min", lambda limit: limit * (1 + share * UGB_MARGIN)),
              "phase_margin": ("min", lambda limit: limit + share * PHASE_MARGIN_DEG),
-             "tracking": ("max", lambda limit: limit * (1 - share * (1 - TRACKING_MARGIN)))}
+             "tracking": ("max", lambda limit: limit * (1 - share * TRACKING_MARGIN))}
     found = {}
     for name, (kind, move) in moves.items():
         limit = None if name not in rows else (rows[name].maximum if kind == "max" else rows[name].minimum)

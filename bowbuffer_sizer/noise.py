@@ -1,8 +1,6 @@
-import json
 import math
 import os
 import time
-import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -233,33 +231,15 @@ def save(path, model, process, temp, exponent, misfit, data):
         "exponent": exponent, "misfit": misfit, "axes": list(AXES),
         "generator": "bowbuffer_sizer.noise",
     }
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    with open(partial, "wb") as stream:
-        np.savez_compressed(
-            stream, meta=np.array(json.dumps(meta)),
-            density=np.array(DENSITIES), length=np.array(LENGTHS), frequency=frequency_axis(),
-            **data,
-        )
-    os.replace(partial, path)
-    return path
+    axes = {"density": np.array(DENSITIES), "length": np.array(LENGTHS), "frequency": frequency_axis()}
+    return tables.write_archive(path, meta, {**axes, **data})
 
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no such noise file; build the noise characterisation first")
+    contents, meta = tables.read_archive(path, (*AXES, *QUANTITIES), NoiseError, "noise file", "noise file",
+                                         "build the noise characterisation first")
     try:
-        with np.load(path, allow_pickle=False) as archive:
-            contents = {key: archive[key] for key in archive.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
-        raise NoiseError(f"{path}: not a readable noise file ({type(error).__name__}: {error})") from None
-
-    missing = [key for key in ("meta", *AXES, *QUANTITIES) if key not in contents]
-    if missing:
-        raise NoiseError(f"{path}: the noise file lacks {', '.join(missing)}")
-    try:
-        meta = json.loads(str(contents["meta"]))
         model, process, temp = meta["model"], meta["process"], float(meta["temp"])
         exponent, misfit = float(meta["exponent"]), float(meta["misfit"])
     except (ValueError, KeyError, TypeError):

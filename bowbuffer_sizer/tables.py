@@ -297,33 +297,46 @@ def save(path, model, process, temp, data):
         "axes": list(AXES),
         "generator": "bowbuffer_sizer.tables",
     }
+    axes = zip(AXES, (np.array(FINGER_WIDTHS), np.array(LENGTHS), np.array(SOURCE_BULK), np.array(DRAIN_SOURCE), gate_axis()))
+    return write_archive(path, meta, {**dict(axes), **data})
+
+
+def write_archive(path, meta, arrays):
+    """Write through a partial file, so that a build cut short leaves no file that looks whole."""
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     with open(partial, "wb") as stream:
-        np.savez_compressed(
-            stream, meta=np.array(json.dumps(meta)),
-            **dict(zip(AXES, (np.array(FINGER_WIDTHS), np.array(LENGTHS), np.array(SOURCE_BULK), np.array(DRAIN_SOURCE), gate_axis()))),
-            **data,
-        )
+        np.savez_compressed(stream, meta=np.array(json.dumps(meta)), **arrays)
     os.replace(partial, path)
     return path
 
 
-def load(path):
+def read_archive(path, required, error, name, readable, hint):
+    """The arrays and the meta record of an archive, refused with `error` when missing, unreadable or short."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"{path}: no such table; run `make tables` first")
+        raise error(f"{path}: no such {name}; {hint}")
     try:
         with np.load(path, allow_pickle=False) as archive:
             contents = {key: archive[key] for key in archive.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
-        raise TableError(f"{path}: not a readable table file ({type(error).__name__}: {error})") from None
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as failure:
+        raise error(f"{path}: not a readable {readable} ({type(failure).__name__}: {failure})") from None
 
-    missing = [key for key in ("meta", *AXES, *QUANTITIES) if key not in contents]
+    missing = [key for key in ("meta", *required) if key not in contents]
     if missing:
-        raise TableError(f"{path}: the table lacks {', '.join(missing)}")
+        raise error(f"{path}: the {name} lacks {', '.join(missing)}")
     try:
         meta = json.loads(str(contents["meta"]))
+        if not isinstance(meta, dict):
+            raise ValueError
+    except ValueError:
+        raise error(f"{path}: the {name}'s meta record is garbled") from None
+    return contents, meta
+
+
+def load(path):
+    contents, meta = read_archive(path, (*AXES, *QUANTITIES), TableError, "table", "table file", "run `make tables` first")
+    try:
         model, process, temp = meta["model"], meta["process"], float(meta["temp"])
     except (ValueError, KeyError, TypeError):
         raise TableError(f"{path}: the table's meta record is garbled") from None

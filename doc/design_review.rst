@@ -21,27 +21,27 @@ This table carries each finding of "Design review of the first plan" with the te
      - In weak inversion a wrong width leaves gm and gds where they were and moves VGS by only n·UT·ln 2, so a swapped table was not proven to be caught.
      - high
      - Each device is compared by VGS at its own VSB within ±8 mV and by Cgg within ±20 %, and the tables are looked up by current density in weak inversion.
-     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm (doc/tables.md). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The per-device VGS and Cgg comparison, the prediction test and the swapped_tables fault are not built yet (sizer:predictions, faults:swapped_tables).
+     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm (doc/tables.md). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The prediction test compares every device's VGS within ±8 mV and its Cgg, gm and gds within ±20 % at all nine corners, and tests/test_predictions.py shows that a value at twice or half the prediction fails. In the run of commit db506d8 the worst VGS error was 0.46 mV and the worst gds error 17.6 %, for the mirror diode at sf_hot. The swapped_tables fault in signoff/trim_2p_miller.toml runs the prediction test with the NMOS and PMOS tables exchanged. It is caught because the sizer can no longer bias the pair inside the tables, not by a comparison.
    * - R3
      - A 0.15 mV floor on tracking hides a factor of 2 for every normal prediction, and a magnitude hides a swapped sign.
      - medium
      - Tracking errors are compared signed at vin_lo and vin_hi, within ±40 % or 20 µV, simulated with reltol 1e-6 and vntol 1 nV.
-     - The track bench prints err_lo_mv and err_hi_mv signed and runs at reltol 1e-6 and vntol 1 nV. tests/test_bench_checks.py shows both follow a ±2 mV source in series with inp. The comparison with a prediction belongs to sizer:predictions.
+     - The track bench prints err_lo_mv and err_hi_mv signed and runs at reltol 1e-6 and vntol 1 nV. tests/test_bench_checks.py shows both follow a ±2 mV source in series with inp. The prediction test compares both signed errors at every corner within ±40 % or 20 µV, and tests/test_predictions.py shows that a swapped sign fails for predictions of 0.05 mV and more. Below about 10 µV a swapped sign fits inside the 20 µV floor.
    * - R4
      - A doubled second pole moves a 74° margin to 81.6°, inside a ±8° tolerance.
      - medium
      - Phase margin is compared as tan(90° − PM) within ±30 %.
-     - Not built yet (sizer:predictions).
+     - The prediction test compares tan(90° − PM) at every corner, and tests/test_predictions.py shows that a doubled or halved tangent fails.
    * - R5
      - A quarter-width input pair only doubles the pair's share of σ, so a well-matched design still passes with it.
      - high
      - The pair is sized at the least area that meets the offset row with a margin, the load mirror's share is kept small, and σ with a quarter-width pair is predicted.
-     - The hand design point sizes the pair for 2.4 mV after extraction against the 4 mV row (doc/design_point.md). The quarter_input_pair fault in signoff/trim_2p_miller.toml is caught by offset_sigma at all nine corners. The sizer's least-area rule and its prediction are open (sizer:miller).
+     - The sizer takes the pair of least area whose predicted σ meets the limit divided by 1.3, with the mirror's variance at most half of the total (39 % at tt in the design point). It predicts σ with a quarter-width pair, 4.98 mV at fs_hot. The quarter_input_pair fault was caught by offset_sigma at all nine corners in the .ci/run of commit db506d8, at 5.47 to 5.58 mV. The mirror is still drawn A B between dummies, not in common centroid.
    * - R6
      - With Rz above 1/gm6 a left-half-plane zero can sit near p2, and a halved Cc still passes.
      - high
      - Rz·gm6 stays at or below 1 at every corner, and the margin with Cc halved is predicted.
-     - tests/test_nulling_resistor.py measures gm6 and the rhigh resistance at all nine corners and requires the product to stay at or below 1. The halved_miller_cap fault is caught by phase_margin at all nine corners. The sizer's prediction with Cc halved is open (sizer:predictions).
+     - The sizer sets Rz·gm6 to 0.8 at the corner of largest gm6. tests/test_nulling_resistor.py measures gm6 and the rhigh resistance at all nine corners, requires the product to stay at or below 1 and compares it with the design point's prediction within 10 %. The sizer predicts the margin with Cc halved, 42.8° at ss_hot, and the halved_miller_cap fault was caught by phase_margin at all nine corners (41.6° at ss_hot) in the .ci/run of commit db506d8. Passive corners are not run yet.
    * - R7
      - Voltage injection alone reads T(1 + Zs/Zl) + Zs/Zl, which is about 2° off at the crossing with a wide pair.
      - medium
@@ -51,7 +51,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
      - high
      - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
-     - signoff/trim_2p_miller.toml has the iq_floor row at 0.643 µA (85 % of the predicted 0.756 µA). The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs and open_tail_mirror_iq by iq_floor, which read 0.256 µA at ss_cold and failed at two corners. The floating gate went towards vdd, so the current fell.
+     - signoff/trim_2p_miller.toml has the iq_floor row at 0.6 µA (85 % of the predicted 0.7053 µA at tt, rounded up). The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs and open_tail_mirror_iq by iq_floor, which read 0.409 µA at ss_cold and failed at two corners in the .ci/run of commit db506d8. The floating gate went towards vdd, so the current fell.
    * - R9
      - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
      - medium
@@ -61,12 +61,12 @@ This table carries each finding of "Design review of the first plan" with the te
      - The area row's figure is printed by no bench, so the tool refused both locked specification files.
      - medium
      - Layout figures are accepted and predicted from the design point, and a test loads both locked files.
-     - Sign-off measures $top.area_um2 on the drawn layout here. The specification reader and its test belong to the sizer (sizer:miller).
+     - The specification reader accepts bench and layout figures, and tests/test_spec.py loads both locked files and refuses 31 bad ones with the file, the row or corner and the key named. Sign-off measures $top.area_um2 on the drawn layout, 1948 µm² against the sizer's estimate of 1846 µm².
    * - R11
      - One unmet row made the sizer exit non-zero, so make stopped before layout and sign-off.
      - medium
      - A design point with marked misses is written and the tool exits 0, and each topology has its own make target.
-     - Each design has its own make target, and a miss only shows in the sign-off verdict. The sizer's exit rule belongs to sizer:miller.
+     - Each design has its own make target. tests/test_miller.py sizes a specification whose iq row no Miller buffer can meet, and checks that the design point is written with the miss marked, that the miss is printed and that the command exits 0.
    * - R12
      - The sign-off and refinement runs of four designs do not fit 60 minutes on two cores at one second a run.
      - high

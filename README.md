@@ -9,7 +9,7 @@ On a fresh machine of the chip kind, from the repository's root:
     bash tools/setup.sh
     make test
 
-The first command installs the Debian packages that may be missing and the Python environment in .venv. The second builds the device tables, runs the unit tests, rebuilds every netlist, bench and layout from its design point, and runs the sign-off on each configuration. `make` alone builds and signs off the designs without the tables and the unit tests.
+The first command installs the Debian packages that may be missing and the Python environment in .venv. The second builds the device tables, runs the unit tests and the prediction test, sizes every design point again, rebuilds every netlist, bench and layout from its design point, and runs the sign-off on each configuration. `make` alone builds the tables where they are missing and signs off the designs, without the unit tests and the prediction test.
 
 The tools come with the machine image and are not installed by the project: ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`.
 
@@ -21,14 +21,17 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 
 | Command | What it does |
 |---|---|
-| `python3 -m bowbuffer_sizer tables SPEC [SPEC ...]` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specifications into build/tables (`make tables`) |
+| `python3 -m bowbuffer_sizer tables SPEC [SPEC ...]` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specifications into build/tables, with their noise (`make tables`) |
+| `python3 -m bowbuffer_sizer size SPEC --topology miller` | sizes the buffer from the tables and writes designs/CELL.json with its predictions (`make designs`) |
+| `python3 -m bowbuffer_sizer predictions DESIGN` | simulates a design point's schematic and compares it with its predictions |
+| `python3 -m bowbuffer_sizer prediction-test SPEC --topology miller` | sizes afresh and runs that comparison (`make predictions`) |
 | `python3 -m bowbuffer_sizer plots` | draws gm/ID, gm/gds and fT of both devices from the tables into doc/tables (`make plots`) |
 | `python3 -m bowbuffer_sizer netlist DESIGN` | writes cells/CELL.spice from a design point |
 | `python3 -m bowbuffer_sizer benches DESIGN` | writes the bench decks benches/CELL_*.sp |
 | `python3 -m bowbuffer_sizer layout DESIGN` | draws build/gds/CELL.gds with KLayout and the kit's SG13_dev PCells |
 | `python3 -m bowbuffer_sizer build DESIGN` | all three |
 
-A design point is a JSON file in designs/. The netlist, the benches and the layout are pure functions of it. A design point with a missing field, a size that is not positive or off the 10 nm grid, or an unknown device is refused with a message, and nothing is written.
+A design point is a JSON file in designs/, written by the sizer, which "The Miller sizer" describes. The netlist, the benches and the layout are pure functions of it. A specification that the reader refuses writes nothing, and the command exits 2. A row that the sizer cannot meet is marked in the design point and printed, and the command exits 0 so that sign-off can still print the miss. A design point with a missing field, a size that is not positive or off the 10 nm grid, or an unknown device is refused with a message, and nothing is written.
 
 ## Layout of the repository
 
