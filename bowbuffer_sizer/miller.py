@@ -9,10 +9,12 @@ from . import noise, passives, tables
 from .design import GRID_UM
 from .tables import TableError
 
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
 # Kit mismatch, from sg13g2_moslv_mismatch.lib: threshold and mobility in V um and 1 um, width and length in um.
 MISMATCH = {
-    "sg13_lv_nmos": {"threshold": 0.0039, "mobility": 0.005, "width": 0.004, "length": 0.002},
-    "sg13_lv_pmos": {"threshold": 0.0022, "mobility": 0.0033, "width": 0.004, "length": 0.002},
+    NMOS: {"threshold": 0.0039, "mobility": 0.005, "width": 0.004, "length": 0.002},
+    PMOS: {"threshold": 0.0022, "mobility": 0.0033, "width": 0.004, "length": 0.002},
 }
 
 # Bias leg and mirror ratios
@@ -132,7 +134,7 @@ class Corner:
         self.temp = corner.temp
 
     def table(self, device):
-        return self.nmos if device.model == "sg13_lv_nmos" else self.pmos
+        return self.nmos if device.model == NMOS else self.pmos
 
     def curve(self, device, vds, vsb=0.0):
         return self.table(device).curve(device.length, vds, vsb, device.finger, device.fingers)
@@ -233,12 +235,12 @@ def loop_gain(sizes, devices, corner, cload, cc=None, rz=None):
         return index.get(name)
 
     def branch(matrix, a, b, value):
-        for one, other, sign in ((a, b, 1), (b, a, 1)):
+        for one, other in ((a, b), (b, a)):
             if one is None or one == driven:
                 continue
-            matrix[one, one] += value * sign
+            matrix[one, one] += value
             if other is not None:
-                matrix[one, other] -= value * sign
+                matrix[one, other] -= value
 
     def transconductance(d, a, b, value):
         # Current value * (v(a) - v(b)) into the drain node d, out of the source.
@@ -293,7 +295,7 @@ def loop_figures(gain):
 
 # Mismatch
 
-def _side_variances(device, bias_point, units):
+def _side_variances(device, units):
     """Threshold and current-factor variances of one side made of `units` instances."""
     spread = MISMATCH[device.model]
     area = device.width * device.length
@@ -308,8 +310,8 @@ def offset_shares(sizes, devices):
     pair, load = devices["m1"], devices["m3"]
     gm_pair = pair.gm * sizes.m1.units
     side = pair.id * sizes.m1.units
-    pair_threshold, pair_current = _side_variances(sizes.m1, pair, sizes.m1.units)
-    load_threshold, load_current = _side_variances(sizes.m3, load, 1)
+    pair_threshold, pair_current = _side_variances(sizes.m1, sizes.m1.units)
+    load_threshold, load_current = _side_variances(sizes.m3, 1)
     pair_variance = 2 * (pair_threshold + (side / gm_pair) ** 2 * pair_current)
     load_variance = 2 * ((load.gm / gm_pair) ** 2 * load_threshold + (side / gm_pair) ** 2 * load_current)
     return pair_variance, load_variance
@@ -319,7 +321,7 @@ def offset_shares(sizes, devices):
 
 def predict_corner(sizes, corner, params):
     iref = params["ibias"]
-    devices, nodes, _ = operating_point(sizes, corner, params["vcm"], iref)
+    devices = operating_point(sizes, corner, params["vcm"], iref)[0]
     errors = {}
     for side in ("vin_lo", "vin_hi"):
         errors[side] = operating_point(sizes, corner, params[side], iref)[2]
@@ -347,12 +349,10 @@ def predict_corner(sizes, corner, params):
             "noise.vn_uv": output_noise(sizes, devices, corner, gain) * 1e6,
         },
         "devices": devices,
-        "nodes": nodes,
         "offset_pair_mv": math.sqrt(pair_variance) * 1e3,
         "offset_load_mv": math.sqrt(load_variance) * 1e3,
         "offset_quarter_pair_mv": math.sqrt(quarter_variance) * 1e3,
         "pm_halved_cc_deg": halved["pm_deg"],
-        "rz_ohms": rz,
         "rz_gm6": rz * devices["m6"].gm,
     }
 
@@ -360,7 +360,6 @@ def predict_corner(sizes, corner, params):
 def _quarter(device):
     fingers = max(1, device.fingers // 4)
     return replace(device, finger=max(tables.FINGER_WIDTHS[0], snap(device.width / 4 / fingers)), fingers=fingers)
-
 
 
 # Sizing
@@ -379,9 +378,9 @@ def _bias_device(model, fingers):
 
 
 def _candidates_first_stage():
-    pairs = [Mos("sg13_lv_pmos", finger, length, fingers, PAIR_UNITS)
+    pairs = [Mos(PMOS, finger, length, fingers, PAIR_UNITS)
              for finger in PAIR_FINGER_UM for length in PAIR_LENGTH_UM for fingers in PAIR_FINGERS]
-    mirrors = [Mos("sg13_lv_nmos", finger, length, fingers)
+    mirrors = [Mos(NMOS, finger, length, fingers)
                for finger in MIRROR_FINGER_UM for length in MIRROR_LENGTH_UM for fingers in MIRROR_FINGERS]
     return sorted(pairs, key=lambda device: (device.area, -device.length)), sorted(mirrors, key=lambda device: (device.area, -device.length))
 
@@ -394,20 +393,19 @@ def choose_first_stage(conditions, tail_units, offset_target):
     stage's gain is read with both mirror devices at the diode voltage. The pair and the mirror are
     looked up apart, at the tail current and tail voltage of a reference pair, because each moves the
     other's bias by little."""
-    P = "sg13_lv_pmos"
     pairs, mirrors = _candidates_first_stage()
-    reference = Sizes(mb=_bias_device(P, 1), m5=_bias_device(P, tail_units), m7=_bias_device(P, 1),
-                      m1=Mos(P, 1.0, 2.0, 1, PAIR_UNITS), m2=Mos(P, 1.0, 2.0, 1, PAIR_UNITS),
+    reference = Sizes(mb=_bias_device(PMOS, 1), m5=_bias_device(PMOS, tail_units), m7=_bias_device(PMOS, 1),
+                      m1=Mos(PMOS, 1.0, 2.0, 1, PAIR_UNITS), m2=Mos(PMOS, 1.0, 2.0, 1, PAIR_UNITS),
                       m3=mirrors[0], m4=mirrors[0], m6=mirrors[0], cc_side=1.0, rz_length=1.0)
     references = []
     for condition in conditions:
         devices, vtail = first_stage(reference, condition.corner, condition.params["vcm"], condition.params["ibias"])
-        references.append((condition, devices["m5"].id / 2, vtail, devices["m1"]))
+        references.append((condition, devices["m5"].id / 2, vtail))
 
     def stage(pair, mirror):
         """Worst offset, worst mirror share and least gain over the corners, or None off the tables."""
         totals, shares, gains = [], [], []
-        for condition, half, vtail, _ in references:
+        for condition, half, vtail in references:
             corner = condition.corner
             try:
                 diode = corner.diode(mirror, half)
@@ -446,9 +444,9 @@ def second_stage(corner, mirror, length, current, vcm):
     """m6 at the mirror diode's gate voltage, so that the first stage balances with no systematic offset
     at the typical corner, in fingers of the mirror's width."""
     diode = corner.diode(mirror, current["half"])
-    probe = Mos("sg13_lv_nmos", mirror.finger, length, 1)
+    probe = Mos(NMOS, mirror.finger, length, 1)
     width = current["second"] / corner.curve(probe, vcm).at_vgs(diode.vgs).density
-    return Mos("sg13_lv_nmos", mirror.finger, length, max(1, round(width / mirror.finger)))
+    return Mos(NMOS, mirror.finger, length, max(1, round(width / mirror.finger)))
 
 
 def centre_second_stage(sizes, conditions):
@@ -514,10 +512,9 @@ def loop_everywhere(sizes, conditions, biases):
 def assemble(conditions, targets, tail_units, second_units, pair, mirror, length):
     """A whole design from its unit counts, pair, mirror and second-stage length: m6 by the balance rule,
     Cc from the slowest crossing and Rz from the largest gm6."""
-    P, N = "sg13_lv_pmos", "sg13_lv_nmos"
     typical = next(condition for condition in conditions if condition.corner.corner.process == "tt")
-    sizes = Sizes(mb=_bias_device(P, 1), m5=_bias_device(P, tail_units), m7=_bias_device(P, second_units),
-                  m1=pair, m2=pair, m3=mirror, m4=mirror, m6=Mos(N, mirror.finger, length, 1),
+    sizes = Sizes(mb=_bias_device(PMOS, 1), m5=_bias_device(PMOS, tail_units), m7=_bias_device(PMOS, second_units),
+                  m1=pair, m2=pair, m3=mirror, m4=mirror, m6=Mos(NMOS, mirror.finger, length, 1),
                   cc_side=20.0, rz_length=20.0)
     corner, params = typical.corner, typical.params
     bias = first_stage(sizes, corner, params["vcm"], params["ibias"])[0]

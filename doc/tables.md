@@ -37,7 +37,7 @@ The kit divides the outer fringe capacitance by the finger count, so a device ca
 
 ## Lookups
 
-`tables.load_for(folder, model, process, temp)` reads a table and refuses a missing, truncated or garbled file with a message that names it. `Table.curve(length, vds, vsb, finger_width, fingers)` interpolates to one device and bias and returns every quantity against VGS. It interpolates in the logarithm of finger width and length, and linearly in VSB and VDS. The current goes through its logarithm, and gm, gds and gmb go as shares of the current, because those ratios stay smooth where currents span decades.
+`tables.load_for(folder, model, process, temp)` reads a table and refuses a missing, truncated or garbled file with a message that names it. `Table.curve(length, vds, vsb, finger_width, fingers)` interpolates to one device and bias and returns every quantity against VGS. It interpolates in the logarithm of finger width and length, and linearly in VSB and VDS. The current goes through its logarithm, and gm, gds and gmb go as shares of the current, because those ratios stay smooth where currents span decades. The share of gds goes through its logarithm too, because near the knee gds falls exponentially with VDS. With a straight blend, a scratch prediction test of an earlier candidate design read the diodes' gds up to 26 % off, and that run was not kept. With the logarithm the worst gds error is 17.6 %, for the mirror diode at sf_hot, in the prediction test of the .ci/run of commit db506d8.
 
 `Table.lookup(..., density=...)` finds the VGS for a current density, and `Table.lookup(..., gm_id=...)` for a gm/ID. The gm/ID lookup works on the branch above the gm/ID peak only, and it refuses a gm/ID above 90 % of the peak, because the curve is too flat there to fix a bias. A weakly inverted device must therefore be looked up by current density. A lookup refuses any value outside the swept range on every axis.
 
