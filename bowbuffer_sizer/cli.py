@@ -63,6 +63,7 @@ def design_text(data, command):
 
 
 def size_design(args):
+    """Size, write the design point and print each row's prediction; the path of the design point."""
     specification = spec.load(args.specification)
     sizers = {"miller": miller.size}
     jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
@@ -82,7 +83,7 @@ def size_design(args):
         print(f"{name:14} {row['figure']:16} predicted {row['predicted']:<10g}{where:12} limit {limit:14} {state}")
     bound = data["predictions"]
     print(f"iq bound {bound['iq_bound_ua']:g} uA, worst iq to bound {bound['iq_to_bound']:g}")
-    return 0
+    return path
 
 
 def check_predictions(args):
@@ -96,9 +97,7 @@ def prediction_test(args):
     sizing = argparse.Namespace(specification=args.specification, topology=args.topology, out=out / "design",
                                 tables=args.tables, jobs=args.jobs)
     try:
-        size_design(sizing)
-        cell = f"{Path(args.specification).stem}_{args.topology}"
-        status = predictions.main(out / "design" / f"{cell}.json", out / "runs", args.jobs)
+        status = predictions.main(size_design(sizing), out / "runs", args.jobs)
     except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError) as error:
         print(f"prediction test failed: {error}")
         return 1
@@ -171,7 +170,8 @@ def main(argv=None):
         if args.command == "plots":
             return draw_plots(args)
         if args.command == "size":
-            return size_design(args)
+            size_design(args)
+            return 0
         if args.command == "predictions":
             return check_predictions(args)
         if args.command == "prediction-test":

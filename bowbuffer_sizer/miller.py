@@ -6,6 +6,8 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import noise, passives, tables
+from .predictions import DEVICE_FIELDS
+from .spec import PARAMETERS
 from .design import GRID_UM
 from .tables import TableError
 
@@ -319,6 +321,11 @@ def offset_shares(sizes, devices):
 
 # Predictions at one corner
 
+def supply_current(iref, devices):
+    """Current from vdd: the reference through mb, the tail and the second stage."""
+    return iref + devices["m5"].id + devices["m7"].id
+
+
 def predict_corner(sizes, corner, params):
     iref = params["ibias"]
     devices = operating_point(sizes, corner, params["vcm"], iref)[0]
@@ -334,7 +341,7 @@ def predict_corner(sizes, corner, params):
     quarter_devices = operating_point(quarter, corner, params["vcm"], iref)[0]
     quarter_variance = sum(offset_shares(quarter, quarter_devices))
 
-    iq = iref + devices["m5"].id + devices["m7"].id
+    iq = supply_current(iref, devices)
     rz = corner.parts.resistance(sizes.rz_length)
     return {
         "figures": {
@@ -363,9 +370,6 @@ def _quarter(device):
 
 
 # Sizing
-
-PARAMETERS = ("cload", "ibias", "vcm", "vin_lo", "vin_hi")
-
 
 @dataclass(frozen=True)
 class Condition:
@@ -552,7 +556,7 @@ def shortfalls(sizes, conditions, biases, loops, limits):
     for condition in conditions:
         name = condition.corner.name
         devices, _, errors = biases[name]
-        iq = (condition.params["ibias"] + devices["m5"].id + devices["m7"].id) * 1e6
+        iq = supply_current(condition.params["ibias"], devices) * 1e6
         values = {"iq": iq, "dc_gain": loops[name]["gain_db"], "ugb": loops[name]["ugb_khz"],
                   "phase_margin": loops[name]["pm_deg"], "tracking": max(abs(error) for error in errors) * 1e3}
         for row, value in values.items():
@@ -632,12 +636,8 @@ def _try_candidate(task):
         return None
     with_margin = shortfalls(sizes, conditions, biases, loops, goals)
     bare = shortfalls(sizes, conditions, biases, loops, limits)
-    return sizes, with_margin, bare, max(_iq_values(conditions, biases))
-
-
-def _iq_values(conditions, biases):
-    return [condition.params["ibias"] + biases[condition.corner.name][0]["m5"].id + biases[condition.corner.name][0]["m7"].id
-            for condition in conditions]
+    return sizes, with_margin, bare, max(supply_current(condition.params["ibias"], biases[condition.corner.name][0])
+                                         for condition in conditions)
 
 
 # Area
@@ -736,7 +736,7 @@ def _device_entry(device):
 
 
 def _bias_entry(bias):
-    return {key: _significant(getattr(bias, key)) for key in ("vgs", "vds", "vsb", "id", "gm", "gds", "cgg")}
+    return {key: _significant(getattr(bias, key)) for key in DEVICE_FIELDS}
 
 
 def _worst_row(row, values):

@@ -13,7 +13,7 @@ import numpy as np
 from . import simulate, spec
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PROCESSES = spec.PROCESSES
 
 # Sweep grid, in um and V. Each table holds one device of one finger (ng=1) per finger width and
 # length. The finger width is an axis because at equal current density this kit's VGS moves by up
