@@ -24,9 +24,11 @@ plots: $(TABLES)
 # from them, and signoff's [[rebuilt]] compares each with its committed copy.
 designs: $(TABLES)
 	$(SIZER) size specs/trim_2p.toml --topology miller
+	$(SIZER) crossings specs/trim_2p.toml --out signoff/trim_2p_crossings.toml
 
 views: $(TABLES)
 	$(SIZER) size specs/trim_2p.toml --topology miller --out build/views/designs
+	$(SIZER) crossings specs/trim_2p.toml --out build/views/signoff/trim_2p_crossings.toml
 	$(foreach design,$(DESIGNS),$(SIZER) netlist designs/$(design).json --cells build/views/cells &&) true
 	$(foreach design,$(DESIGNS),$(SIZER) benches designs/$(design).json --benches build/views/benches &&) true
 

@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, miller, netlist, noise, predictions, spec, tables
+from . import benches, miller, netlist, noise, offset_shares, passives, predictions, spec, tables
 from .design import DesignError, load
 from .simulate import SimulationError
 from .spec import SpecError
@@ -106,6 +106,23 @@ def prediction_test(args):
     return status
 
 
+def divide_offset(args):
+    try:
+        return offset_shares.main(args.design, args.out, args.samples, args.jobs)
+    except offset_shares.ShareError as error:
+        print(f"bowbuffer-sizer: {error}", file=sys.stderr)
+        return 1
+
+
+def write_crossings(args):
+    specification = spec.load(args.specification)
+    path = Path(args.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(passives.crossing_corners(specification, f"python3 -m bowbuffer_sizer crossings {args.specification}"))
+    print(f"wrote {path}")
+    return 0
+
+
 def draw_plots(args):
     # matplotlib is needed by this command alone, and loading it slows every other command by half a second.
     from . import plots
@@ -155,6 +172,14 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     command = commands.add_parser("prediction-test", help="size afresh and compare the predictions with the schematic benches")
     sizing_arguments(command, "build/predictions", "folder of the design, runs and report")
+    command = commands.add_parser("offset-shares", help="divide the offset variance between the input pair, the load mirror and the rest")
+    command.add_argument("design", help="design point, such as designs/trim_2p_miller.json")
+    command.add_argument("--samples", type=int, default=200, help="mismatch seeds per variant (default 200)")
+    command.add_argument("--out", default="build/offset_shares", help="folder of the runs and the report (default build/offset_shares)")
+    command.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (default 1)")
+    command = commands.add_parser("crossings", help="write every corner of a specification at the other crossings of the passives")
+    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
+    command.add_argument("--out", required=True, help="TOML file of the corners, such as signoff/trim_2p_crossings.toml")
     for name, about in (("netlist", "write the cell's subcircuit"), ("benches", "write the bench decks"),
                         ("layout", "draw the GDS with KLayout"), ("build", "netlist, benches and layout")):
         command = commands.add_parser(name, help=about)
@@ -176,6 +201,10 @@ def main(argv=None):
             return check_predictions(args)
         if args.command == "prediction-test":
             return prediction_test(args)
+        if args.command == "offset-shares":
+            return divide_offset(args)
+        if args.command == "crossings":
+            return write_crossings(args)
         return build_views(args)
     except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError) as error:
         print(f"bowbuffer-sizer: {error}", file=sys.stderr)

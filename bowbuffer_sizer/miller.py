@@ -19,10 +19,11 @@ MISMATCH = {
     PMOS: {"threshold": 0.0022, "mobility": 0.0033, "width": 0.004, "length": 0.002},
 }
 
-# Bias leg and mirror ratios
-BIAS_FINGER_UM = 1.0
-BIAS_LENGTH_UM = 4.0
-TAIL_UNITS = (2, 3, 4)
+# Bias leg and mirror ratios. The bias unit is large because the supply current and the tail's share
+# of it follow the mismatch of mb against m5 and m7.
+BIAS_FINGER_UM = 2.0
+BIAS_LENGTH_UM = 8.0
+TAIL_UNITS = (2, 3)
 SECOND_STAGE_UNITS = tuple(range(6, 17))
 
 # Candidate geometries
@@ -30,21 +31,26 @@ PAIR_FINGER_UM = (0.5, 1.0, 2.0)
 PAIR_LENGTH_UM = (1.0, 1.4, 2.0, 2.8, 4.0)
 PAIR_FINGERS = (1, 2, 3, 4)
 PAIR_UNITS = 2
-MIRROR_FINGER_UM = (0.3, 0.5, 1.0)
+MIRROR_FINGER_UM = (0.3,)
 MIRROR_LENGTH_UM = (5.6, 8.0, 10.0)
-MIRROR_FINGERS = (1, 2)
-SECOND_STAGE_LENGTH_UM = (2.0, 2.8, 4.0, 5.6)
+MIRROR_FINGERS = (1,)
+MIRROR_UNITS = 1
+SECOND_STAGE_LENGTH_UM = (2.0, 2.4, 2.8, 3.6)
 RESISTOR_WIDTH_UM = passives.RESISTOR_WIDTH
 
 # Margins that the schematic prediction keeps for extraction, sampling and prediction error
-UGB_MARGIN = 0.10
-PHASE_MARGIN_DEG = 2.5
+UGB_MARGIN = 0.04
+PHASE_MARGIN_DEG = 1.5
 GAIN_MARGIN_DB = 1.0
-IQ_MARGIN = 0.02
+IQ_MARGIN = 0.01
 OFFSET_MARGIN = 1.30
 MIRROR_VARIANCE_SHARE = 0.5
 TRACKING_MARGIN = 0.3
-RZ_GM6 = 0.8
+RZ_GM6 = 0.95
+
+# Above Rz gm6 = 1 the nulling zero moves into the left half-plane and can sit on p2, where a halved Cc
+# would still pass.
+NULLING_BOUND = 1.0
 
 # The loop crosses a little below gm1/Cc, and the second pole must sit near 1.7 times the crossing.
 CROSSING_SHARE = 0.9
@@ -62,6 +68,26 @@ CENTRING_STEPS = 10
 
 # Corrections of Cc from the predicted crossing
 CAPACITOR_STEPS = 3
+
+# The loop is read at the corner's own passives and at the four corners of the res and cap
+# square, which bound every figure that moves one way with Rz and another with Cc.
+PASSIVE_CORNERS = passives.PASSIVE_CORNERS
+PASSIVE_SQUARE = (("bcs", "bcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("wcs", "wcs"))
+
+# Inputs at which the op point and the loop are read
+INPUTS = ("vcm", "vin_lo", "vin_hi")
+
+# The bias mirror's mismatch is allowed for by reading the loop with its currents moved this many sigma.
+MISMATCH_SIGMAS = 3.0
+
+# Curves kept on each corner, about 8 kB each, because the search reads the same biases again for every
+# second stage of a first stage
+CURVE_CACHE = 20000
+
+# Coarse points per decade of the loop sweep before the crossing is refined
+LOOP_POINTS_PER_DECADE = 10
+CROSSING_STEPS = 30
+CROSSING_TOLERANCE = 1e-7
 
 
 class SizingError(Exception):
@@ -124,6 +150,9 @@ def snap(value):
 # Table access
 
 class Corner:
+    """One corner of the specification with its device tables and its passives. `parts` holds the nulling
+    resistor and cap_cmim at every (res, cap) that passives.measure read at this temperature."""
+
     def __init__(self, corner, folder, parts):
         self.corner = corner
         self.name = corner.name
@@ -131,7 +160,11 @@ class Corner:
         self.pmos = tables.load_for(folder, "sg13_lv_pmos", corner.process, corner.temp)
         self.noise = {model: noise.load_for(folder, model, corner.process, corner.temp) for model in tables.MODELS}
         self.first_stages = {}
-        self.parts = parts
+        self.curves = {}
+        self.passives = {(res, cap): part for (res, cap, temp), part in parts.items() if temp == corner.temp}
+        self.parts = self.passives[(corner.res, corner.cap)]
+        self.crossings = {(corner.res, corner.cap): self.parts}
+        self.crossings.update({key: self.passives[key] for key in PASSIVE_SQUARE})
         self.vdd = corner.vdd
         self.temp = corner.temp
 
@@ -139,7 +172,12 @@ class Corner:
         return self.nmos if device.model == NMOS else self.pmos
 
     def curve(self, device, vds, vsb=0.0):
-        return self.table(device).curve(device.length, vds, vsb, device.finger, device.fingers)
+        key = (device.model, device.length, device.finger, device.fingers, vds, vsb)
+        if key not in self.curves:
+            if len(self.curves) >= CURVE_CACHE:
+                self.curves.clear()
+            self.curves[key] = self.table(device).curve(device.length, vds, vsb, device.finger, device.fingers)
+        return self.curves[key]
 
     def at_current(self, device, current, vds, vsb=0.0):
         return self._bias(device, self.curve(device, vds, vsb).at_density(current / device.width), vds, vsb)
@@ -165,24 +203,25 @@ class Corner:
 
 # Operating point from the tables
 
-def first_stage(sizes, corner, vin, iref):
-    """Bias leg, tail, pair and mirror diode, with the tail's drain found by iteration. The result is
-    kept on the corner, because every second stage of a search shares it."""
-    key = (sizes.mb, sizes.m5, sizes.m1, sizes.m3, vin, iref)
+def first_stage(sizes, corner, vin, iref, tail_shift=0.0):
+    """Bias leg, tail, pair and mirror diode, with the tail's drain found by iteration. tail_shift moves
+    m5's gate voltage against mb's, as a mismatch would. The result is kept on the corner, because every
+    second stage of a search shares it."""
+    key = (sizes.mb, sizes.m5, sizes.m1, sizes.m3, vin, iref, tail_shift)
     if key not in corner.first_stages:
-        corner.first_stages[key] = _first_stage(sizes, corner, vin, iref)
+        corner.first_stages[key] = _first_stage(sizes, corner, vin, iref, tail_shift)
     devices, vtail = corner.first_stages[key]
     return dict(devices), vtail
 
 
-def _first_stage(sizes, corner, vin, iref):
+def _first_stage(sizes, corner, vin, iref, tail_shift):
     vdd = corner.vdd
     mb = corner.diode(sizes.mb, iref)
     vtail = vin + 0.3
     for _ in range(DIODE_STEPS):
-        m5 = corner.at_gate(sizes.m5, mb.vgs, vdd - vtail)
+        m5 = corner.at_gate(sizes.m5, mb.vgs + tail_shift, vdd - vtail)
         half = m5.id / 2
-        m3 = corner.diode(sizes.m3, half)
+        m3 = corner.diode(sizes.m3, half / sizes.m3.units)
         m1 = corner.at_current(sizes.m1, half / sizes.m1.units, vtail - m3.vgs, vdd - vtail)
         if abs(vin + m1.vgs - vtail) < SETTLED_V:
             return {"mb": mb, "m5": m5, "m1": m1, "m3": m3}, vtail
@@ -190,14 +229,15 @@ def _first_stage(sizes, corner, vin, iref):
     raise SizingError(f"the tail voltage at {corner.name} does not settle")
 
 
-def operating_point(sizes, corner, vin, iref):
-    """Every device's bias in the buffer connection at input vin, and the signed error vout - vin."""
+def operating_point(sizes, corner, vin, iref, shifts=(0.0, 0.0)):
+    """Every device's bias in the buffer connection at input vin, and the signed error vout - vin.
+    shifts move the gate voltages of m5 and m7 against mb's."""
     vdd = corner.vdd
     vout = vin
-    devices, vtail = first_stage(sizes, corner, vin, iref)
+    devices, vtail = first_stage(sizes, corner, vin, iref, shifts[0])
     m3 = devices["m3"]
     half = devices["m5"].id / 2
-    m7 = corner.at_gate(sizes.m7, devices["mb"].vgs, vdd - vout)
+    m7 = corner.at_gate(sizes.m7, devices["mb"].vgs + shifts[1], vdd - vout)
     m6 = corner.at_current(sizes.m6, m7.id, vout)
     first = m6.vgs
     m4 = corner.at_gate(sizes.m4, m3.vgs, first)
@@ -207,7 +247,7 @@ def operating_point(sizes, corner, vin, iref):
     # makes up the difference in current with a differential input. Near the knee gds moves fast with
     # VDS, so the current step is taken with the mean of gds at the two drain voltages.
     units = sizes.m2.units
-    extra = ((m3.gds + m4.gds) / 2 + (devices["m1"].gds + m2.gds) / 2 * units) * (first - m3.vgs)
+    extra = ((m3.gds + m4.gds) / 2 * sizes.m3.units + (devices["m1"].gds + m2.gds) / 2 * units) * (first - m3.vgs)
     error = extra / ((devices["m1"].gm + m2.gm) / 2 * units)
 
     devices.update({"m7": m7, "m2": m2, "m4": m4, "m6": m6})
@@ -220,8 +260,9 @@ def operating_point(sizes, corner, vin, iref):
 NODES = ("tail", "mirror", "first", "zero", "out")
 
 
-def loop_gain(sizes, devices, corner, cload, cc=None, rz=None):
-    """T(f) of the buffer loop broken at the inn gate, from the devices' small-signal values."""
+def loop_matrices(sizes, devices, corner, cload, cc=None, rz=None):
+    """Conductance and capacitance matrices of the buffer loop broken at the inn gate, with the driven
+    inn as the last column."""
     part = corner.parts
     cc = part.capacitance(sizes.cc_side, sizes.cc_side) if cc is None else cc
     rz = part.resistance(sizes.rz_length) if rz is None else rz
@@ -266,19 +307,29 @@ def loop_gain(sizes, devices, corner, cload, cc=None, rz=None):
     mos(devices["m1"], "mirror", "inn", "tail", None, sizes.m1.units)
     mos(devices["m2"], "first", None, "tail", None, sizes.m2.units)
     mos(devices["m5"], "tail", None, None, None)
-    mos(devices["m3"], "mirror", "mirror", None, None)
-    mos(devices["m4"], "first", "mirror", None, None)
+    mos(devices["m3"], "mirror", "mirror", None, None, sizes.m3.units)
+    mos(devices["m4"], "first", "mirror", None, None, sizes.m4.units)
     mos(devices["m6"], "out", "first", None, None)
     mos(devices["m7"], "out", None, None, None)
     branch(conductance, index["first"], index["zero"], 1 / rz)
     branch(capacitance, index["zero"], index["out"], cc)
     branch(capacitance, index["out"], None, cload + devices["m1"].cgg * sizes.m1.units)
+    return conductance, capacitance
 
-    omega = 2j * math.pi * FREQUENCIES
+
+def loop_response(matrices, frequencies):
+    conductance, capacitance = matrices
+    size = conductance.shape[0]
+    omega = 2j * math.pi * np.asarray(frequencies, dtype=float)
     matrix = conductance[:, :size][None] + omega[:, None, None] * capacitance[:, :size][None]
-    source = -(conductance[:, driven][None] + omega[:, None] * capacitance[:, driven][None])
+    source = -(conductance[:, size][None] + omega[:, None] * capacitance[:, size][None])
     voltages = np.linalg.solve(matrix, source[..., None])[..., 0]
-    return -voltages[:, index["out"]]
+    return -voltages[:, NODES.index("out")]
+
+
+def loop_gain(sizes, devices, corner, cload, cc=None, rz=None):
+    """T(f) of the buffer loop at FREQUENCIES, from the devices' small-signal values."""
+    return loop_response(loop_matrices(sizes, devices, corner, cload, cc, rz), FREQUENCIES)
 
 
 def loop_figures(gain):
@@ -293,6 +344,49 @@ def loop_figures(gain):
     log_ugb = math.log10(FREQUENCIES[k - 1]) + share * (math.log10(FREQUENCIES[k]) - math.log10(FREQUENCIES[k - 1]))
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return {"gain_db": gain_db, "ugb_khz": 10 ** log_ugb / 1e3, "pm_deg": float(180 + phase_at)}
+
+
+COARSE_FREQUENCIES = np.logspace(-2, 8, 10 * LOOP_POINTS_PER_DECADE + 1)
+
+
+def crossing_figures(sizes, devices, corner, cload, part=None):
+    """Gain, crossing and phase margin of the loop with the passives of `part`, the crossing found on a
+    coarse sweep and refined by false position in log f. The search reads the loop this way because a full
+    sweep at every crossing corner would take most of its time."""
+    part = corner.parts if part is None else part
+    matrices = loop_matrices(sizes, devices, corner, cload, part.capacitance(sizes.cc_side, sizes.cc_side),
+                             part.resistance(sizes.rz_length))
+    gain = loop_response(matrices, COARSE_FREQUENCIES)
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise SizingError("the loop gain does not cross unity inside 10 mHz to 100 MHz")
+    k = below[0]
+
+    # False position on log |T| against log f, which is nearly straight between the two points. The
+    # Illinois step halves the end that stays put, so that neither end can stall.
+    low, high = math.log10(COARSE_FREQUENCIES[k - 1]), math.log10(COARSE_FREQUENCIES[k])
+    low_value, high_value = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    middle, kept = low, 0
+    for _ in range(CROSSING_STEPS):
+        middle = low - low_value * (high - low) / (high_value - low_value)
+        value = math.log(abs(loop_response(matrices, [10 ** middle])[0]))
+        if abs(value) < CROSSING_TOLERANCE:
+            break
+        if value > 0:
+            low, low_value = middle, value
+            high_value, kept = (high_value / 2, kept) if kept > 0 else (high_value, 1)
+        else:
+            high, high_value = middle, value
+            low_value, kept = (low_value / 2, kept) if kept < 0 else (low_value, -1)
+    else:
+        raise SizingError(f"the loop crossing did not settle in {CROSSING_STEPS} steps")
+    ugb = 10 ** middle
+
+    # Phase unwrapped along the coarse sweep up to the crossing, then continued to it
+    phase = np.degrees(np.unwrap(np.angle(np.append(gain[:k], loop_response(matrices, [ugb])))))
+    at_dc = loop_response(matrices, [0.1])[0]
+    return {"gain_db": float(20 * math.log10(abs(at_dc))), "ugb_khz": ugb / 1e3, "pm_deg": float(180 + phase[-1])}
 
 
 # Mismatch
@@ -313,10 +407,59 @@ def offset_shares(sizes, devices):
     gm_pair = pair.gm * sizes.m1.units
     side = pair.id * sizes.m1.units
     pair_threshold, pair_current = _side_variances(sizes.m1, sizes.m1.units)
-    load_threshold, load_current = _side_variances(sizes.m3, 1)
+    load_threshold, load_current = _side_variances(sizes.m3, sizes.m3.units)
+    gm_load = load.gm * sizes.m3.units
     pair_variance = 2 * (pair_threshold + (side / gm_pair) ** 2 * pair_current)
-    load_variance = 2 * ((load.gm / gm_pair) ** 2 * load_threshold + (side / gm_pair) ** 2 * load_current)
+    load_variance = 2 * ((gm_load / gm_pair) ** 2 * load_threshold + (side / gm_pair) ** 2 * load_current)
     return pair_variance, load_variance
+
+
+def bias_spread(sizes, devices):
+    """Variance of ln I of mb, m5 and m7, each from its own threshold and current-factor mismatch."""
+    spread = {}
+    for name in ("mb", "m5", "m7"):
+        threshold, current = _side_variances(getattr(sizes, name), 1)
+        bias = devices[name]
+        spread[name] = (bias.gm / bias.id) ** 2 * threshold + current
+    return spread
+
+
+def mismatch_shifts(sizes, devices):
+    """Gate-voltage shifts of m5 and m7 against mb at MISMATCH_SIGMAS along two directions: "slow" lowers
+    the tail current the most, which lowers the crossing, and "fast" raises the tail current against the
+    second stage's the most, which lowers the phase margin. mb's own error is common to both devices."""
+    spread = bias_spread(sizes, devices)
+    slope = {name: devices[name].gm / devices[name].id for name in ("m5", "m7")}
+    k = MISMATCH_SIGMAS
+    tail = math.sqrt(spread["mb"] + spread["m5"])
+    ratio = math.sqrt(spread["m5"] + spread["m7"])
+    return {
+        "slow": (-k * tail / slope["m5"], -k * spread["mb"] / tail / slope["m7"]),
+        "fast": (k * spread["m5"] / ratio / slope["m5"], -k * spread["m7"] / ratio / slope["m7"]),
+    }
+
+
+def iq_sigma(sizes, devices):
+    """Standard deviation of the supply current from the bias mirror's mismatch; the reference is exact."""
+    spread = bias_spread(sizes, devices)
+    tail, second = devices["m5"].id, devices["m7"].id
+    return math.sqrt((tail + second) ** 2 * spread["mb"] + tail ** 2 * spread["m5"] + second ** 2 * spread["m7"])
+
+
+# Rows read at the bounds of the crossing and mismatch cases, not at the corner alone
+BOUND_FIGURES = ("op.iq_ua", "loop.gain_db", "loop.ugb_khz", "loop.pm_deg")
+
+
+# Nulling resistor
+
+def nulling_product(rz_ohms, gm6):
+    """Rz gm6, refused when it is not a positive number or lies above NULLING_BOUND."""
+    product = rz_ohms * gm6
+    if not math.isfinite(product) or product <= 0:
+        raise SizingError(f"Rz gm6 = {rz_ohms!r} ohm x {gm6!r} S is not a positive number")
+    if product > NULLING_BOUND:
+        raise SizingError(f"Rz gm6 = {rz_ohms:.4g} ohm x {gm6:.4g} S = {product:.3f} is above {NULLING_BOUND:g}")
+    return product
 
 
 # Predictions at one corner
@@ -326,12 +469,17 @@ def supply_current(iref, devices):
     return iref + devices["m5"].id + devices["m7"].id
 
 
-def predict_corner(sizes, corner, params):
+def supply_current_without_tail(sizes, corner, devices):
+    """The supply current with the tail cut off and m6 sinking all of m7's current, out near ground. It is
+    the most that an opened tail mirror can leave."""
+    return devices["mb"].id + corner.at_gate(sizes.m7, devices["mb"].vgs, corner.vdd).id
+
+
+def predict_corner(sizes, condition):
+    corner, params = condition.corner, condition.params
     iref = params["ibias"]
-    devices = operating_point(sizes, corner, params["vcm"], iref)[0]
-    errors = {}
-    for side in ("vin_lo", "vin_hi"):
-        errors[side] = operating_point(sizes, corner, params[side], iref)[2]
+    evaluation = evaluate_corner(sizes, condition)
+    devices = evaluation.points["vcm"][0]
     gain = loop_gain(sizes, devices, corner, params["cload"])
     figures = loop_figures(gain)
     pair_variance, load_variance = offset_shares(sizes, devices)
@@ -340,9 +488,13 @@ def predict_corner(sizes, corner, params):
     quarter = replace(sizes, m1=_quarter(sizes.m1), m2=_quarter(sizes.m2))
     quarter_devices = operating_point(quarter, corner, params["vcm"], iref)[0]
     quarter_variance = sum(offset_shares(quarter, quarter_devices))
+    errors = {side: evaluation.points[side][2] for side in ("vin_lo", "vin_hi")}
 
     iq = supply_current(iref, devices)
-    rz = corner.parts.resistance(sizes.rz_length)
+    cases = loop_cases(sizes, condition, evaluation)
+    gm6 = max(evaluation.points[side][0]["m6"].gm for side in INPUTS)
+    nulling = {res: nulling_product(corner.passives[(res, corner.corner.cap)].resistance(sizes.rz_length), gm6)
+               for res in PASSIVE_CORNERS}
     return {
         "figures": {
             "op.iq_ua": iq * 1e6,
@@ -356,11 +508,15 @@ def predict_corner(sizes, corner, params):
             "noise.vn_uv": output_noise(sizes, devices, corner, gain) * 1e6,
         },
         "devices": devices,
+        "bounds": bounds(cases, iq + MISMATCH_SIGMAS * evaluation.iq_sigma),
+        "iq_sigma_ua": evaluation.iq_sigma * 1e6,
+        "iq_without_tail_ua": supply_current_without_tail(sizes, corner, devices) * 1e6,
         "offset_pair_mv": math.sqrt(pair_variance) * 1e3,
         "offset_load_mv": math.sqrt(load_variance) * 1e3,
         "offset_quarter_pair_mv": math.sqrt(quarter_variance) * 1e3,
         "pm_halved_cc_deg": halved["pm_deg"],
-        "rz_gm6": rz * devices["m6"].gm,
+        "rz_gm6": nulling_product(corner.parts.resistance(sizes.rz_length), devices["m6"].gm),
+        "rz_gm6_res": nulling,
     }
 
 
@@ -377,77 +533,72 @@ class Condition:
     params: dict
 
 
-def _bias_device(model, fingers):
-    return Mos(model, BIAS_FINGER_UM, BIAS_LENGTH_UM, fingers)
+def _bias_device(fingers):
+    return Mos(PMOS, BIAS_FINGER_UM, BIAS_LENGTH_UM, fingers)
 
 
 def _candidates_first_stage():
     pairs = [Mos(PMOS, finger, length, fingers, PAIR_UNITS)
              for finger in PAIR_FINGER_UM for length in PAIR_LENGTH_UM for fingers in PAIR_FINGERS]
-    mirrors = [Mos(NMOS, finger, length, fingers)
+    mirrors = [Mos(NMOS, finger, length, fingers, MIRROR_UNITS)
                for finger in MIRROR_FINGER_UM for length in MIRROR_LENGTH_UM for fingers in MIRROR_FINGERS]
     return sorted(pairs, key=lambda device: (device.area, -device.length)), sorted(mirrors, key=lambda device: (device.area, -device.length))
 
 
-def choose_first_stage(conditions, tail_units, offset_target):
-    """The mirror that gives the first stage the most gain at its worst corner among those whose offset
-    share can meet the rule, then the pair of least area that meets the offset target with it.
+def first_stages(conditions, tail_units, offset_target):
+    """Every mirror whose offset share can meet the rule, each with the pair of least area that meets the
+    offset target with it. The mirror is not chosen here, because its gate voltage sets both m4's drain
+    voltage, and so the gain at the fast hot corner, and the inversion of m6, and so the phase margin.
 
-    m4's drain sits at m6's gate, which the balance rule puts at the mirror diode's voltage, so the first
-    stage's gain is read with both mirror devices at the diode voltage. The pair and the mirror are
+    The pair and the mirror are
     looked up apart, at the tail current and tail voltage of a reference pair, because each moves the
     other's bias by little."""
     pairs, mirrors = _candidates_first_stage()
-    reference = Sizes(mb=_bias_device(PMOS, 1), m5=_bias_device(PMOS, tail_units), m7=_bias_device(PMOS, 1),
+    reference = Sizes(mb=_bias_device(1), m5=_bias_device(tail_units), m7=_bias_device(1),
                       m1=Mos(PMOS, 1.0, 2.0, 1, PAIR_UNITS), m2=Mos(PMOS, 1.0, 2.0, 1, PAIR_UNITS),
                       m3=mirrors[0], m4=mirrors[0], m6=mirrors[0], cc_side=1.0, rz_length=1.0)
     references = []
     for condition in conditions:
-        devices, vtail = first_stage(reference, condition.corner, condition.params["vcm"], condition.params["ibias"])
+        try:
+            devices, vtail = first_stage(reference, condition.corner, condition.params["vcm"], condition.params["ibias"])
+        except (TableError, SizingError):
+            return []
         references.append((condition, devices["m5"].id / 2, vtail))
 
     def stage(pair, mirror):
-        """Worst offset, worst mirror share and least gain over the corners, or None off the tables."""
-        totals, shares, gains = [], [], []
+        """Worst offset and worst mirror share over the corners, or None off the tables."""
+        totals, shares = [], []
         for condition, half, vtail in references:
             corner = condition.corner
             try:
-                diode = corner.diode(mirror, half)
+                diode = corner.diode(mirror, half / mirror.units)
                 unit = corner.at_current(pair, half / pair.units, vtail - diode.vgs, corner.vdd - vtail)
             except TableError:
                 return None
             pair_variance, load_variance = offset_shares(replace(reference, m1=pair, m3=mirror), {"m1": unit, "m3": diode})
             totals.append(math.sqrt(pair_variance + load_variance))
             shares.append(load_variance / (pair_variance + load_variance))
-            gains.append(20 * math.log10(unit.gm * pair.units / (unit.gds * pair.units + diode.gds)))
-        return max(totals), max(shares), min(gains)
+        return max(totals), max(shares)
 
     # The mirror alone may carry at most its share of the target variance.
     ceiling = offset_target * math.sqrt(MIRROR_VARIANCE_SHARE)
-    best = None
+    found_stages = []
     for mirror in mirrors:
         found = stage(reference.m1, mirror)
-        if found is None:
+        if found is None or found[0] * math.sqrt(found[1]) > ceiling:
             continue
-        total, share, gain = found
-        mirror_alone = total * math.sqrt(share)
-        if mirror_alone <= ceiling and (best is None or gain > best[0]):
-            best = (gain, mirror)
-    if best is None:
-        return None
-    mirror = best[1]
-
-    for pair in pairs:
-        found = stage(pair, mirror)
-        if found is not None and found[0] <= offset_target and found[1] <= MIRROR_VARIANCE_SHARE:
-            return pair, mirror
-    return None
+        for pair in pairs:
+            found = stage(pair, mirror)
+            if found is not None and found[0] <= offset_target and found[1] <= MIRROR_VARIANCE_SHARE:
+                found_stages.append((pair, mirror))
+                break
+    return found_stages
 
 
 def second_stage(corner, mirror, length, current, vcm):
     """m6 at the mirror diode's gate voltage, so that the first stage balances with no systematic offset
     at the typical corner, in fingers of the mirror's width."""
-    diode = corner.diode(mirror, current["half"])
+    diode = corner.diode(mirror, current["half"] / mirror.units)
     probe = Mos(NMOS, mirror.finger, length, 1)
     width = current["second"] / corner.curve(probe, vcm).at_vgs(diode.vgs).density
     return Mos(NMOS, mirror.finger, length, max(1, round(width / mirror.finger)))
@@ -489,82 +640,118 @@ def centre_second_stage(sizes, conditions):
     return best[1]
 
 
-def _capacitor_side(corner, capacitance):
+def _capacitor_side(part, capacitance):
     # Solve a s^2 + 4 e s = C for the side of a square cap_cmim.
-    part = corner.parts
     area, edge = part.farads_per_um2, part.farads_per_um
     return (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area)
 
 
+@dataclass(frozen=True)
+class Evaluation:
+    """A design at one corner: the op point at each input, the devices with the bias mirror's currents
+    moved to the "slow" and "fast" mismatch cases, and the supply current's sigma."""
+    points: dict
+    shifted: dict
+    iq_sigma: float
+
+
+def evaluate_corner(sizes, condition):
+    corner, params = condition.corner, condition.params
+    iref = params["ibias"]
+    points = {side: operating_point(sizes, corner, params[side], iref) for side in INPUTS}
+    devices = points["vcm"][0]
+    shifted = {case: operating_point(sizes, corner, params["vcm"], iref, shifts)[0]
+               for case, shifts in mismatch_shifts(sizes, devices).items()}
+    return Evaluation(points, shifted, iq_sigma(sizes, devices))
+
+
 def evaluate(sizes, conditions):
-    """Op points at vcm, vin_lo and vin_hi and the loop at every corner."""
-    found = {}
-    for condition in conditions:
-        corner, params = condition.corner, condition.params
-        devices, nodes, _ = operating_point(sizes, corner, params["vcm"], params["ibias"])
-        errors = [operating_point(sizes, corner, params[side], params["ibias"])[2] for side in ("vin_lo", "vin_hi")]
-        found[corner.name] = (devices, nodes, errors)
+    return {condition.corner.name: evaluate_corner(sizes, condition) for condition in conditions}
+
+
+def loop_cases(sizes, condition, evaluation, crossing_only=False):
+    """Loop figures of one corner as [(case, figures)]: every input at every passive crossing with the
+    nominal devices, and both mismatch cases at vcm. With crossing_only, only the cases of the largest
+    capacitance, which set the slowest crossing."""
+    corner, cload = condition.corner, condition.params["cload"]
+    devices = [(side, evaluation.points[side][0]) for side in INPUTS] + list(evaluation.shifted.items())
+    crossings = corner.crossings.items()
+    if crossing_only:
+        largest = max(part.capacitance(sizes.cc_side, sizes.cc_side) for _, part in crossings)
+        crossings = [(key, part) for key, part in crossings if part.capacitance(sizes.cc_side, sizes.cc_side) == largest]
+    found = []
+    for (res, cap), part in crossings:
+        for case, biased in devices:
+            label = f"{corner.name}, res {res}, cap {cap}, " + (f"{case} {condition.params[case]:g} V" if case in INPUTS else f"{case} mismatch")
+            found.append((label, crossing_figures(sizes, biased, corner, cload, part)))
     return found
 
 
-def loop_everywhere(sizes, conditions, biases):
-    return {condition.corner.name: loop_figures(loop_gain(sizes, biases[condition.corner.name][0], condition.corner,
-                                                          condition.params["cload"]))
+def bounds(cases, iq_high):
+    """Worst loop figures over the cases, and the supply current at MISMATCH_SIGMAS, each with its case."""
+    found = {"op.iq_ua": {"value": iq_high * 1e6, "case": f"{MISMATCH_SIGMAS:g} sigma of the bias mirror"}}
+    for figure, key in (("loop.gain_db", "gain_db"), ("loop.ugb_khz", "ugb_khz"), ("loop.pm_deg", "pm_deg")):
+        case, figures = min(cases, key=lambda entry: entry[1][key])
+        found[figure] = {"value": figures[key], "case": case}
+    return found
+
+
+def loop_everywhere(sizes, conditions, evaluations, crossing_only=False):
+    return {condition.corner.name: loop_cases(sizes, condition, evaluations[condition.corner.name], crossing_only)
             for condition in conditions}
 
 
 def assemble(conditions, targets, tail_units, second_units, pair, mirror, length):
-    """A whole design from its unit counts, pair, mirror and second-stage length: m6 by the balance rule,
-    Cc from the slowest crossing and Rz from the largest gm6."""
+    """A whole design from its unit counts, pair, mirror and second-stage length: m6 by the
+    balance rule, Cc from the slowest crossing and Rz from the largest gm6 and the largest resistance."""
     typical = next(condition for condition in conditions if condition.corner.corner.process == "tt")
-    sizes = Sizes(mb=_bias_device(PMOS, 1), m5=_bias_device(PMOS, tail_units), m7=_bias_device(PMOS, second_units),
+    sizes = Sizes(mb=_bias_device(1), m5=_bias_device(tail_units), m7=_bias_device(second_units),
                   m1=pair, m2=pair, m3=mirror, m4=mirror, m6=Mos(NMOS, mirror.finger, length, 1),
                   cc_side=20.0, rz_length=20.0)
     corner, params = typical.corner, typical.params
     bias = first_stage(sizes, corner, params["vcm"], params["ibias"])[0]
     second = corner.at_gate(sizes.m7, bias["mb"].vgs, corner.vdd - params["vcm"]).id
     sizes = replace(sizes, m6=second_stage(corner, mirror, length, {"half": bias["m5"].id / 2, "second": second}, params["vcm"]))
-    biases = evaluate(sizes, conditions)
-
     sizes = centre_second_stage(sizes, conditions)
-    biases = evaluate(sizes, conditions)
+    evaluations = evaluate(sizes, conditions)
 
-    # Cc from gm1 at the slowest corner: ugb is about CROSSING_SHARE gm1 / (2 pi Cc).
+    # Cc from gm1 at the slowest corner, tail current low by the mismatch allowance and the largest
+    # capacitance: ugb is about CROSSING_SHARE gm1 / (2 pi Cc).
     wanted = targets["ugb_khz"] * 1e3
-    capacitance = min(CROSSING_SHARE * biases[condition.corner.name][0]["m1"].gm * pair.units / (2 * math.pi * wanted)
-                      for condition in conditions)
-    side = max(_capacitor_side(condition.corner, capacitance) for condition in conditions)
+    side = min(_capacitor_side(part, CROSSING_SHARE * evaluations[condition.corner.name].shifted["slow"]["m1"].gm * pair.units
+                               / (2 * math.pi * wanted))
+               for condition in conditions for part in condition.corner.crossings.values())
 
-    # Rz from the largest gm6 over the corners, so that Rz gm6 stays at or below RZ_GM6 everywhere.
-    length_rz = min(condition.corner.parts.length_for(RZ_GM6 / biases[condition.corner.name][0]["m6"].gm)
-                    for condition in conditions)
+    # Rz from the largest gm6 and the largest resistance, so that Rz gm6 stays at or below RZ_GM6 everywhere.
+    length_rz = min(part.length_for(RZ_GM6 / evaluations[condition.corner.name].points[side_name][0]["m6"].gm)
+                    for condition in conditions for part in condition.corner.passives.values() for side_name in INPUTS)
     sizes = replace(sizes, cc_side=snap(side), rz_length=max(1.0, math.floor(length_rz / GRID_UM) * GRID_UM))
 
-    # Cc corrected from the predicted crossing, which the second pole pulls below gm1/Cc.
-    loops = loop_everywhere(sizes, conditions, biases)
+    # Cc corrected from the predicted slowest crossing, which the second pole pulls below gm1/Cc.
     for _ in range(CAPACITOR_STEPS):
-        slowest = min(figures["ugb_khz"] for figures in loops.values()) * 1e3
+        loops = loop_everywhere(sizes, conditions, evaluations, crossing_only=True)
+        slowest = min(figures["ugb_khz"] for cases in loops.values() for _, figures in cases) * 1e3
         side = sizes.cc_side * math.sqrt(slowest / wanted)
         sizes = replace(sizes, cc_side=round(math.floor(side / GRID_UM) * GRID_UM, 2))
-        loops = loop_everywhere(sizes, conditions, biases)
-    return sizes, biases, loops
+    return sizes, evaluations, loop_everywhere(sizes, conditions, evaluations)
 
 
-def shortfalls(sizes, conditions, biases, loops, limits):
-    """Each row's worst predicted figure against its target with margin, as a signed share (negative misses)."""
-    worst = {}
+def shortfalls(conditions, evaluations, loops, limits):
+    """Each row's worst predicted figure against its target, as a signed share (negative misses). iq is
+    read at MISMATCH_SIGMAS of the bias mirror, the loop rows at every crossing and mismatch case."""
+    worst = {"iq": [], "dc_gain": [], "ugb": [], "phase_margin": [], "tracking": []}
     for condition in conditions:
         name = condition.corner.name
-        devices, _, errors = biases[name]
-        iq = supply_current(condition.params["ibias"], devices) * 1e6
-        values = {"iq": iq, "dc_gain": loops[name]["gain_db"], "ugb": loops[name]["ugb_khz"],
-                  "phase_margin": loops[name]["pm_deg"], "tracking": max(abs(error) for error in errors) * 1e3}
-        for row, value in values.items():
-            worst.setdefault(row, []).append(value)
+        evaluation = evaluations[name]
+        iq = supply_current(condition.params["ibias"], evaluation.points["vcm"][0]) + MISMATCH_SIGMAS * evaluation.iq_sigma
+        worst["iq"].append(iq * 1e6)
+        worst["tracking"].append(max(abs(evaluation.points[side][2]) for side in ("vin_lo", "vin_hi")) * 1e3)
+        for _, figures in loops[name]:
+            worst["dc_gain"].append(figures["gain_db"])
+            worst["ugb"].append(figures["ugb_khz"])
+            worst["phase_margin"].append(figures["pm_deg"])
     found = {}
     for row, (kind, target) in limits.items():
-        if row not in worst:
-            continue
         if kind == "max":
             found[row] = (target - max(worst[row])) / abs(target)
         else:
@@ -589,10 +776,11 @@ def targets(rows, margins=True):
 
 
 def search(conditions, rows, jobs=1):
-    """Every tail and second-stage unit count whose nominal current fits the iq row, at every second-stage
-    length. Of the designs whose every row holds with margin, the one of least worst iq wins, ties going
-    to the least area. With none, the designs that hold every limit come first, and among them the one
-    whose worst shortfall is least."""
+    """Every tail and second-stage unit count whose nominal current fits the iq row, with every mirror
+    that meets the offset rule and at every second-stage length. Counts are tried in order of nominal
+    current, and the first count at which some design holds every row with margin gives the design of
+    least area there. With none at any count, the designs that hold every limit come first, and among
+    them the one whose worst shortfall is least."""
     goals, limits = targets(rows), targets(rows, margins=False)
     offset_target = rows["offset_sigma"].maximum * 1e-3 / OFFSET_MARGIN
     reference = conditions[0].params["ibias"] * 1e6
@@ -602,24 +790,30 @@ def search(conditions, rows, jobs=1):
     if not within:
         least = min(nominal.values())
         within = [count for count in counts if nominal[count] == least]
-    firsts = {tail_units: choose_first_stage(conditions, tail_units, offset_target) for tail_units in TAIL_UNITS}
-    tasks = [(tail_units, second_units, *firsts[tail_units], length)
-             for tail_units, second_units in within if firsts[tail_units] is not None
-             for length in SECOND_STAGE_LENGTH_UM]
+    firsts = {tail_units: first_stages(conditions, tail_units, offset_target) for tail_units in TAIL_UNITS}
+    levels = {}
+    for tail_units, second_units in within:
+        levels.setdefault(1 + tail_units + second_units, []).extend(
+            (tail_units, second_units, pair, mirror, length)
+            for pair, mirror in firsts[tail_units] for length in SECOND_STAGE_LENGTH_UM)
 
     global _SEARCH
     _SEARCH = (conditions, goals, limits)
-    if jobs > 1:
-        with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
-            tried = list(pool.map(_try_candidate, tasks))
-    else:
-        tried = [_try_candidate(task) for task in tasks]
-    tried = [entry for entry in tried if entry is not None]
+    tried = []
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) if jobs > 1 else None
+    try:
+        for count in sorted(levels):
+            found = list(pool.map(_try_candidate, levels[count])) if pool else [_try_candidate(task) for task in levels[count]]
+            found = [entry for entry in found if entry is not None]
+            tried += found
+            passing = [entry for entry in found if min(entry[1].values()) >= 0]
+            if passing:
+                return min(passing, key=lambda entry: area_estimate(entry[0]))[0], len(tried)
+    finally:
+        if pool:
+            pool.shutdown()
     if not tried:
         raise SizingError("no candidate design stays inside the device tables at every corner")
-    passing = [entry for entry in tried if min(entry[1].values()) >= 0]
-    if passing:
-        return min(passing, key=lambda entry: (entry[3], area_estimate(entry[0])))[0], len(tried)
     return max(tried, key=lambda entry: (min(entry[2].values()) >= 0, min(entry[1].values())))[0], len(tried)
 
 
@@ -631,13 +825,13 @@ def _try_candidate(task):
     conditions, goals, limits = _SEARCH
     tail_units, second_units, pair, mirror, length = task
     try:
-        sizes, biases, loops = assemble(conditions, {"ugb_khz": goals["ugb"][1]}, tail_units, second_units, pair, mirror, length)
+        sizes, evaluations, loops = assemble(conditions, {"ugb_khz": goals["ugb"][1]}, tail_units, second_units,
+                                             pair, mirror, length)
     except (TableError, SizingError):
         return None
-    with_margin = shortfalls(sizes, conditions, biases, loops, goals)
-    bare = shortfalls(sizes, conditions, biases, loops, limits)
-    return sizes, with_margin, bare, max(supply_current(condition.params["ibias"], biases[condition.corner.name][0])
-                                         for condition in conditions)
+    with_margin = shortfalls(conditions, evaluations, loops, goals)
+    bare = shortfalls(conditions, evaluations, loops, limits)
+    return sizes, with_margin, bare
 
 
 # Area
@@ -669,7 +863,7 @@ def iq_bound(sizes, conditions, rows, predictions):
         name = condition.corner.name
         slope = _weak_inversion_slope(condition.corner)
         devices = predictions[name]["devices"]
-        first_node = devices["m6"].cgg + devices["m4"].cgd + devices["m2"].cgd * sizes.m2.units
+        first_node = devices["m6"].cgg + devices["m4"].cgd * sizes.m4.units + devices["m2"].cgd * sizes.m2.units
         load = condition.params["cload"]
         best = math.inf
         for capacitance in np.geomspace(0.05e-12, 5e-12, 400):
@@ -703,8 +897,8 @@ def output_noise(sizes, devices, corner, gain):
         return corner.noise[device.model].gate_psd(device.width, device.length, device.fingers, bias.id, bias.gm, frequencies)
 
     pair_gm = devices["m1"].gm * sizes.m1.units
-    mirror_share = (devices["m3"].gm / pair_gm) ** 2
-    referred = 2 * (gate("m1") / sizes.m1.units + mirror_share * gate("m3"))
+    mirror_share = (devices["m3"].gm * sizes.m3.units / pair_gm) ** 2
+    referred = 2 * (gate("m1") / sizes.m1.units + mirror_share * gate("m3") / sizes.m3.units)
     closed = np.abs(gain[band] / (1 + gain[band])) ** 2
     return math.sqrt(float(np.trapezoid(referred * closed, frequencies)))
 
@@ -717,9 +911,10 @@ def size(specification, tables_folder, scratch, jobs=1):
     for needed in ("iq", "ugb", "offset_sigma"):
         if needed not in rows:
             raise SizingError(f"{specification.path}: the Miller sizer needs the row {needed!r}")
-    parts = passives.measure(specification.corners, scratch, jobs)
-    conditions = [Condition(Corner(corner, tables_folder, parts[passives.condition(corner)]),
-                            {name: corner.parameter(name) for name in PARAMETERS})
+    crossed = [replace(corner, res=res, cap=cap) for corner in specification.corners
+               for res in PASSIVE_CORNERS for cap in PASSIVE_CORNERS]
+    parts = passives.measure(crossed, scratch, jobs)
+    conditions = [Condition(Corner(corner, tables_folder, parts), {name: corner.parameter(name) for name in PARAMETERS})
                   for corner in specification.corners]
     sizes, tried = search(conditions, rows, jobs)
     return design_point(specification, sizes, conditions, rows, tried)
@@ -749,20 +944,25 @@ def _worst_row(row, values):
 
 
 def design_point(specification, sizes, conditions, rows, tried):
-    predicted = {condition.corner.name: predict_corner(sizes, condition.corner, condition.params) for condition in conditions}
+    predicted = {condition.corner.name: predict_corner(sizes, condition) for condition in conditions}
     stem = specification.path.stem
     area = area_estimate(sizes)
     bound = iq_bound(sizes, conditions, rows, predicted)
 
     summary, misses = {}, []
     for name, row in rows.items():
+        case = ""
         if row.layout:
             corner, value = "", area
+        elif row.figure in BOUND_FIGURES:
+            bounded = {corner: entry["bounds"][row.figure] for corner, entry in predicted.items()}
+            corner, value = _worst_row(row, {corner: entry["value"] for corner, entry in bounded.items()})
+            case = bounded[corner]["case"]
         else:
             corner, value = _worst_row(row, {corner: entry["figures"][row.figure] for corner, entry in predicted.items()})
         held = bool(row.holds(value))
         summary[name] = {"figure": row.figure, "min": row.minimum, "max": row.maximum, "predicted": _significant(value, 4),
-                         "corner": corner, "met": held, "stretch": row.stretch}
+                         "corner": corner, "case": case, "met": held, "stretch": row.stretch}
         if not held:
             misses.append(name)
 
@@ -771,10 +971,15 @@ def design_point(specification, sizes, conditions, rows, tried):
     for name, entry in predicted.items():
         corners[name] = {
             "figures": {key: _significant(value) for key, value in entry["figures"].items()},
+            "bounds": {key: {"value": _significant(bounded["value"], 5), "case": bounded["case"]}
+                       for key, bounded in entry["bounds"].items()},
             "devices": {device: _bias_entry(bias) for device, bias in entry["devices"].items()},
+            "iq_sigma_ua": _significant(entry["iq_sigma_ua"], 4),
+            "iq_without_tail_ua": _significant(entry["iq_without_tail_ua"], 4),
             "offset_pair_mv": _significant(entry["offset_pair_mv"], 4),
             "offset_load_mv": _significant(entry["offset_load_mv"], 4),
             "rz_gm6": _significant(entry["rz_gm6"], 4),
+            "rz_gm6_res": {res: _significant(value, 4) for res, value in entry["rz_gm6_res"].items()},
         }
 
     def worst_of(key, greatest):
@@ -792,7 +997,7 @@ def design_point(specification, sizes, conditions, rows, tried):
         "devices": {
             **{name: _device_entry(device) for name, device in sizes.mos().items()},
             "cc": {"model": "cap_cmim", "w": sizes.cc_side, "l": sizes.cc_side},
-            "rz": {"model": "rhigh", "w": RESISTOR_WIDTH_UM, "l": round(sizes.rz_length, 2)},
+            "rz": {"model": passives.RESISTOR_MODEL, "w": RESISTOR_WIDTH_UM, "l": round(sizes.rz_length, 2)},
         },
         "currents_na": {"reference": _significant(iref * 1e9), "tail": _significant(iref * 1e9 * sizes.m5.fingers),
                         "second_stage": _significant(iref * 1e9 * sizes.m7.fingers)},
@@ -803,8 +1008,20 @@ def design_point(specification, sizes, conditions, rows, tried):
             "offset_sigma_quarter_pair_mv": worst_of("offset_quarter_pair_mv", True),
             "phase_margin_halved_cc_deg": worst_of("pm_halved_cc_deg", False),
             "rz_gm6": worst_of("rz_gm6", True),
+            "iq_floor_ua": iq_floor(predicted),
             "area_um2": _significant(area, 4),
             "iq_bound_ua": _significant(bound * 1e6, 4),
             "iq_to_bound": _significant(worst_iq / (bound * 1e6), 4),
         },
     }
+
+
+def iq_floor(predicted):
+    """Halfway between the least predicted iq and the most that an opened tail mirror can leave, so that
+    a floor row on iq catches the opened mirror at every corner."""
+    with_tail = min(entry["figures"]["op.iq_ua"] for entry in predicted.values())
+    without_tail = max(entry["iq_without_tail_ua"] for entry in predicted.values())
+    if without_tail >= with_tail:
+        raise SizingError(f"the opened tail can leave {without_tail:.4g} uA, above the least iq {with_tail:.4g} uA")
+    return {"value": round((with_tail + without_tail) / 2, 3), "with_tail": _significant(with_tail, 4),
+            "without_tail": _significant(without_tail, 4)}

@@ -9,6 +9,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:[ \t].*)?$", re.M)
 _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|^Undefined parameter", re.M)
 
+# A guard against a hung ngspice only: every run of this project ends within seconds, so no figure
+# depends on it.
+SAFETY_SECONDS = 1800
+
 
 class SimulationError(Exception):
     pass
@@ -27,8 +31,8 @@ def header(corner, mismatch_seed=None, options=""):
     end = "_mismatch" if mismatch_seed is not None else ""
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}{end}",
-        f".lib {models}/cornerRES.lib res_typ{end}",
-        f".lib {models}/cornerCAP.lib cap_typ{end}",
+        f".lib {models}/cornerRES.lib res_{corner.res}{end}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}{end}",
         f".option seed={1 if mismatch_seed is None else mismatch_seed} {options}".rstrip(),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
@@ -52,19 +56,27 @@ def ngspice(folder, deck="deck.sp"):
     """Run a deck in batch mode in its folder, keep the log beside it and return the printed output."""
     folder = Path(folder)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+    log_path = folder / Path(deck).with_suffix(".log").name
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=environment)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=environment,
+                              timeout=SAFETY_SECONDS)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired as expired:
+        # A timed-out run hands back its partial output as bytes or None, even with text=True.
+        parts = (expired.stdout, expired.stderr)
+        log_path.write_text("".join(part.decode(errors="replace") if isinstance(part, bytes) else part or "" for part in parts))
+        raise SimulationError(f"ngspice in {folder} did not finish within the safety limit of {SAFETY_SECONDS} s; "
+                              f"its output so far is in {log_path.name}") from None
     log = done.stdout + done.stderr
-    (folder / Path(deck).with_suffix(".log").name).write_text(log)
+    log_path.write_text(log)
     if done.returncode != 0 or _ERROR.search(log):
         found = _ERROR.search(log)
         raise SimulationError(f"ngspice failed in {folder}: {found.group(0) if found else f'exit code {done.returncode}'}")
     return done.stdout
 
 
-def run(deck_text, corner, folder, netlists=(), mismatch_seed=None, options="", timeout_count=None):
+def run(deck_text, corner, folder, netlists=(), mismatch_seed=None, options=""):
     """Run one deck body at one corner in its own folder, and return {name: value} of what it printed."""
     folder = prepare(folder)
     title, body = deck_text.split("\n", 1)

@@ -27,7 +27,7 @@ MILLER = (
     Role("m4", "sg13_lv_nmos", ("first", "mirror", "vss", "vss"), "load mirror output"),
     Role("m6", "sg13_lv_nmos", ("out", "first", "vss", "vss"), "second-stage common source"),
     Role("cc", "cap_cmim", ("out", "zero"), "Miller capacitor, top plate on out"),
-    Role("rz", "rhigh", ("first", "zero", "vss"), "nulling resistor"),
+    Role("rz", "rppd", ("first", "zero", "vss"), "nulling resistor"),
 )
 
 TOPOLOGIES = {"miller": MILLER}

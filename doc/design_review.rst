@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - In weak inversion a wrong width leaves gm and gds where they were and moves VGS by only n·UT·ln 2, so a swapped table was not proven to be caught.
      - high
      - Each device is compared by VGS at its own VSB within ±8 mV and by Cgg within ±20 %, and the tables are looked up by current density in weak inversion.
-     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm (doc/tables.md). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The prediction test compares every device's VGS within ±8 mV and its Cgg, gm and gds within ±20 % at all nine corners, and tests/test_predictions.py shows that a value at twice or half the prediction fails. In the run of commit db506d8 the worst VGS error was 0.46 mV and the worst gds error 17.6 %, for the mirror diode at sf_hot. The swapped_tables fault in signoff/trim_2p_miller.toml runs the prediction test with the NMOS and PMOS tables exchanged. It is caught because the sizer can no longer bias the pair inside the tables, not by a comparison.
+     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm ("Device tables"). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The prediction test compares every device's VGS within ±8 mV and its Cgg, gm and gds within ±20 % at all nine corners, and tests/test_predictions.py shows that a value at twice or half the prediction fails. In the run of commit db506d8 the worst VGS error was 0.46 mV and the worst gds error 17.6 %, for the mirror diode at sf_hot. The swapped_tables fault in signoff/trim_2p_miller.toml runs the prediction test with the NMOS and PMOS tables exchanged. It is caught because the sizer can no longer bias the pair inside the tables, not by a comparison.
    * - R3
      - A 0.15 mV floor on tracking hides a factor of 2 for every normal prediction, and a magnitude hides a swapped sign.
      - medium
@@ -36,12 +36,12 @@ This table carries each finding of "Design review of the first plan" with the te
      - A quarter-width input pair only doubles the pair's share of σ, so a well-matched design still passes with it.
      - high
      - The pair is sized at the least area that meets the offset row with a margin, the load mirror's share is kept small, and σ with a quarter-width pair is predicted.
-     - The sizer takes the pair of least area whose predicted σ meets the limit divided by 1.3, with the mirror's variance at most half of the total (39 % at tt in the design point). It predicts σ with a quarter-width pair, 4.98 mV at fs_hot. The quarter_input_pair fault was caught by offset_sigma at all nine corners in the .ci/run of commit db506d8, at 5.47 to 5.58 mV. The mirror is still drawn A B between dummies, not in common centroid.
+     - The sizer takes the pair of least area whose predicted σ meets the limit divided by 1.3, with the mirror's variance at most half of the total (39 % at tt in the design point). It predicts σ with a quarter-width pair, 4.98 mV at fs_hot. The quarter_input_pair fault is caught by offset_sigma at all nine corners (see D5 for the measured shares, and "The trim_2p_miller design point" for the figures). The mirror is still drawn one device a side between dummies, not in common centroid.
    * - R6
      - With Rz above 1/gm6 a left-half-plane zero can sit near p2, and a halved Cc still passes.
      - high
      - Rz·gm6 stays at or below 1 at every corner, and the margin with Cc halved is predicted.
-     - The sizer sets Rz·gm6 to 0.8 at the corner of largest gm6. tests/test_nulling_resistor.py measures gm6 and the rhigh resistance at all nine corners, requires the product to stay at or below 1 and compares it with the design point's prediction within 10 %. The sizer predicts the margin with Cc halved, 42.8° at ss_hot, and the halved_miller_cap fault was caught by phase_margin at all nine corners (41.6° at ss_hot) in the .ci/run of commit db506d8. Passive corners are not run yet.
+     - The sizer sets Rz·gm6 to 0.95 at the largest gm6 and the largest resistance over every corner, input and res corner. miller.nulling_product holds the product and its bound of 1, and tests/test_nulling_resistor.py tests it at 0.99 and 1.01 and measures gm6 and the resistance at all nine corners and res bcs, typ and wcs, through the same function (0.947 at most, at ff_cold with res wcs). The sizer predicts the margin with Cc halved, 45.5° at ss_hot, and the halved_miller_cap fault is caught by phase_margin at all 81 corners of the configuration.
    * - R7
      - Voltage injection alone reads T(1 + Zs/Zl) + Zs/Zl, which is about 2° off at the crossing with a wide pair.
      - medium
@@ -51,7 +51,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
      - high
      - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
-     - signoff/trim_2p_miller.toml has the iq_floor row at 0.6 µA (85 % of the predicted 0.7053 µA at tt, rounded up). The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs and open_tail_mirror_iq by iq_floor, which read 0.409 µA at ss_cold and failed at two corners in the .ci/run of commit db506d8. The floating gate went towards vdd, so the current fell.
+     - The iq_floor row is set by the sizer halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and tests/test_design.py checks that the configuration carries that number. The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs, open_tail_mirror_iq by iq_floor at 72 of 81 corners, and open_tail_mirror_iq_high by iq at the other nine, where the floating gate settles low and the tail opens (see D6).
    * - R9
      - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
      - medium
@@ -87,3 +87,38 @@ This table carries each finding of "Design review of the first plan" with the te
      - high
      - The fine ladder's total resistance is stated as 1 MΩ, and every topology is held to the tracking limit with that load between two buffers two coarse steps apart.
      - The fine_load bench and the fine_load_tracking row of signoff/trim_2p_miller.toml. The folded buffer is not built yet, and its configuration must carry the same row (trim_2p_folded:*).
+   * - D1
+     - At ff_hot with res and cap wcs the crossing was 199.75 kHz, and 22 of 40 mismatch samples fell below 200 kHz (least 190.8 kHz). The crossing had been set just above 200 kHz at typical Cc.
+     - high
+     - The sizer sets Cc at the largest cap_cmim of the crossings with the tail current 3σ low, and the configuration carries every corner at the other eight crossings of res and cap, and ugb in 40 samples.
+     - signoff/trim_2p_crossings.toml, written by ``python3 -m bowbuffer_sizer crossings``, and the rows ugb and ugb_sampled of signoff/trim_2p_miller.toml. tests/test_miller.py checks the mismatch cases and the crossing read by hand and against the full sweep.
+   * - D2
+     - At sf_hot with res and cap bcs the phase margin was 56.4°, and 55.6° in the least of 40 samples.
+     - high
+     - The sizer reads the phase margin at the smallest Cc and Rz with the tail current high against the second stage's by 3σ, the nulling resistor is rppd, whose resistance moves little with temperature, and the second stage has twelve units.
+     - The rows phase_margin, phase_margin_input_ends and phase_margin_sampled at the hot corners with both passives at bcs. This is the row with the least room in the design point, 0.6°.
+   * - D3
+     - At ff_cold with res wcs Rz·gm6 was 1.14, above the design's own bound of 1.
+     - high
+     - Rz is set from the largest resistance of the res corners as well as the largest gm6.
+     - tests/test_nulling_resistor.py at all nine corners and res bcs, typ and wcs (see R6).
+   * - D4
+     - At ff_cold, 200 samples gave an iq σ of 18 nA and a greatest iq of 0.8002 µA, because the single bias diode mb is mirrored twelve times over.
+     - medium
+     - The bias finger is 2 µm by 8 µm, four times the area, and the sizer reads iq at 3σ of the bias mirror's mismatch.
+     - The row iq_sampled, 40 samples at each corner of the specification. tests/test_miller.py checks the iq σ by hand.
+   * - D5
+     - With 200 samples at tt on the schematic, σ was 2.79 mV as drawn, 1.99 mV with the pair at ten times its area and 1.56 mV with the mirror at ten times its area, so the mirror carried more than the pair, against the design note.
+     - medium
+     - The sizer keeps the mirror's variance at most half of the total, and the shares are measured by a kept command.
+     - ``python3 -m bowbuffer_sizer offset-shares`` and tests/test_offset_shares.py. On the present design point it gives the pair 60 % and the mirror 38 % (run named in "The trim_2p_miller design point"). The mirror is not common-centroid: two units a side did not hold the gain and the phase margin (see that note), and this stays open.
+   * - D6
+     - The opened tail mirror was caught at two of nine corners. At the other seven iq was 0.643 to 0.674 µA, at or above the floor of 0.643 µA.
+     - high
+     - iq_floor lies halfway between the predicted iq with and without the tail current.
+     - The faults open_tail_mirror_iq (iq_floor) and open_tail_mirror_iq_high (iq). Between them every one of the 81 corners is caught.
+   * - D7
+     - At ff_hot the least of 40 samples had a loop gain of 61.3 dB, with m4 at a drain voltage of 0.166 V.
+     - medium
+     - The sizer reads the gain at vin_lo, vcm and vin_hi and at every crossing, and it chooses the mirror as part of the search, so a mirror whose gate voltage starves m4 is not taken.
+     - The rows dc_gain_input_ends and dc_gain_sampled at the hot corners with both passives at either end.

@@ -22,11 +22,14 @@ REFUSED = {
     "unknown_model.json": "unknown model 'sg13_hv_nmos'",
     "wrong_polarity.json": "must be sg13_lv_pmos",
     "off_grid_finger.json": "off the 10 nm grid",
+    "below_least_finger.json": "device m6 is below the kit's least finger width or length",
+    "below_least_length.json": "device m6 is below the kit's least finger width or length",
     "fractional_units.json": "field 'units' must be a whole number",
     "unknown_topology.json": "unknown topology 'class_ab'",
     "garbled.json": "not valid JSON",
     "no_such_file.json": "cannot read the design point",
 }
+ACCEPTED = ("least_finger.json", "least_length.json")
 
 
 @pytest.mark.parametrize("case", sorted(REFUSED))
@@ -43,7 +46,22 @@ def test_refused_design_writes_nothing(case, tmp_path):
 
 
 def test_every_case_file_is_listed():
-    assert {path.name for path in CASES.glob("*.json")} == set(REFUSED) - {"no_such_file.json"}
+    assert {path.name for path in CASES.glob("*.json")} == (set(REFUSED) | set(ACCEPTED)) - {"no_such_file.json"}
+
+
+def _parsed(case):
+    path = CASES / case
+    return design.parse(json.loads(path.read_text()), path)
+
+
+def test_least_finger_width_is_accepted():
+    m6 = _parsed("least_finger.json").device("m6")
+    assert m6.w / m6.fingers == pytest.approx(0.15)
+
+
+def test_least_length_is_accepted():
+    m6 = _parsed("least_length.json").device("m6")
+    assert m6.l == pytest.approx(0.13)
 
 
 
@@ -85,13 +103,13 @@ def test_layout_run_that_prints_an_error_fails(tmp_path, monkeypatch):
     assert not (tmp_path / "trim_2p_miller.gds").exists()
 
 
-def test_iq_floor_is_85_percent_of_the_predicted_iq():
-    import math
+def test_iq_floor_is_the_design_points():
     import tomllib
 
     rows = tomllib.loads((ROOT / "signoff/trim_2p_miller.toml").read_text())["spec"]
     floor = next(row for row in rows if row["name"] == "iq_floor")
-    predicted = json.loads(GOOD.read_text())["predictions"]["corners"]["tt"]["figures"]["op.iq_ua"]
+    predicted = json.loads(GOOD.read_text())["predictions"]["iq_floor_ua"]
 
     assert floor["figure"] == "op.iq_ua"
-    assert floor["min"] == math.ceil(0.85 * predicted * 1000) / 1000
+    assert floor["min"] == predicted["value"]
+    assert predicted["without_tail"] < floor["min"] < predicted["with_tail"]

@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -24,10 +25,10 @@ MIM_EDGE = 0.04e-15
 def typical(tmp_path_factory):
     specification = spec.load(SPECIFICATION)
     corner = specification.corner("tt")
-    parts = passives.measure([corner], tmp_path_factory.mktemp("passives"))
-    condition = miller.Condition(miller.Corner(corner, ROOT / "build/tables", parts[passives.condition(corner)]),
-                                 {name: corner.parameter(name) for name in miller.PARAMETERS})
-    return condition
+    crossed = [replace(corner, res=res, cap=cap) for res in miller.PASSIVE_CORNERS for cap in miller.PASSIVE_CORNERS]
+    parts = passives.measure(crossed, tmp_path_factory.mktemp("passives"))
+    return miller.Condition(miller.Corner(corner, ROOT / "build/tables", parts),
+                            {name: corner.parameter(name) for name in miller.PARAMETERS})
 
 
 @pytest.fixture(scope="module")
@@ -143,3 +144,120 @@ def test_mismatch_constants_are_the_kits():
             assert found, key
             scale = 1e6 if name in ("width", "length") else 1
             assert float(found.group(1)) * scale == pytest.approx(value), key
+
+
+def ln_current_variance(device, bias):
+    # Pelgrom threshold term through gm/ID, and the current factor from mobility, width and length.
+    spread = miller.MISMATCH[device.model]
+    area = device.width * device.length
+    threshold = spread["threshold"] ** 2 / area
+    factor = spread["mobility"] ** 2 / area + (spread["width"] / device.width) ** 2 + (spread["length"] / device.length) ** 2
+    return (bias.gm / bias.id) ** 2 * threshold + factor
+
+
+def bias_mirror(typical, sizes):
+    corner, params = typical.corner, typical.params
+    devices = miller.operating_point(sizes, corner, params["vcm"], params["ibias"])[0]
+    variances = np.array([ln_current_variance(getattr(sizes, name), devices[name]) for name in ("mb", "m5", "m7")])
+    return devices, variances
+
+
+def test_mismatch_shifts_by_hand(typical, sizes):
+    # Each case is the point of the MISMATCH_SIGMAS ellipsoid of the (mb, m5, m7) ln I errors that moves a
+    # linear function of them furthest: k C a / sqrt(a C a). mb's error reaches m5 and m7 through its gate.
+    corner, params = typical.corner, typical.params
+    devices, variances = bias_mirror(typical, sizes)
+    covariance = np.diag(variances)
+    slopes = np.array([devices[name].gm / devices[name].id for name in ("mb", "m5", "m7")])
+
+    def shifts(direction, sign):
+        direction = np.array(direction, dtype=float)
+        errors = sign * miller.MISMATCH_SIGMAS * covariance @ direction / math.sqrt(direction @ covariance @ direction)
+        gates = errors / slopes
+        return gates[1] - gates[0], gates[2] - gates[0]
+
+    # Slow: least I5 against Ib; fast: most I5 against I7
+    hand = {"slow": shifts((-1, 1, 0), -1), "fast": shifts((0, 1, -1), 1)}
+    found = miller.mismatch_shifts(sizes, devices)
+    spread = miller.bias_spread(sizes, devices)
+    for case in ("slow", "fast"):
+        print(f"{case}: dV5 {found[case][0] * 1e3:.4f} mV, dV7 {found[case][1] * 1e3:.4f} mV, "
+              f"by hand {hand[case][0] * 1e3:.4f} mV, {hand[case][1] * 1e3:.4f} mV")
+    assert [spread[name] for name in ("mb", "m5", "m7")] == pytest.approx(variances, rel=0.01)
+    assert found["slow"][0] < 0 and found["slow"][1] < 0
+    assert found["fast"][0] > 0 and found["fast"][1] < 0
+    for case in ("slow", "fast"):
+        assert found[case] == pytest.approx(hand[case], rel=0.01), case
+
+    # The slow case lowers the tail by the whole k sigma of mb against m5.
+    slow = miller.operating_point(sizes, corner, params["vcm"], params["ibias"], found["slow"])[0]
+    moved = math.log(slow["m5"].id / devices["m5"].id)
+    expected = -miller.MISMATCH_SIGMAS * math.sqrt(variances[0] + variances[1])
+    print(f"tail ln I moved {moved:.5f}, by hand {expected:.5f}")
+    assert moved == pytest.approx(expected, rel=0.15)
+
+
+def test_iq_sigma_by_hand(typical, sizes):
+    # Supply current iref + I5 + I7, with mb's error subtracted from both copies through its gate voltage
+    devices, variances = bias_mirror(typical, sizes)
+    tail, second, reference = (devices[name] for name in ("m5", "m7", "mb"))
+    slope = {name: devices[name].gm / devices[name].id for name in ("mb", "m5", "m7")}
+    sensitivity = np.array([-(tail.id * slope["m5"] + second.id * slope["m7"]) / slope["mb"], tail.id, second.id])
+    hand = math.sqrt(sensitivity @ np.diag(variances) @ sensitivity)
+    found = miller.iq_sigma(sizes, devices)
+    print(f"iq sigma {found * 1e9:.3f} nA, by hand {hand * 1e9:.3f} nA, reference {reference.id * 1e9:.1f} nA")
+    assert found == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("passive", [("typ", "typ")] + list(miller.PASSIVE_SQUARE),
+                         ids=lambda key: f"res_{key[0]}_cap_{key[1]}")
+def test_crossing_figures_match_the_full_sweep(typical, sizes, passive):
+    corner, params = typical.corner, typical.params
+    devices = miller.operating_point(sizes, corner, params["vcm"], params["ibias"])[0]
+    part = corner.crossings[passive]
+    found = miller.crossing_figures(sizes, devices, corner, params["cload"], part)
+    swept = miller.loop_figures(miller.loop_gain(sizes, devices, corner, params["cload"],
+                                                 cc=part.capacitance(sizes.cc_side, sizes.cc_side),
+                                                 rz=part.resistance(sizes.rz_length)))
+    print(f"refined {found}, swept {swept}")
+    assert found["ugb_khz"] == pytest.approx(swept["ugb_khz"], rel=0.005)
+    assert found["pm_deg"] == pytest.approx(swept["pm_deg"], abs=0.3)
+    assert found["gain_db"] == pytest.approx(swept["gain_db"], abs=0.05)
+
+
+LOOP_CASES = [
+    ("tt, res bcs, cap bcs, fast mismatch", {"gain_db": 74.4, "ugb_khz": 341.0, "pm_deg": 58.7}),
+    ("tt, res wcs, cap wcs, slow mismatch", {"gain_db": 74.2, "ugb_khz": 277.2, "pm_deg": 64.3}),
+    ("tt, res wcs, cap wcs, vin_lo 0.4 V", {"gain_db": 73.3, "ugb_khz": 287.2, "pm_deg": 64.1}),
+]
+
+
+@pytest.mark.parametrize("cases", [LOOP_CASES, LOOP_CASES[::-1]], ids=["forward", "reversed"])
+def test_bounds_are_the_least_of_each_figure(cases):
+    found = miller.bounds(cases, 0.778e-6)
+    assert found["op.iq_ua"]["value"] == pytest.approx(0.778)
+    assert found["loop.gain_db"] == {"value": 73.3, "case": "tt, res wcs, cap wcs, vin_lo 0.4 V"}
+    assert found["loop.ugb_khz"] == {"value": 277.2, "case": "tt, res wcs, cap wcs, slow mismatch"}
+    assert found["loop.pm_deg"] == {"value": 58.7, "case": "tt, res bcs, cap bcs, fast mismatch"}
+
+
+def predicted(entries):
+    return {name: {"figures": {"op.iq_ua": iq}, "iq_without_tail_ua": without} for name, iq, without in entries}
+
+
+# The least iq and the greatest current without the tail sit at different corners.
+FLOOR_ENTRIES = [("tt", 0.740, 0.410), ("ff_hot", 0.720, 0.400), ("ss_cold", 0.760, 0.450)]
+
+
+@pytest.mark.parametrize("entries", [FLOOR_ENTRIES, FLOOR_ENTRIES[::-1]], ids=["forward", "reversed"])
+def test_iq_floor_is_halfway(entries):
+    found = miller.iq_floor(predicted(entries))
+    assert found["value"] == pytest.approx((0.720 + 0.450) / 2)
+    assert found["with_tail"] == pytest.approx(0.720)
+    assert found["without_tail"] == pytest.approx(0.450)
+
+
+@pytest.mark.parametrize("without", [0.720, 0.800], ids=["equal", "above"])
+def test_iq_floor_refuses_a_tail_that_leaves_too_much(without):
+    with pytest.raises(miller.SizingError, match="opened tail"):
+        miller.iq_floor(predicted([("tt", 0.740, 0.410), ("ff_hot", 0.720, without)]))

@@ -6,6 +6,7 @@ import pytest
 from bowbuffer_sizer import benches, design, simulate, spec
 
 ROOT = Path(__file__).resolve().parent.parent
+SPECIFICATION = ROOT / "specs/trim_2p.toml"
 SHUNT = "rshunt=1e15"
 LIMIT = 1e-3
 
@@ -19,10 +20,10 @@ def test_configuration_uses_the_studied_shunt():
     assert _configured_shunt() == SHUNT
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("corner_name", [corner.name for corner in spec.corners(SPECIFICATION)])
 def test_shunt_moves_no_figure_by_a_tenth_of_a_percent(corner_name, tmp_path):
     point = design.load(ROOT / "designs/trim_2p_miller.json")
-    corner = spec.corner(ROOT / "specs/trim_2p.toml", corner_name)
+    corner = spec.corner(SPECIFICATION, corner_name)
     netlists = [ROOT / "cells/trim_2p_miller.spice"]
     for name in benches.BENCHES:
         deck = benches.deck(name, point)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -42,6 +43,22 @@ def test_ngspice_error_fails(tmp_path):
     deck = "* broken\nvsource a 0 1\nxmissing a 0 no_such_subcircuit\n.control\nop\n.endc\n.end\n"
     with pytest.raises(simulate.SimulationError):
         simulate.run(deck, spec.corner(ROOT / "specs/trim_2p.toml", "tt"), tmp_path)
+
+
+def test_ngspice_exit_code_fails(tmp_path):
+    deck = "* quits with a code\nvsource a 0 1\nrload a 0 1k\n.control\nop\nquit 3\n.endc\n.end\n"
+    with pytest.raises(simulate.SimulationError, match="exit code 3"):
+        simulate.run(deck, spec.corner(ROOT / "specs/trim_2p.toml", "tt"), tmp_path)
+    assert (tmp_path / "deck.log").is_file()
+
+
+def test_endless_run_is_stopped(tmp_path, monkeypatch):
+    monkeypatch.setattr(simulate, "SAFETY_SECONDS", 2)
+    deck = "* endless\nvsource a 0 1\nrload a 0 1k\n.control\nop\nlet count = 0\nwhile 1\nlet count = count + 1\nend\n.endc\n.end\n"
+    words = f"ngspice in {tmp_path} did not finish within the safety limit of 2 s; its output so far is in deck.log"
+    with pytest.raises(simulate.SimulationError, match=re.escape(words)):
+        simulate.run(deck, spec.corner(ROOT / "specs/trim_2p.toml", "tt"), tmp_path)
+    assert (tmp_path / "deck.log").is_file()
 
 
 def test_figure_is_read_by_name():

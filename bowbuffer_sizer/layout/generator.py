@@ -568,12 +568,12 @@ def segment_lengths(length, height):
 def resistor_pieces(library, resistor, height):
     """The resistor drawn straight, in series pieces when it is taller than height. LVS adds the pieces up again."""
     width, length = microns(resistor.w), round(resistor.l * 1000)
-    whole = library.pcell("rhigh", w=width, l=microns(resistor.l), b=0)
+    whole = library.pcell(resistor.model, w=width, l=microns(resistor.l), b=0)
     if whole.bbox().height() <= height:
         return [whole]
     ends = whole.bbox().height() - length
     library.drop(whole)
-    return [library.pcell("rhigh", w=width, l=microns(piece / 1000), b=0) for piece in segment_lengths(length, height - ends)]
+    return [library.pcell(resistor.model, w=width, l=microns(piece / 1000), b=0) for piece in segment_lengths(length, height - ends)]
 
 
 def draw_resistor(canvas, library, pieces, x):

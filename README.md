@@ -24,7 +24,9 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 | `python3 -m bowbuffer_sizer tables SPEC [SPEC ...]` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specifications into build/tables, with their noise (`make tables`) |
 | `python3 -m bowbuffer_sizer size SPEC --topology miller` | sizes the buffer from the tables and writes designs/CELL.json with its predictions (`make designs`) |
 | `python3 -m bowbuffer_sizer predictions DESIGN` | simulates a design point's schematic and compares it with its predictions |
+| `python3 -m bowbuffer_sizer crossings SPEC --out FILE` | writes every corner of a specification at the other crossings of the res and cap corners as signoff [[corner]] entries (signoff/trim_2p_crossings.toml, `make designs`) |
 | `python3 -m bowbuffer_sizer prediction-test SPEC --topology miller` | sizes afresh and runs that comparison (`make predictions`) |
+| `python3 -m bowbuffer_sizer offset-shares DESIGN [--samples 200] [--jobs 1]` | divides the schematic's offset variance at tt between the input pair, the load mirror and the rest, from mismatch runs with each group at ten times its gate area, into build/offset_shares/report.md |
 | `python3 -m bowbuffer_sizer plots` | draws gm/ID, gm/gds and fT of both devices from the tables into doc/tables (`make plots`) |
 | `python3 -m bowbuffer_sizer netlist DESIGN` | writes cells/CELL.spice from a design point |
 | `python3 -m bowbuffer_sizer benches DESIGN` | writes the bench decks benches/CELL_*.sp |

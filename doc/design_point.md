@@ -1,70 +1,102 @@
 # The trim_2p_miller design point
 
-designs/trim_2p_miller.json is the design point of the two-stage Miller buffer for specs/trim_2p.toml. It is written by the Miller sizer (see "The Miller sizer"), and CI sizes it again and compares the result with the committed file. It replaced a first design point that had been set from schematic sweeps before the sizer existed.
+designs/trim_2p_miller.json is the design point of the two-stage Miller buffer for specs/trim_2p.toml. It is written by the Miller sizer (see "The Miller sizer"), and CI sizes it again and compares the result with the committed file. The first design point of this topology was set from schematic sweeps before the sizer existed, and has been replaced twice since.
 
 ## Circuit
 
-A PMOS input pair with a PMOS tail feeds an NMOS mirror load. The second stage is an NMOS common source with a PMOS current source. A cap_cmim Miller capacitor in series with an rhigh nulling resistor compensates the loop. Every PMOS current is mirrored from the diode that the ibias pin sinks 50 nA from. The pair's bulk is on vdd, so all PMOS devices share one NWell.
+A PMOS input pair with a PMOS tail feeds an NMOS mirror load. The second stage is an NMOS common source with a PMOS current source. A cap_cmim Miller capacitor in series with an rppd nulling resistor compensates the loop. Every PMOS current is mirrored from the diode that the ibias pin sinks 50 nA from. The pair's bulk is on vdd, so all PMOS devices share one NWell.
 
 | Device | Role | Model | W (µm) | L (µm) | Fingers | Units | Current |
 |---|---|---|---|---|---|---|---|
-| mb | bias diode | sg13_lv_pmos | 1.0 | 4.0 | 1 | 1 | 50 nA |
-| m5 | tail source | sg13_lv_pmos | 2.0 | 4.0 | 2 | 1 | 100 nA |
-| m7 | second-stage source | sg13_lv_pmos | 11.0 | 4.0 | 11 | 1 | 550 nA |
+| mb | bias diode | sg13_lv_pmos | 2.0 | 8.0 | 1 | 1 | 50 nA |
+| m5 | tail source | sg13_lv_pmos | 4.0 | 8.0 | 2 | 1 | 100 nA |
+| m7 | second-stage source | sg13_lv_pmos | 24.0 | 8.0 | 12 | 1 | 600 nA |
 | m1, m2 | input pair | sg13_lv_pmos | 1.0 | 1.0 | 2 | 2 each | 50 nA a side |
 | m3, m4 | load mirror | sg13_lv_nmos | 0.3 | 10.0 | 1 | 1 each | 50 nA |
-| m6 | second stage | sg13_lv_nmos | 0.9 | 2.8 | 3 | 1 | 550 nA |
-| cc | Miller capacitor | cap_cmim | 21.79 | 21.79 | | | |
-| rz | nulling resistor | rhigh | 0.5 | 20.15 | | | |
+| m6 | second stage | sg13_lv_nmos | 0.9 | 2.4 | 3 | 1 | 600 nA |
+| cc | Miller capacitor | cap_cmim | 21.15 | 21.15 | | | |
+| rz | nulling resistor | rppd | 0.5 | 147.02 | | | |
 
-The widths are the totals of one unit. The pair is drawn as four units in an ABBA row with a dummy at each end, and the mirror is interleaved between two dummies.
+The widths are the totals of one unit. The pair is drawn as four units in an ABBA row with a dummy at each end. The mirror is one device a side between two dummies, so it is not common-centroid (see below).
 
 ## Predictions and what limits the design
 
-The worst predicted figure of each row, from the design point, is given below. The second stage takes eleven units of the reference, because twelve would leave less than the sizer's 2 % of room on iq, and ten misses the phase-margin target. The gain row is held at ff_hot, where the NMOS threshold is lowest and m4 has the least drain voltage. The mirror is the longest in the tables, which gives the first stage the most gain there.
+Each row's worst predicted figure is read over the corner's own passives, the four corners of the res and cap square, the inputs vcm, vin_lo and vin_hi, and the two 3σ cases of the bias mirror's mismatch that "The Miller sizer" describes. The second stage takes twelve units of the reference. No design of fourteen units or fewer held every row with the sizer's margins, and of those with fifteen units this one has the least area. The phase margin at the hot corners with both passives at bcs and the tail current high binds the second stage, and the gain at ff_hot, where m4 has the least drain voltage, binds the mirror's length from below.
 
 | Row | Limit | Predicted worst | Where |
 |---|---|---|---|
-| iq | at most 0.8 µA | 0.708 µA | ff_hot |
-| dc_gain | at least 60 dB | 64.2 dB | ff_hot |
-| ugb | at least 200 kHz | 220.0 kHz | ff_hot |
-| phase_margin | at least 55° | 57.5° | ss_hot |
+| iq | at most 0.8 µA | 0.785 µA | ff_cold, 3σ of the bias mirror |
+| dc_gain | at least 60 dB | 62.8 dB | ff_hot, vin_lo |
+| ugb | at least 200 kHz | 208.1 kHz | ff_hot, res and cap wcs, "slow" case |
+| phase_margin | at least 55° | 57.6° | ss_hot, res and cap bcs, "fast" case |
 | offset_sigma | at most 4 mV | 2.88 mV | fs_hot |
-| tracking | at most 1 mV | 0.491 mV | ff_hot |
-| area (stretch) | at most 4000 µm² | 1846 µm² | estimate |
-| noise (stretch) | at most 150 µV | 196.6 µV | ss_hot |
+| tracking | at most 1 mV | 0.418 mV | ff_hot |
+| area (stretch) | at most 4000 µm² | 2546 µm² | estimate |
+| noise (stretch) | at most 150 µV | 196.2 µV | ss_hot |
 
-At tt the pair carries 2.21 mV of the offset σ and the mirror 1.78 mV, so the mirror's share of the variance is 39 %. With a quarter-width pair σ is predicted at 4.98 mV, and with Cc halved the phase margin at 42.8°, so both planted faults can be caught. Rz·gm6 is at most 0.80, at ff_cold. The physical bound on iq is 0.289 µA, and the worst iq is 2.45 times that bound.
+With a quarter-width pair σ is predicted at 4.98 mV, and with Cc halved the phase margin at 45.5°, so both planted faults can be caught. Rz·gm6 is at most 0.862 at the corners of the specification and 0.950 with res at wcs, both at ff_cold. iq_floor is 0.706 µA, halfway between the least predicted iq (0.753 µA) and the most that an opened tail mirror can leave (0.660 µA). The physical bound on iq is 0.286 µA, and the worst iq is 2.64 times that bound.
+
+## Offset shares
+
+At tt the sizer gives the pair 2.21 mV of the offset σ and the mirror 1.78 mV, a mirror share of 39 %. `python3 -m bowbuffer_sizer offset-shares designs/trim_2p_miller.json --samples 200 --jobs 8`, run on commit COMMIT_A, measured the shares on the schematic with the same 200 seeds for the design as drawn, for the pair at ten times its gate area and for the mirror at ten times its gate area.
+
+| Variant | σ (mV) |
+|---|---|
+| as drawn | 2.785 |
+| pair ×10 | 1.883 |
+| mirror ×10 | 2.252 |
+
+The pair carries 60 % of the variance and the mirror 38 %, each within about ±7 % of the total, and the rest 1 %. So the mirror carries less than the pair, as the sizer's rule asks.
 
 ## Figures after extraction
 
-The table is the sign-off of `signoff run signoff/trim_2p_miller.toml` in the .ci/run of commit db506d8, whose last line was SIGNOFF PASS. Every row is measured on the extracted netlist at the nine corners of the specification, and the offset row from 40 samples at each corner.
+The table is the sign-off of `signoff run signoff/trim_2p_miller.toml` in the .ci/run of commit COMMIT_A, whose last line was SIGNOFF PASS. Every row is measured on the extracted netlist at 81 corners: the nine of the specification and each of them at the eight other crossings of res and cap (signoff/trim_2p_crossings.toml). The offset row takes 40 samples at each corner of the specification, and the sampled rows 40 samples at the corners they name.
 
-| Row | Limit | Worst | Where | Least | Greatest |
-|---|---|---|---|---|---|
-| iq | at most 0.8 µA | 0.708 µA | ff_hot | 0.704 | 0.708 |
-| dc_gain | at least 60 dB | 64.5 dB | ff_hot | 64.5 | 76.9 |
-| ugb | at least 200 kHz | 215.8 kHz | ff_hot | 215.8 | 361.9 |
-| phase_margin | at least 55° | 56.4° | ss_hot | 56.4 | 60.0 |
-| offset_sigma | at most 4 mV | 2.29 mV | ss_hot | 2.07 | 2.29 |
-| tracking | at most 1 mV | 0.483 mV | ff_hot | 0.167 | 0.483 |
-| iq_floor | at least 0.6 µA | 0.704 µA | ss_cold | 0.704 | 0.708 |
-| fine_load_tracking | at most 1 mV | 0.530 mV | ff_hot | 0.177 | 0.530 |
-| area (stretch) | at most 4000 µm² | 1948 µm² | bounding box | | |
-| noise (stretch) | at most 150 µV | 262.2 µV | ss_hot | 182.3 | 262.2 |
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| iq | at most 0.8 µA | 0.756 µA | ff_hot | 5.5 % |
+| dc_gain | at least 60 dB | 63.5 dB | ff_hot | 5.8 % |
+| ugb | at least 200 kHz | 210.8 kHz | ff_hot, res and cap wcs | 5.4 % |
+| phase_margin | at least 55° | 56.6° | ss_hot, res and cap bcs | 2.9 % |
+| offset_sigma | at most 4 mV | 2.31 mV | ss_hot | 42 % |
+| tracking | at most 1 mV | 0.410 mV | ff_hot, res wcs, cap bcs | 59 % |
+| iq_floor | at least 0.706 µA | 0.752 µA | ss_cold | 6.5 % |
+| dc_gain_input_ends | at least 60 dB | 63.1 dB | ff_hot, vcm 0.4 V | 5.2 % |
+| ugb_input_ends | at least 200 kHz | 209.6 kHz | ff_hot, res and cap wcs, vcm 0.6 V | 4.8 % |
+| phase_margin_input_ends | at least 55° | 56.6° | ss_hot, res and cap bcs, vcm 0.4 V | 2.9 % |
+| dc_gain_sampled | at least 60 dB | 61.4 dB | ff_hot, res and cap wcs | 2.3 % |
+| ugb_sampled | at least 200 kHz | 205.3 kHz | ff_hot, res and cap wcs | 2.6 % |
+| phase_margin_sampled | at least 55° | 55.6° | ss_hot, res and cap bcs | 1.1 % |
+| iq_sampled | at most 0.8 µA | 0.772 µA | ff_cold | 3.5 % |
+| fine_load_tracking | at most 1 mV | 0.456 mV | ff_hot, res and cap bcs | 54 % |
+| area (stretch) | at most 4000 µm² | 3675 µm² | bounding box | |
+| noise (stretch) | at most 150 µV | 231.1 µV | ss_hot, res and cap bcs | missed |
 
-The phase margin has the least room, 1.4° after extraction against the 2.5° that the sizer keeps on the schematic. The noise stretch row is missed, and the noise prediction reads about a quarter low (196.6 µV predicted and 266.6 µV on the schematic at ss_hot).
+The sampled phase margin has the least room, 0.6° at the hot corner with both passives at bcs. Extraction takes about 1.2° there, and the prediction reads about 0.7° high on the schematic. The noise stretch row is missed. The noise prediction reads low, 196.2 µV predicted against 223.9 µV on the schematic at ss_hot (`signoff sim signoff/trim_2p_miller.toml noise --corner ss_hot --schematic` on commit COMMIT_A).
 
-The same run planted five faults, and each was caught.
+The same run planted six faults, and each was caught.
 
 | Fault | Caught by | Figure under the fault |
 |---|---|---|
-| quarter_input_pair | offset_sigma | 5.58 mV at ff_cold, all nine corners outside |
-| halved_miller_cap | phase_margin | 41.6° at ss_hot, all nine corners outside |
+| quarter_input_pair | offset_sigma | 5.65 mV at ss_hot, all nine corners outside |
+| halved_miller_cap | phase_margin | 40.3° at ss_cold, res typ, cap bcs, all 81 corners outside |
 | open_tail_mirror_lvs | lvs | port ibias lacks one sg13_lv_pmos gate |
-| open_tail_mirror_iq | iq_floor | 0.409 µA at ss_cold, two corners outside |
+| open_tail_mirror_iq | iq_floor | −0.077 µA at ss_cold, 72 corners outside |
+| open_tail_mirror_iq_high | iq | 1.39 µA at ss_cold, res wcs, nine corners outside |
 | swapped_tables | the prediction test | the sizer cannot bias the pair inside the tables |
+
+With the tail-mirror strap cut, the floating gate settles near vdd at 72 corners, where iq falls to between 0.654 and 0.667 µA or below, and low at nine cold corners, where the tail opens and iq rises to 1.38 µA and more. iq_floor catches the first and iq the second, so every corner is caught by one of the two rows.
+
+## The load mirror
+
+The mirror is drawn dummy, m3, m4, dummy. A common-centroid mirror needs two units a side, and no such mirror held every row at 0.8 µA in the sizer's model:
+
+- Two units of 0.3 µm by up to 14 µm a side at least double the mirror's W/L against 0.3/10 µm. The mirror diode's gate voltage, which m4's drain follows, falls at ff_hot, and the gain there falls below 60 dB.
+- Two units of 0.3/20 µm a side keep W/L but quadruple the gate area on the mirror node, whose pole then comes down towards the crossing and costs phase margin at the hot bcs corners. L of 20 µm is also outside the noise characterisation, because the PMOS cannot reach its highest current density there.
+- Two units of 0.15/10 µm a side keep W/L and area, but the narrow-width effect moves the gate voltages so that the gain and the phase margin are both short.
+
+These were sizer runs on the working tree while this design point was made, and they were not kept. The mirror's share of 38 % above holds for random mismatch. A gradient across the two mirror devices is not cancelled.
 
 ## Layout
 
-The generator draws the PMOS region on top in one NWell with an ntap ring, and the NMOS region below with a ptap ring. The pair and the mirror sit at the right end of their rows next to the capacitor, and the nets mirror and first run on short Metal3 spines over their own devices. The gate strap of the tail source is drawn by a step of its own, so that the fault patch cuts exactly that strap.
+The generator draws the PMOS region on top in one NWell with an ntap ring, and the NMOS region below with a ptap ring. The pair and the mirror sit at the right end of their rows next to the capacitor, and the nets mirror and first run on short Metal3 spines over their own devices. The rppd resistor is drawn in series pieces beside the capacitor. The gate strap of the tail source is drawn by a step of its own, so that the fault patch cuts exactly that strap.

@@ -8,30 +8,34 @@ A specification is a signoff limits file, read by bowbuffer_sizer/spec.py. Bench
 
 ## Method
 
-The sizer works in gm/ID form. Every value it uses comes from the device tables at the device's own VDS and VSB, and from one ngspice run per passive condition that measures rhigh and cap_cmim (bowbuffer_sizer/passives.py).
+The sizer works in gm/ID form. Every value it uses comes from the device tables at the device's own VDS and VSB, and from one ngspice run per passive condition that measures the nulling resistor's model and cap_cmim at every res and cap corner of the kit and every temperature of the specification (bowbuffer_sizer/passives.py).
 
-1. The bias leg is fixed. mb is one PMOS finger of 1 µm by 4 µm that sinks the 50 nA reference, and the tail m5 and the second-stage source m7 are whole numbers of the same finger.
-2. The first stage is sized for the offset row. The kit's Pelgrom coefficients give the input-referred variance of the pair and of the load mirror, with threshold, mobility, width and length mismatch. The mirror is the one that gives the first stage the most gain at its worst corner among those that can stay below half the target variance. The pair is then the one of least area whose σ meets the limit divided by 1.3 at every corner, with the mirror's variance at most half of the total.
-3. m6 starts at the mirror diode's gate voltage at the typical corner, which is the zero systematic offset condition, in fingers of the mirror's width. Its finger count is then chosen by golden-section search so that the worst tracking error over the corners is least. m6 is shorter than the mirror, so the two gate voltages part over the corners, and at ff_hot a wider m6 starves m4 of drain voltage.
-4. Cc comes from GBW = gm1/Cc at the slowest corner, with the crossing at 0.9 of GBW, and is then corrected three times from the predicted crossing. Rz is rhigh of 0.5 µm width, as long as Rz·gm6 = 0.8 allows at the corner of largest gm6.
-5. Every tail and second-stage unit count whose nominal current fits the iq row is tried with four second-stage lengths. The design of least worst iq whose rows all hold with the margins below wins, ties going to the least area. If none does, the design that holds every limit with the least shortfall is written with its misses marked, and the command still exits 0.
+1. The bias leg is fixed. mb is one PMOS finger of 2 µm by 8 µm that sinks the 50 nA reference, and the tail m5 and the second-stage source m7 are whole numbers of the same finger. The finger is large because the supply current and the tail's share of it follow the mismatch of mb against m5 and m7.
+2. The first stage is sized for the offset row. The kit's Pelgrom coefficients give the input-referred variance of the pair and of the load mirror, with threshold, mobility, width and length mismatch. Every mirror candidate that can stay below half the target variance is kept, each with the pair of least area whose σ meets the limit divided by 1.3 at every corner and whose mirror share is at most half of the total. The mirror is not chosen at this step, because its gate voltage sets both m4's drain voltage, and so the gain at ff_hot, and the inversion of m6, and so the phase margin.
+3. m6 starts at the mirror diode's gate voltage at the typical corner, which is the zero systematic offset condition, in fingers of the mirror's width. Its finger count is then chosen by golden-section search so that the worst tracking error over the corners is least.
+4. Cc comes from GBW = gm1/Cc at the slowest corner, with the crossing at 0.9 of GBW, with the largest cap_cmim of the crossings and with the tail current lowered by the mismatch allowance below. It is then corrected three times from the least predicted crossing of those cases. Rz is rppd of 0.5 µm width, as long as Rz·gm6 = 0.95 allows at the largest gm6 and the largest resistance over every corner, input and res corner.
+5. Unit counts are tried in order of nominal current, each with every mirror of step 2 and four second-stage lengths. At the first count where some design holds every row with the margins below, the one of least area wins. If none does at any count, the design that holds every limit with the least shortfall is written with its misses marked, and the command still exits 0.
+
+Every loop row is read at vcm, vin_lo and vin_hi, each at the corner's own passives and at the four corners of the square of res and cap (bcs and wcs), and at vcm with two mismatch cases. The cases move m5's and m7's gate voltages against mb's by 3σ of the bias mirror's threshold and current-factor mismatch. "slow" lowers the tail current the most and sets the least crossing. "fast" raises the tail current against the second stage's the most and sets the least phase margin. The iq row is read at the predicted iq plus 3σ of the same mismatch. The nulling resistor is rppd rather than rhigh because of temperature. The kit gives rppd a first-order coefficient of +170 ppm/K and rhigh one of −2300 ppm/K, while 1/gm6 rises with temperature. With Rz·gm6 held at or below 0.95 at the cold wcs corners, rhigh would leave about half the product of rppd at the hot bcs corners, where the phase margin is least.
 
 | Row | Target on the schematic prediction |
 |---|---|
-| iq | 2 % below the limit |
+| iq | 1 % below the limit, at 3σ |
 | dc_gain | 1 dB above the limit |
-| ugb | 10 % above the limit |
-| phase_margin | 2.5° above the limit |
+| ugb | 4 % above the limit, at the largest Cc and the "slow" case |
+| phase_margin | 1.5° above the limit, at the smallest Cc and Rz and the "fast" case |
 | offset_sigma | the limit divided by 1.3 |
 | tracking | 70 % of the limit |
 
-The margins cover extraction and the prediction's own error. The ugb margin also leaves room for the cap_cmim spread that the crossing corners will add.
+The margins cover extraction and the prediction's own error. The passive spread and the mismatch are carried by the cases themselves, so the ugb and phase-margin margins are smaller than the 10 % and 2.5° they were before the cases were read.
+
+Finally the sizer writes iq_floor, halfway between the least predicted iq and the most that an opened tail mirror can leave, which is the reference plus m7's current with out near ground. The configuration's iq_floor row carries the same number, and tests/test_design.py compares them.
 
 ## Predictions
 
-The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. The area is an estimate from gate area, device count and the capacitor.
+The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. In the search the crossing is found on a sweep of ten points a decade and refined by false position, which tests/test_miller.py compares with the full 1001-point sweep. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. The area is an estimate from gate area, device count and the capacitor.
 
-The design point also carries σ with a quarter-width pair, the phase margin with Cc halved, Rz·gm6 at every corner, and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
+The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
 
 ## Prediction test
 
