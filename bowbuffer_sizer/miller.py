@@ -38,7 +38,8 @@ MIRROR_UNITS = 1
 SECOND_STAGE_LENGTH_UM = (2.0, 2.4, 2.8, 3.6)
 RESISTOR_WIDTH_UM = passives.RESISTOR_WIDTH
 
-# Margins that the schematic prediction keeps for extraction, sampling and prediction error
+# Margins that the schematic prediction keeps for extraction and the prediction's own error. The passive
+# spread and the bias mismatch are read as cases of their own.
 UGB_MARGIN = 0.04
 PHASE_MARGIN_DEG = 1.5
 GAIN_MARGIN_DB = 1.0

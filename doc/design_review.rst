@@ -51,7 +51,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
      - high
      - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
-     - The iq_floor row is set by the sizer halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and tests/test_design.py checks that the configuration carries that number. The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs, open_tail_mirror_iq by iq_floor at 72 of 81 corners, and open_tail_mirror_iq_high by iq at the other nine, where the floating gate settles low and the tail opens (see D6).
+     - The iq_floor row is set by the sizer halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and tests/test_design.py checks that the configuration carries that number. The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs, open_tail_mirror_iq by iq_floor at 72 of 81 corners, and open_tail_mirror_iq_high by iq where the floating gate settles low and the tail opens (see D6).
    * - R9
      - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
      - medium
@@ -116,7 +116,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail mirror was caught at two of nine corners. At the other seven iq was 0.643 to 0.674 µA, at or above the floor of 0.643 µA.
      - high
      - iq_floor lies halfway between the predicted iq with and without the tail current.
-     - The faults open_tail_mirror_iq (iq_floor) and open_tail_mirror_iq_high (iq). Between them every one of the 81 corners is caught.
+     - The faults open_tail_mirror_iq (iq_floor) and open_tail_mirror_iq_high (iq). The floating gate settles differently from run to run, and in the .ci/run of commit 6d05442 one fault run left tt with res at wcs at 0.796 µA, between the two rows, so a catch at every corner of every run is not reached (see "The trim_2p_miller design point").
    * - D7
      - At ff_hot the least of 40 samples had a loop gain of 61.3 dB, with m4 at a drain voltage of 0.166 V.
      - medium

@@ -21,7 +21,7 @@ The widths are the totals of one unit. The pair is drawn as four units in an ABB
 
 ## Predictions and what limits the design
 
-Each row's worst predicted figure is read over the corner's own passives, the four corners of the res and cap square, the inputs vcm, vin_lo and vin_hi, and the two 3σ cases of the bias mirror's mismatch that "The Miller sizer" describes. The second stage takes twelve units of the reference. No design of fourteen units or fewer held every row with the sizer's margins, and of those with fifteen units this one has the least area. The phase margin at the hot corners with both passives at bcs and the tail current high binds the second stage, and the gain at ff_hot, where m4 has the least drain voltage, binds the mirror's length from below.
+Each row's worst predicted figure is read over the corner's own passives, the four corners of the res and cap square, the inputs vcm, vin_lo and vin_hi, and the two 3σ cases of the bias mirror's mismatch that "The Miller sizer" describes. The design draws fifteen times the reference in all, one unit in mb, two in the tail and twelve in the second stage. No design of fourteen units or fewer held every row with the sizer's margins, and of those with fifteen this one has the least area. The phase margin at the hot corners with both passives at bcs and the tail current high binds the second stage, and the gain at ff_hot, where m4 has the least drain voltage, binds the mirror's length from below.
 
 | Row | Limit | Predicted worst | Where |
 |---|---|---|---|
@@ -38,7 +38,7 @@ With a quarter-width pair σ is predicted at 4.98 mV, and with Cc halved the pha
 
 ## Offset shares
 
-At tt the sizer gives the pair 2.21 mV of the offset σ and the mirror 1.78 mV, a mirror share of 39 %. `python3 -m bowbuffer_sizer offset-shares designs/trim_2p_miller.json --samples 200 --jobs 8`, run on commit COMMIT_A, measured the shares on the schematic with the same 200 seeds for the design as drawn, for the pair at ten times its gate area and for the mirror at ten times its gate area.
+At tt the sizer gives the pair 2.21 mV of the offset σ and the mirror 1.78 mV, a mirror share of 39 %. `python3 -m bowbuffer_sizer offset-shares designs/trim_2p_miller.json --samples 200 --jobs 6`, run on a clone of commit 6d05442, measured the shares on the schematic with the same 200 seeds for the design as drawn, for the pair at ten times its gate area and for the mirror at ten times its gate area.
 
 | Variant | σ (mV) |
 |---|---|
@@ -50,7 +50,7 @@ The pair carries 60 % of the variance and the mirror 38 %, each within about ±7
 
 ## Figures after extraction
 
-The table is the sign-off of `signoff run signoff/trim_2p_miller.toml` in the .ci/run of commit COMMIT_A, whose last line was SIGNOFF PASS. Every row is measured on the extracted netlist at 81 corners: the nine of the specification and each of them at the eight other crossings of res and cap (signoff/trim_2p_crossings.toml). The offset row takes 40 samples at each corner of the specification, and the sampled rows 40 samples at the corners they name.
+The table is the sign-off of `signoff run signoff/trim_2p_miller.toml` in the .ci/run of commit 6d05442, whose last line was SIGNOFF PASS. Every row is measured on the extracted netlist at 81 corners: the nine of the specification and each of them at the eight other crossings of res and cap (signoff/trim_2p_crossings.toml). The offset row takes 40 samples at each corner of the specification, and the sampled rows 40 samples at the corners they name.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
@@ -72,20 +72,20 @@ The table is the sign-off of `signoff run signoff/trim_2p_miller.toml` in the .c
 | area (stretch) | at most 4000 µm² | 3675 µm² | bounding box | |
 | noise (stretch) | at most 150 µV | 231.1 µV | ss_hot, res and cap bcs | missed |
 
-The sampled phase margin has the least room, 0.6° at the hot corner with both passives at bcs. Extraction takes about 1.2° there, and the prediction reads about 0.7° high on the schematic. The noise stretch row is missed. The noise prediction reads low, 196.2 µV predicted against 223.9 µV on the schematic at ss_hot (`signoff sim signoff/trim_2p_miller.toml noise --corner ss_hot --schematic` on commit COMMIT_A).
+The sampled phase margin has the least room, 0.6° at the hot corner with both passives at bcs. Extraction takes about 1.2° there, and the prediction reads about 0.7° high on the schematic. The noise stretch row is missed. The noise prediction reads low, 196.2 µV predicted against 223.9 µV on the schematic at ss_hot (`signoff sim signoff/trim_2p_miller.toml noise --corner ss_hot --schematic` on the same clone).
 
 The same run planted six faults, and each was caught.
 
 | Fault | Caught by | Figure under the fault |
 |---|---|---|
 | quarter_input_pair | offset_sigma | 5.65 mV at ss_hot, all nine corners outside |
-| halved_miller_cap | phase_margin | 40.3° at ss_cold, res typ, cap bcs, all 81 corners outside |
+| halved_miller_cap | phase_margin | 40.3° at ss_cold, res and cap bcs, all 81 corners outside |
 | open_tail_mirror_lvs | lvs | port ibias lacks one sg13_lv_pmos gate |
-| open_tail_mirror_iq | iq_floor | −0.077 µA at ss_cold, 72 corners outside |
-| open_tail_mirror_iq_high | iq | 1.39 µA at ss_cold, res wcs, nine corners outside |
+| open_tail_mirror_iq | iq_floor | −0.091 µA at ss_cold, res and cap bcs, 72 corners outside |
+| open_tail_mirror_iq_high | iq | 1.40 µA at ss_cold, res and cap wcs, three corners outside |
 | swapped_tables | the prediction test | the sizer cannot bias the pair inside the tables |
 
-With the tail-mirror strap cut, the floating gate settles near vdd at 72 corners, where iq falls to between 0.654 and 0.667 µA or below, and low at nine cold corners, where the tail opens and iq rises to 1.38 µA and more. iq_floor catches the first and iq the second, so every corner is caught by one of the two rows.
+With the tail-mirror strap cut, the gate of m5 has no defined voltage. It is held only by leakage and the shunt on every node, and where it settles depends on the solver's path. At most corners it settles near vdd, and iq falls below the floor. At a few corners it settles low and the tail opens, and iq rises to 1.0 to 1.4 µA, above the iq row. The two fault entries are separate runs, and their corners did not settle alike. In the run for iq_floor every one of the 81 corners was outside one of the two current rows, but in the run for iq tt with res at wcs settled at 0.796 µA, between the floor and the maximum. So the opened mirror is caught in every run, but not at every corner of every run.
 
 ## The load mirror
 
