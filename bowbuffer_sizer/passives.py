@@ -5,8 +5,8 @@ from pathlib import Path
 
 from . import simulate
 
-# rppd rather than rhigh, because its resistance moves little with temperature while rhigh's falls
-# by a third from -40 C to 125 C, against a 1/gm6 that rises.
+# rppd rather than rhigh, because the nulling resistor should follow 1/gm6, which rises with temperature.
+# The kit gives rppd a first-order coefficient of +170 ppm/K and rhigh one of -2300 ppm/K.
 RESISTOR_MODEL = "rppd"
 RESISTOR_WIDTH = 0.5
 RESISTOR_LENGTHS = (10.0, 40.0)
