@@ -16,6 +16,8 @@ _SUPPLY = """vsupply vdd 0 {{vdd}}
 ireference ibias 0 {{ibias}}
 cload out 0 {{cload}}"""
 
+# The DC sweeps run at abstol 1e-14. At 1e-15 the folded cascode's sweep failed to converge at single
+# points, and ngspice's transient fallback then returned a state that had not settled (first at vdd).
 _TEXT = {
     "op": """* op bench of {cell}: quiescent current in the buffer connection, input at vcm
 {supply}
@@ -74,7 +76,7 @@ print vos_mv
 .end
 """,
     "track": """* track bench of {cell}: vout minus vin with the input swept from vin_lo to vin_hi
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
 {supply}
 vsweep sweep 0 0
 binput inp 0 v = {{vin_lo}} + ({{vin_hi}} - {{vin_lo}}) * v(sweep)
@@ -107,7 +109,7 @@ print vn_uv
 * The fine ladder is 1 Mohm in total, and two coarse steps (12.5 mV) is the widest span that step I leaves.
 .param fine_ladder_ohms = 1meg
 .param fine_span = 12.5m
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
 vsupply vdd 0 {{vdd}}
 ireference_low bias_low 0 {{ibias}}
 ireference_high bias_high 0 {{ibias}}

@@ -5,9 +5,10 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, miller, netlist, noise, offset_shares, passives, predictions, spec, tables
+from . import benches, folded, miller, netlist, noise, offset_shares, passives, predictions, simulate, spec, tables
 from .design import DesignError, load
 from .simulate import SimulationError
 from .spec import SpecError
@@ -65,7 +66,9 @@ def design_text(data, command):
 def size_design(args):
     """Size, write the design point and print each row's prediction; the path of the design point."""
     specification = spec.load(args.specification)
-    sizers = {"miller": miller.size}
+    sizers = {"miller": miller.size,
+              "folded": lambda *given: folded.size(*given, output="class_a"),
+              "folded_bare": lambda *given: folded.size(*given, output="bare")}
     jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
     if jobs < 1:
         raise SimulationError(f"jobs must be at least 1, not {jobs}")
@@ -123,6 +126,36 @@ def write_crossings(args):
     return 0
 
 
+def run_bench(args):
+    """One bench of a design on its schematic at every corner of its specification, or at one."""
+    design = load(args.design)
+    if args.bench not in benches.BENCHES:
+        raise DesignError(f"unknown bench {args.bench!r}; known: {', '.join(benches.BENCHES)}")
+    corners = spec.corners(design.specification)
+    if args.corner is not None:
+        corners = [spec.corner(design.specification, args.corner)]
+    jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
+    if jobs < 1:
+        raise SimulationError(f"jobs must be at least 1, not {jobs}")
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    cells = out / f"{design.cell}.spice"
+    cells.write_text(netlist.subcircuit(design))
+    deck = benches.deck(args.bench, design)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(lambda corner: simulate.run(deck, corner, out / corner.name, [cells]), corners))
+
+    names = benches.FIGURES[args.bench]
+    figures = [{name: simulate.figure(values, name) for name in names} for values in found]
+    for corner, values in zip(corners, figures):
+        print(f"{corner.name:12} " + "  ".join(f"{name} {value:.5g}" for name, value in values.items()))
+    for name in names:
+        values = {corner.name: entry[name] for corner, entry in zip(corners, figures)}
+        least, greatest = min(values, key=values.get), max(values, key=values.get)
+        print(f"{name}: least {values[least]:.5g} at {least}, greatest {values[greatest]:.5g} at {greatest}")
+    return 0
+
+
 def draw_plots(args):
     # matplotlib is needed by this command alone, and loading it slows every other command by half a second.
     from . import plots
@@ -148,7 +181,7 @@ def build_views(args):
 
 def sizing_arguments(command, out, about):
     command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
-    command.add_argument("--topology", choices=("miller",), required=True)
+    command.add_argument("--topology", choices=("miller", "folded", "folded_bare"), required=True)
     command.add_argument("--out", default=out, help=f"{about} (default {out})")
     command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
@@ -180,6 +213,12 @@ def main(argv=None):
     command = commands.add_parser("crossings", help="write every corner of a specification at the other crossings of the passives")
     command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
     command.add_argument("--out", required=True, help="TOML file of the corners, such as signoff/trim_2p_crossings.toml")
+    command = commands.add_parser("bench", help="run one bench of a design on its schematic at every corner")
+    command.add_argument("design", help="design point, such as designs/trim_2p_folded.json")
+    command.add_argument("bench", help=f"bench name, one of {', '.join(benches.BENCHES)}")
+    command.add_argument("--corner", default=None, help="one corner of the specification (default every corner)")
+    command.add_argument("--out", default="build/bench", help="folder of the runs (default build/bench)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     for name, about in (("netlist", "write the cell's subcircuit"), ("benches", "write the bench decks"),
                         ("layout", "draw the GDS with KLayout"), ("build", "netlist, benches and layout")):
         command = commands.add_parser(name, help=about)
@@ -205,6 +244,8 @@ def main(argv=None):
             return divide_offset(args)
         if args.command == "crossings":
             return write_crossings(args)
+        if args.command == "bench":
+            return run_bench(args)
         return build_views(args)
     except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError) as error:
         print(f"bowbuffer-sizer: {error}", file=sys.stderr)

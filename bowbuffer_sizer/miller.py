@@ -261,71 +261,86 @@ def operating_point(sizes, corner, vin, iref, shifts=(0.0, 0.0)):
 NODES = ("tail", "mirror", "first", "zero", "out")
 
 
-def loop_matrices(sizes, devices, corner, cload, cc=None, rz=None):
-    """Conductance and capacitance matrices of the buffer loop broken at the inn gate, with the driven
-    inn as the last column."""
-    part = corner.parts
-    cc = part.capacitance(sizes.cc_side, sizes.cc_side) if cc is None else cc
-    rz = part.resistance(sizes.rz_length) if rz is None else rz
-    index = {name: number for number, name in enumerate(NODES)}
-    size = len(NODES)
-    conductance = np.zeros((size, size + 1))
-    capacitance = np.zeros((size, size + 1))
-    driven = size
+class Network:
+    """Conductance and capacitance matrices of a loop broken at the inn gate, with the driven inn as the
+    last column. Nodes not listed are at AC ground."""
 
-    def node(name):
+    def __init__(self, nodes):
+        self.index = {name: number for number, name in enumerate(nodes)}
+        self.size = len(nodes)
+        self.driven = self.size
+        self.conductance = np.zeros((self.size, self.size + 1))
+        self.capacitance = np.zeros((self.size, self.size + 1))
+
+    def node(self, name):
         if name == "inn":
-            return driven
-        return index.get(name)
+            return self.driven
+        return self.index.get(name)
 
-    def branch(matrix, a, b, value):
+    def _branch(self, matrix, a, b, value):
         for one, other in ((a, b), (b, a)):
-            if one is None or one == driven:
+            if one is None or one == self.driven:
                 continue
             matrix[one, one] += value
             if other is not None:
                 matrix[one, other] -= value
 
-    def transconductance(d, a, b, value):
+    def _transconductance(self, d, a, b, value):
         # Current value * (v(a) - v(b)) into the drain node d, out of the source.
         for terminal, sign in ((d[0], 1), (d[1], -1)):
-            if terminal is None or terminal == driven:
+            if terminal is None or terminal == self.driven:
                 continue
             if a is not None:
-                conductance[terminal, a] += sign * value
+                self.conductance[terminal, a] += sign * value
             if b is not None:
-                conductance[terminal, b] -= sign * value
+                self.conductance[terminal, b] -= sign * value
 
-    def mos(bias, drain, gate, source, bulk, copies=1):
-        d, g, s, b = (node(name) for name in (drain, gate, source, bulk))
+    def mos(self, bias, drain, gate, source, bulk, copies=1):
+        d, g, s, b = (self.node(name) for name in (drain, gate, source, bulk))
         for _ in range(copies):
-            transconductance((d, s), g, s, bias.gm)
-            transconductance((d, s), b, s, bias.gmb)
-            branch(conductance, d, s, bias.gds)
-            branch(capacitance, g, d, bias.cgd)
-            branch(capacitance, g, s, bias.cgg - bias.cgd)
+            self._transconductance((d, s), g, s, bias.gm)
+            self._transconductance((d, s), b, s, bias.gmb)
+            self._branch(self.conductance, d, s, bias.gds)
+            self._branch(self.capacitance, g, d, bias.cgd)
+            self._branch(self.capacitance, g, s, bias.cgg - bias.cgd)
 
-    mos(devices["m1"], "mirror", "inn", "tail", None, sizes.m1.units)
-    mos(devices["m2"], "first", None, "tail", None, sizes.m2.units)
-    mos(devices["m5"], "tail", None, None, None)
-    mos(devices["m3"], "mirror", "mirror", None, None, sizes.m3.units)
-    mos(devices["m4"], "first", "mirror", None, None, sizes.m4.units)
-    mos(devices["m6"], "out", "first", None, None)
-    mos(devices["m7"], "out", None, None, None)
-    branch(conductance, index["first"], index["zero"], 1 / rz)
-    branch(capacitance, index["zero"], index["out"], cc)
-    branch(capacitance, index["out"], None, cload + devices["m1"].cgg * sizes.m1.units)
-    return conductance, capacitance
+    def resistor(self, a, b, ohms):
+        self._branch(self.conductance, self.node(a), self.node(b), 1 / ohms)
+
+    def capacitor(self, a, b, farads):
+        self._branch(self.capacitance, self.node(a), self.node(b), farads)
+
+    def matrices(self, out="out"):
+        return self.conductance, self.capacitance, self.index[out]
+
+
+def loop_matrices(sizes, devices, corner, cload, cc=None, rz=None):
+    """Conductance and capacitance matrices of the buffer loop broken at the inn gate, and the index of out."""
+    part = corner.parts
+    cc = part.capacitance(sizes.cc_side, sizes.cc_side) if cc is None else cc
+    rz = part.resistance(sizes.rz_length) if rz is None else rz
+    network = Network(NODES)
+    network.mos(devices["m1"], "mirror", "inn", "tail", None, sizes.m1.units)
+    network.mos(devices["m2"], "first", None, "tail", None, sizes.m2.units)
+    network.mos(devices["m5"], "tail", None, None, None)
+    network.mos(devices["m3"], "mirror", "mirror", None, None, sizes.m3.units)
+    network.mos(devices["m4"], "first", "mirror", None, None, sizes.m4.units)
+    network.mos(devices["m6"], "out", "first", None, None)
+    network.mos(devices["m7"], "out", None, None, None)
+    network.resistor("first", "zero", rz)
+    network.capacitor("zero", "out", cc)
+    network.capacitor("out", None, cload + devices["m1"].cgg * sizes.m1.units)
+    return network.matrices()
 
 
 def loop_response(matrices, frequencies):
-    conductance, capacitance = matrices
+    conductance, capacitance, out = matrices
     size = conductance.shape[0]
     omega = 2j * math.pi * np.asarray(frequencies, dtype=float)
     matrix = conductance[:, :size][None] + omega[:, None, None] * capacitance[:, :size][None]
     source = -(conductance[:, size][None] + omega[:, None] * capacitance[:, size][None])
     voltages = np.linalg.solve(matrix, source[..., None])[..., 0]
-    return -voltages[:, NODES.index("out")]
+    return -voltages[:, out]
 
 
 def loop_gain(sizes, devices, corner, cload, cc=None, rz=None):
@@ -334,6 +349,8 @@ def loop_gain(sizes, devices, corner, cload, cc=None, rz=None):
 
 
 def loop_figures(gain):
+    if gain[0].real <= 0:
+        raise SizingError(f"the loop gain at {FREQUENCIES[0]:g} Hz is {gain[0]:.4g}, so the buffer feeds back positively")
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     gain_db = float(np.interp(math.log10(0.1), np.log10(FREQUENCIES), 20 * np.log10(magnitude)))
@@ -355,9 +372,16 @@ def crossing_figures(sizes, devices, corner, cload, part=None):
     coarse sweep and refined by false position in log f. The search reads the loop this way because a full
     sweep at every crossing corner would take most of its time."""
     part = corner.parts if part is None else part
-    matrices = loop_matrices(sizes, devices, corner, cload, part.capacitance(sizes.cc_side, sizes.cc_side),
-                             part.resistance(sizes.rz_length))
+    return crossing_of(loop_matrices(sizes, devices, corner, cload, part.capacitance(sizes.cc_side, sizes.cc_side),
+                                     part.resistance(sizes.rz_length)))
+
+
+def crossing_of(matrices):
+    """Gain at 0.1 Hz, crossing and phase margin of a loop, the crossing found on a coarse sweep and
+    refined by false position in log f."""
     gain = loop_response(matrices, COARSE_FREQUENCIES)
+    if gain[0].real <= 0:
+        raise SizingError(f"the loop gain at {COARSE_FREQUENCIES[0]:g} Hz is {gain[0]:.4g}, so the buffer feeds back positively")
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0 or below[0] == 0:

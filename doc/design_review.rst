@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F3.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,18 @@ This table carries each finding of "Design review of the first plan" with the te
      - medium
      - The sizer reads the gain at vin_lo, vcm and vin_hi and at every crossing, and it chooses the mirror as part of the search, so a mirror whose gate voltage starves m4 is not taken.
      - The rows dc_gain_input_ends and dc_gain_sampled at the hot corners with both passives at either end.
+   * - F1
+     - With 16 µm PMOS cascodes the folded buffer's loop gain at the hot corners was 6 to 8 dB below the sizer's, and its tracking error 2.7 times the prediction at ff_hot. The gate-edge junction of m16's drain leaked 0.68 nA with 1.7 nS into first, against 1.5 nS of cascoded output conductance, and the tables hold the channel alone.
+     - high
+     - The sizer measures the PMOS drain junction per µm at every corner, puts m16's share on first in the loop, and keeps the PMOS cascodes at 4 µm or less.
+     - The prediction test of trim_2p_folded, whose gain is compared within ±3 dB at every corner, and tests/test_folded.py, which checks the measured junction at ff and both temperatures.
+   * - F2
+     - The two-buffer DC sweep of the fine_load bench failed to converge at single points at abstol 1e-15, and ngspice's transient fallback returned first at vdd and an error of 315 mV at 18 of 81 corners.
+     - medium
+     - The track and fine_load benches run at abstol 1e-14, which removed every fallback in the failing sweep.
+     - The row fine_load_tracking/schematic of signoff/trim_2p_folded.toml at 81 corners, and the Miller configuration's tracking and fine_load rows, which run the same decks.
+   * - F3
+     - The first bare folded stage drew out on m2's side with inn on m1, so out followed inn and the buffer connection fed back positively. The loop solver read its phase margin as about 268°, which passed the row.
+     - high
+     - The bare stage takes inn on the output side, and the loop readers refuse a loop whose gain at the lowest frequency is not positive.
+     - tests/test_folded.py checks that both folded options feed back negatively and that a positive loop is refused.

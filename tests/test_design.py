@@ -28,6 +28,8 @@ REFUSED = {
     "unknown_topology.json": "unknown topology 'class_ab'",
     "garbled.json": "not valid JSON",
     "no_such_file.json": "cannot read the design point",
+    "folded_missing_cascode_bias.json": "missing device m23",
+    "folded_unknown_device.json": "unknown device m30",
 }
 ACCEPTED = ("least_finger.json", "least_length.json")
 

@@ -22,10 +22,12 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 | Command | What it does |
 |---|---|
 | `python3 -m bowbuffer_sizer tables SPEC [SPEC ...]` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specifications into build/tables, with their noise (`make tables`) |
-| `python3 -m bowbuffer_sizer size SPEC --topology miller` | sizes the buffer from the tables and writes designs/CELL.json with its predictions (`make designs`) |
+| `python3 -m bowbuffer_sizer size SPEC --topology miller` | sizes the Miller buffer from the tables and writes designs/CELL.json with its predictions (`make designs`) |
+| `python3 -m bowbuffer_sizer size SPEC --topology folded` | sizes the folded cascode with its class-A output stage, and with `folded_bare` the single stage alone (`make bare`) |
 | `python3 -m bowbuffer_sizer predictions DESIGN` | simulates a design point's schematic and compares it with its predictions |
 | `python3 -m bowbuffer_sizer crossings SPEC --out FILE` | writes every corner of a specification at the other crossings of the res and cap corners as signoff [[corner]] entries (signoff/trim_2p_crossings.toml, `make designs`) |
-| `python3 -m bowbuffer_sizer prediction-test SPEC --topology miller` | sizes afresh and runs that comparison (`make predictions`) |
+| `python3 -m bowbuffer_sizer prediction-test SPEC --topology miller` | sizes afresh and runs that comparison, for miller and folded (`make predictions`) |
+| `python3 -m bowbuffer_sizer bench DESIGN BENCH [--corner NAME]` | runs one bench on a design's schematic at every corner of its specification and prints each figure with its least and greatest corner |
 | `python3 -m bowbuffer_sizer offset-shares DESIGN [--samples 200] [--jobs 1]` | divides the schematic's offset variance at tt between the input pair, the load mirror and the rest, from mismatch runs with each group at ten times its gate area, into build/offset_shares/report.md |
 | `python3 -m bowbuffer_sizer plots` | draws gm/ID, gm/gds and fT of both devices from the tables into doc/tables (`make plots`) |
 | `python3 -m bowbuffer_sizer netlist DESIGN` | writes cells/CELL.spice from a design point |
@@ -33,7 +35,7 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 | `python3 -m bowbuffer_sizer layout DESIGN` | draws build/gds/CELL.gds with KLayout and the kit's SG13_dev PCells |
 | `python3 -m bowbuffer_sizer build DESIGN` | all three |
 
-A design point is a JSON file in designs/, written by the sizer, which "The Miller sizer" describes. The netlist, the benches and the layout are pure functions of it. A specification that the reader refuses writes nothing, and the command exits 2. A row that the sizer cannot meet is marked in the design point and printed, and the command exits 0 so that sign-off can still print the miss. A design point with a missing field, a size that is not positive or off the 10 nm grid, or an unknown device is refused with a message, and nothing is written.
+A design point is a JSON file in designs/, written by the sizer, which "The Miller sizer" and "The folded-cascode buffer" describe. The netlist, the benches and the layout are pure functions of it. A specification that the reader refuses writes nothing, and the command exits 2. A row that the sizer cannot meet is marked in the design point and printed, and the command exits 0 so that sign-off can still print the miss. A design point with a missing field, a size that is not positive or off the 10 nm grid, or an unknown device is refused with a message, and nothing is written.
 
 ## Layout of the repository
 
