@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import passives, simulate
+from . import simulate
 from .design import GRID_UM
-from .miller import (BOUND_FIGURES, FREQUENCIES, INPUTS, MISMATCH_SIGMAS, NMOS, NOISE_BAND_HZ, PASSIVE_CORNERS, PMOS,
-                     SETTLED_V, Condition, Corner, Mos, Network, SizingError, _bias_entry, _capacitor_side, _device_entry,
-                     _side_variances, _significant, _worst_row, crossing_of, loop_figures, loop_response, snap, targets)
-from .spec import PARAMETERS
+from .miller import (FREQUENCIES, INPUTS, MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError,
+                     _capacitor_side, _device_entry, _side_variances, _significant, bounds, cases_of, closed_loop_noise,
+                     conditions_of, corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares,
+                     snap, targets)
 from .tables import TableError
 
 OUTPUTS = ("bare", "class_a")
@@ -468,18 +468,10 @@ def output_noise(sizes, devices, corner, gain):
     """Output noise in V rms over NOISE_BAND_HZ in the buffer connection, from the pair, the sinks and the
     top mirror. The cascodes, the output stage and the bias legs are left out: their noise reaches the
     input divided by a gain, or is common to both sides."""
-    band = (FREQUENCIES >= NOISE_BAND_HZ[0]) & (FREQUENCIES <= NOISE_BAND_HZ[1])
-    frequencies = FREQUENCIES[band]
-
-    def gate(name):
-        device, bias = getattr(sizes, name), devices[name]
-        return corner.noise[device.model].gate_psd(device.width, device.length, device.fingers, bias.id, bias.gm, frequencies)
-
     gm_pair = devices["m1"].gm * sizes.m1.units
-    referred = 2 * (gate("m1") / sizes.m1.units + (devices["m3"].gm / gm_pair) ** 2 * gate("m3")
-                    + (devices["m13"].gm / gm_pair) ** 2 * gate("m13"))
-    closed = np.abs(gain[band] / (1 + gain[band])) ** 2
-    return math.sqrt(float(np.trapezoid(referred * closed, frequencies)))
+    return closed_loop_noise(sizes, devices, corner, gain,
+                             lambda gate: 2 * (gate("m1") / sizes.m1.units + (devices["m3"].gm / gm_pair) ** 2 * gate("m3")
+                                               + (devices["m13"].gm / gm_pair) ** 2 * gate("m13")))
 
 
 # Evaluation at one corner
@@ -495,14 +487,9 @@ class Evaluation:
 
 
 def evaluate_corner(sizes, condition):
-    corner, params = condition.corner, condition.params
-    iref = params["ibias"]
-    points = {side: operating_point(sizes, corner, params[side], iref) for side in INPUTS}
-    devices = points["vcm"][0]
-    shifted = {case: operating_point(sizes, corner, params["vcm"], iref, shifts)[0]
-               for case, shifts in mismatch_shifts(sizes, devices).items()}
+    points, shifted = cases_of(sizes, condition, operating_point, mismatch_shifts)
     slacks = [tightest(found)[1] for found, _, _ in points.values()] + [tightest(found)[1] for found in shifted.values()]
-    return Evaluation(points, shifted, iq_sigma(sizes, devices), min(slacks))
+    return Evaluation(points, shifted, iq_sigma(sizes, points["vcm"][0]), min(slacks))
 
 
 def evaluate(sizes, conditions):
@@ -531,12 +518,16 @@ def loop_cases(sizes, condition, evaluation, crossing_only=False):
     return found
 
 
-def bounds(cases, iq_high):
-    """Worst loop figures over the cases, and the supply current at MISMATCH_SIGMAS, each with its case."""
-    found = {"op.iq_ua": {"value": iq_high * 1e6, "case": f"{MISMATCH_SIGMAS:g} sigma of the bias mirrors"}}
-    for figure, key in (("loop.gain_db", "gain_db"), ("loop.ugb_khz", "ugb_khz"), ("loop.pm_deg", "pm_deg")):
-        case, figures = min(cases, key=lambda entry: entry[1][key])
-        found[figure] = {"value": figures[key], "case": case}
+def refusals(evaluation):
+    """What the headroom rule says of each input and mismatch case that it refuses."""
+    cases = {side: devices for side, (devices, _, _) in evaluation.points.items()}
+    cases.update({f"{case} mismatch": devices for case, devices in evaluation.shifted.items()})
+    found = {}
+    for case, devices in cases.items():
+        try:
+            headroom(devices)
+        except SizingError as refusal:
+            found[case] = str(refusal)
     return found
 
 
@@ -570,7 +561,7 @@ def predict_corner(sizes, condition):
             "fine_load.err_mv": fine_load_error(resistance, tracking) * 1e3,
         },
         "devices": devices,
-        "bounds": bounds(cases, iq + MISMATCH_SIGMAS * evaluation.iq_sigma),
+        "bounds": bounds(cases, iq + MISMATCH_SIGMAS * evaluation.iq_sigma, "the bias mirrors"),
         "iq_sigma_ua": evaluation.iq_sigma * 1e6,
         "offset_mv": {share: math.sqrt(variance) * 1e3 for share, variance in shares.items()},
         "output_resistance_ohm": resistance,
@@ -578,6 +569,7 @@ def predict_corner(sizes, condition):
         "first_stage_gain_db": 20 * math.log10(output_gain(devices, sizes)),
         "headroom": limits,
         "tightest": {"device": least[0], "slack_mv": least[1] * 1e3, "input": least[2]},
+        "refusals": refusals(evaluation),
         "nodes": evaluation.points["vcm"][1],
     }
 
@@ -776,13 +768,7 @@ def shortfalls(sizes, conditions, evaluations, loops, limits):
             worst["dc_gain"].append(figures["gain_db"])
             worst["ugb"].append(figures["ugb_khz"])
             worst["phase_margin"].append(figures["pm_deg"])
-    found = {}
-    for row, (kind, target) in limits.items():
-        if kind == "max":
-            found[row] = (target - max(worst[row])) / abs(target)
-        else:
-            found[row] = (min(worst[row]) - target) / abs(target)
-    return found
+    return signed_shares(worst, limits)
 
 
 def goals_for(rows, output, margins=True):
@@ -917,15 +903,10 @@ def size(specification, tables_folder, scratch, jobs=1, output="class_a"):
     for needed in ("iq", "ugb", "offset_sigma", "tracking"):
         if needed not in rows:
             raise SizingError(f"{specification.path}: the folded-cascode sizer needs the row {needed!r}")
-    crossed = [replace(corner, res=res, cap=cap) for corner in specification.corners
-               for res in PASSIVE_CORNERS for cap in PASSIVE_CORNERS]
-    parts = passives.measure(crossed, scratch, jobs)
+    conditions = conditions_of(specification, tables_folder, scratch, jobs)
     junctions = measure_junctions(specification.corners, scratch, jobs)
-    conditions = []
-    for corner in specification.corners:
-        condition = Condition(Corner(corner, tables_folder, parts), {name: corner.parameter(name) for name in PARAMETERS})
-        condition.corner.junction = junctions[(corner.process, corner.temp)]
-        conditions.append(condition)
+    for condition in conditions:
+        condition.corner.junction = junctions[(condition.corner.corner.process, condition.corner.corner.temp)]
     sizes, tried = search(conditions, rows, output, jobs)
     return design_point(specification, sizes, conditions, rows, tried)
 
@@ -940,33 +921,16 @@ def design_point(specification, sizes, conditions, rows, tried):
     area = area_estimate(sizes)
     bound = iq_bound(conditions, rows)
 
-    summary, misses = {}, []
-    for name, row in rows.items():
-        case = ""
-        if row.layout:
-            corner, value = "", area
-        elif row.figure in BOUND_FIGURES:
-            bounded = {corner: entry["bounds"][row.figure] for corner, entry in predicted.items()}
-            corner, value = _worst_row(row, {corner: entry["value"] for corner, entry in bounded.items()})
-            case = bounded[corner]["case"]
-        else:
-            corner, value = _worst_row(row, {corner: entry["figures"][row.figure] for corner, entry in predicted.items()})
-        held = bool(row.holds(value))
-        summary[name] = {"figure": row.figure, "min": row.minimum, "max": row.maximum, "predicted": _significant(value, 4),
-                         "corner": corner, "case": case, "met": held, "stretch": row.stretch}
-        if not held:
-            misses.append(name)
+    summary, misses = row_summary(rows, predicted, area)
     least = min(({**entry["tightest"], "corner": name} for name, entry in predicted.items()), key=lambda entry: entry["slack_mv"])
-    if least["slack_mv"] < HEADROOM_V * 1e3:
+    refused = {f"{name}, {case}": refusal for name, entry in predicted.items() for case, refusal in entry["refusals"].items()}
+    if refused:
         misses.append("headroom")
 
     corners = {}
     for name, entry in predicted.items():
         corners[name] = {
-            "figures": {key: _significant(value) for key, value in entry["figures"].items()},
-            "bounds": {key: {"value": _significant(bounded["value"], 5), "case": bounded["case"]}
-                       for key, bounded in entry["bounds"].items()},
-            "devices": {device: _bias_entry(bias) for device, bias in entry["devices"].items()},
+            **corner_entry(entry),
             "headroom": entry["headroom"],
             "tightest": {"device": entry["tightest"]["device"], "slack_mv": _significant(entry["tightest"]["slack_mv"], 4),
                          "input": entry["tightest"]["input"]},
@@ -1007,6 +971,7 @@ def design_point(specification, sizes, conditions, rows, tried):
             "corners": corners,
             "headroom_margin_mv": HEADROOM_V * 1e3,
             "tightest_headroom": {**least, "slack_mv": _significant(least["slack_mv"], 4)},
+            "headroom_refused": refused,
             "fine_load_mv": worst_of({name: entry["figures"]["fine_load.err_mv"] for name, entry in predicted.items()}, True),
             "area_um2": _significant(area, 4),
             "iq_bound_ua": _significant(bound * 1e6, 4),

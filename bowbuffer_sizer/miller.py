@@ -681,13 +681,18 @@ class Evaluation:
 
 
 def evaluate_corner(sizes, condition):
+    points, shifted = cases_of(sizes, condition, operating_point, mismatch_shifts)
+    return Evaluation(points, shifted, iq_sigma(sizes, points["vcm"][0]))
+
+
+def cases_of(sizes, condition, operating_point, mismatch_shifts):
+    """A topology's op point at every input, and its devices in each mismatch case at vcm."""
     corner, params = condition.corner, condition.params
     iref = params["ibias"]
     points = {side: operating_point(sizes, corner, params[side], iref) for side in INPUTS}
-    devices = points["vcm"][0]
     shifted = {case: operating_point(sizes, corner, params["vcm"], iref, shifts)[0]
-               for case, shifts in mismatch_shifts(sizes, devices).items()}
-    return Evaluation(points, shifted, iq_sigma(sizes, devices))
+               for case, shifts in mismatch_shifts(sizes, points["vcm"][0]).items()}
+    return points, shifted
 
 
 def evaluate(sizes, conditions):
@@ -712,9 +717,9 @@ def loop_cases(sizes, condition, evaluation, crossing_only=False):
     return found
 
 
-def bounds(cases, iq_high):
+def bounds(cases, iq_high, mirrors="the bias mirror"):
     """Worst loop figures over the cases, and the supply current at MISMATCH_SIGMAS, each with its case."""
-    found = {"op.iq_ua": {"value": iq_high * 1e6, "case": f"{MISMATCH_SIGMAS:g} sigma of the bias mirror"}}
+    found = {"op.iq_ua": {"value": iq_high * 1e6, "case": f"{MISMATCH_SIGMAS:g} sigma of {mirrors}"}}
     for figure, key in (("loop.gain_db", "gain_db"), ("loop.ugb_khz", "ugb_khz"), ("loop.pm_deg", "pm_deg")):
         case, figures = min(cases, key=lambda entry: entry[1][key])
         found[figure] = {"value": figures[key], "case": case}
@@ -775,6 +780,11 @@ def shortfalls(conditions, evaluations, loops, limits):
             worst["dc_gain"].append(figures["gain_db"])
             worst["ugb"].append(figures["ugb_khz"])
             worst["phase_margin"].append(figures["pm_deg"])
+    return signed_shares(worst, limits)
+
+
+def signed_shares(worst, limits):
+    """Each row's worst figure against its (kind, target), as a signed share of the target."""
     found = {}
     for row, (kind, target) in limits.items():
         if kind == "max":
@@ -914,6 +924,15 @@ def output_noise(sizes, devices, corner, gain):
     """Output noise in V rms over NOISE_BAND_HZ in the buffer connection, from the pair and the mirror.
     The second stage and the bias leg are left out: their noise reaches the input divided by the first
     stage's gain, or is common to both sides."""
+    pair_gm = devices["m1"].gm * sizes.m1.units
+    mirror_share = (devices["m3"].gm * sizes.m3.units / pair_gm) ** 2
+    return closed_loop_noise(sizes, devices, corner, gain,
+                             lambda gate: 2 * (gate("m1") / sizes.m1.units + mirror_share * gate("m3") / sizes.m3.units))
+
+
+def closed_loop_noise(sizes, devices, corner, gain, referred):
+    """Output noise in V rms over NOISE_BAND_HZ of an input-referred density, which referred builds from
+    each device's gate-referred density, shaped by the closed loop T / (1 + T)."""
     band = (FREQUENCIES >= NOISE_BAND_HZ[0]) & (FREQUENCIES <= NOISE_BAND_HZ[1])
     frequencies = FREQUENCIES[band]
 
@@ -921,11 +940,8 @@ def output_noise(sizes, devices, corner, gain):
         device, bias = getattr(sizes, name), devices[name]
         return corner.noise[device.model].gate_psd(device.width, device.length, device.fingers, bias.id, bias.gm, frequencies)
 
-    pair_gm = devices["m1"].gm * sizes.m1.units
-    mirror_share = (devices["m3"].gm * sizes.m3.units / pair_gm) ** 2
-    referred = 2 * (gate("m1") / sizes.m1.units + mirror_share * gate("m3") / sizes.m3.units)
     closed = np.abs(gain[band] / (1 + gain[band])) ** 2
-    return math.sqrt(float(np.trapezoid(referred * closed, frequencies)))
+    return math.sqrt(float(np.trapezoid(referred(gate) * closed, frequencies)))
 
 
 # Design point
@@ -936,13 +952,18 @@ def size(specification, tables_folder, scratch, jobs=1):
     for needed in ("iq", "ugb", "offset_sigma"):
         if needed not in rows:
             raise SizingError(f"{specification.path}: the Miller sizer needs the row {needed!r}")
+    conditions = conditions_of(specification, tables_folder, scratch, jobs)
+    sizes, tried = search(conditions, rows, jobs)
+    return design_point(specification, sizes, conditions, rows, tried)
+
+
+def conditions_of(specification, tables_folder, scratch, jobs=1):
+    """Every corner of a specification with its tables, its passives at every crossing and its parameters."""
     crossed = [replace(corner, res=res, cap=cap) for corner in specification.corners
                for res in PASSIVE_CORNERS for cap in PASSIVE_CORNERS]
     parts = passives.measure(crossed, scratch, jobs)
-    conditions = [Condition(Corner(corner, tables_folder, parts), {name: corner.parameter(name) for name in PARAMETERS})
-                  for corner in specification.corners]
-    sizes, tried = search(conditions, rows, jobs)
-    return design_point(specification, sizes, conditions, rows, tried)
+    return [Condition(Corner(corner, tables_folder, parts), {name: corner.parameter(name) for name in PARAMETERS})
+            for corner in specification.corners]
 
 
 def _significant(value, digits=5):
@@ -968,12 +989,8 @@ def _worst_row(row, values):
     return corner, values[corner]
 
 
-def design_point(specification, sizes, conditions, rows, tried):
-    predicted = {condition.corner.name: predict_corner(sizes, condition) for condition in conditions}
-    stem = specification.path.stem
-    area = area_estimate(sizes)
-    bound = iq_bound(sizes, conditions, rows, predicted)
-
+def row_summary(rows, predicted, area):
+    """Each row's worst prediction with its corner and case, and the rows missed."""
     summary, misses = {}, []
     for name, row in rows.items():
         case = ""
@@ -990,15 +1007,31 @@ def design_point(specification, sizes, conditions, rows, tried):
                          "corner": corner, "case": case, "met": held, "stretch": row.stretch}
         if not held:
             misses.append(name)
+    return summary, misses
 
+
+def corner_entry(entry):
+    """The figures, bounds and device values of one corner's prediction, rounded for the design point."""
+    return {
+        "figures": {key: _significant(value) for key, value in entry["figures"].items()},
+        "bounds": {key: {"value": _significant(bounded["value"], 5), "case": bounded["case"]}
+                   for key, bounded in entry["bounds"].items()},
+        "devices": {device: _bias_entry(bias) for device, bias in entry["devices"].items()},
+    }
+
+
+def design_point(specification, sizes, conditions, rows, tried):
+    predicted = {condition.corner.name: predict_corner(sizes, condition) for condition in conditions}
+    stem = specification.path.stem
+    area = area_estimate(sizes)
+    bound = iq_bound(sizes, conditions, rows, predicted)
+
+    summary, misses = row_summary(rows, predicted, area)
     worst_iq = max(entry["figures"]["op.iq_ua"] for entry in predicted.values())
     corners = {}
     for name, entry in predicted.items():
         corners[name] = {
-            "figures": {key: _significant(value) for key, value in entry["figures"].items()},
-            "bounds": {key: {"value": _significant(bounded["value"], 5), "case": bounded["case"]}
-                       for key, bounded in entry["bounds"].items()},
-            "devices": {device: _bias_entry(bias) for device, bias in entry["devices"].items()},
+            **corner_entry(entry),
             "iq_sigma_ua": _significant(entry["iq_sigma_ua"], 4),
             "iq_without_tail_ua": _significant(entry["iq_without_tail_ua"], 4),
             "offset_pair_mv": _significant(entry["offset_pair_mv"], 4),

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import typical_condition
 
-from bowbuffer_sizer import design, folded, miller, passives, simulate, spec
+from bowbuffer_sizer import design, folded, miller, simulate, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIFICATION = ROOT / "specs/trim_2p.toml"
@@ -17,12 +18,8 @@ BARE_COUNTS = (8, 8, None)
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    specification = spec.load(SPECIFICATION)
-    corner = specification.corner("tt")
-    crossed = [replace(corner, res=res, cap=cap) for res in miller.PASSIVE_CORNERS for cap in miller.PASSIVE_CORNERS]
-    parts = passives.measure(crossed, tmp_path_factory.mktemp("passives"))
-    condition = miller.Condition(miller.Corner(corner, ROOT / "build/tables", parts),
-                                 {name: corner.parameter(name) for name in miller.PARAMETERS})
+    condition = typical_condition(tmp_path_factory.mktemp("passives"))
+    corner = condition.corner.corner
     junctions = folded.measure_junctions([corner], tmp_path_factory.mktemp("junctions"))
     condition.corner.junction = junctions[(corner.process, corner.temp)]
     return condition

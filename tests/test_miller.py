@@ -3,13 +3,13 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import typical_condition
 
-from bowbuffer_sizer import design, miller, passives, simulate, spec
+from bowbuffer_sizer import design, miller, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIFICATION = ROOT / "specs/trim_2p.toml"
@@ -23,12 +23,7 @@ MIM_EDGE = 0.04e-15
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    specification = spec.load(SPECIFICATION)
-    corner = specification.corner("tt")
-    crossed = [replace(corner, res=res, cap=cap) for res in miller.PASSIVE_CORNERS for cap in miller.PASSIVE_CORNERS]
-    parts = passives.measure(crossed, tmp_path_factory.mktemp("passives"))
-    return miller.Condition(miller.Corner(corner, ROOT / "build/tables", parts),
-                            {name: corner.parameter(name) for name in miller.PARAMETERS})
+    return typical_condition(tmp_path_factory.mktemp("passives"))
 
 
 @pytest.fixture(scope="module")

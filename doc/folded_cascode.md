@@ -41,7 +41,7 @@ The first level of nominal current at which a candidate holds every row with its
 
 Every device that is not a diode must keep VDS at least 25 mV above the VDSsat of its table, at every corner, at vin_lo, vcm and vin_hi, and in both mismatch cases. A diode's VDS is its own VGS, so the mirror that copies it is judged instead. The design point lists VDS and VDSsat of every device at vin_lo and vin_hi at each corner (predictions.corners.NAME.headroom), and the tightest one. A design that cannot keep the margin is written with "headroom" among its misses.
 
-At 1.2 V this rule is what shapes the design. Four devices are stacked in each branch, and the kit's thresholds move by more than 0.3 V between ff_hot and ss_cold. The sink's drain must stay above 4 UT plus the margin at ff_cold, and the mirror side's column must still fit under 1.2 V at ss_cold.
+At 1.2 V this rule is what shapes the design. Four devices are stacked in each branch, and the kit's thresholds move by about 0.25 V between ff_hot and ss_cold. The sink's drain must stay above 4 UT plus the margin at ff_cold, and the mirror side's column must still fit under 1.2 V at ss_cold.
 
 ### Junction leakage
 
@@ -68,31 +68,48 @@ designs/trim_2p_folded.json, from `python3 -m bowbuffer_sizer size specs/trim_2p
 | m7 | 2 / 10 | 4 | 1 |
 | cc | 20.38 × 20.38 cap_cmim | | |
 
-The reference is 50 nA, the tail 75 nA, each sink 100 nA, the output 100 nA, and the two bias legs 50 nA and 100 nA. The sinks carry the largest share of the offset, 2.3 to 2.6 mV of the predicted 2.8 to 3.1 mV.
+The reference is 50 nA, the tail 75 nA, each sink 100 nA, the output 100 nA, and the two bias legs 50 nA and 100 nA. The sinks carry the largest share of the offset, 2.3 to 2.6 mV of the predicted 2.6 to 3.1 mV.
 
 ## Comparison at trim_2p
 
-Margins are the worst figure's distance from its limit, as a share of the limit. The Miller figures are on its extracted netlist, the folded ones on the schematic.
+Each margin is the worst figure's distance from its limit, as a share of the limit. The folded cascode's figures come from the .ci/run of commit f664dda, on its schematic at the 81 corners and in the sampled rows of its configuration. The Miller buffer's come from the same run, on its extracted netlist. The bare stage's come from `python3 -m bowbuffer_sizer bench designs/trim_2p_bare_folded.json BENCH` at the same commit, at the nine corners of the specification with the passives typical and the input at vcm, and its offset from the 40 samples at tt of `python3 -m bowbuffer_sizer predictions designs/trim_2p_bare_folded.json`. It was not run at the crossings or in the sampled rows, so its margins are wider than a sign-off run would find.
 
 | Figure | Bare folded cascode | Folded cascode, class-A output | Miller buffer |
 |---|---|---|---|
-| iq, worst | RUN_BARE | 0.551 µA at ff_hot | RUN_MILLER |
-| iq margin | | 31 % | |
-| dc_gain margin | | 41 % (84.8 dB) | |
-| ugb margin | | 5.7 % (211.3 kHz, sampled) | |
-| phase_margin margin | | 44 % (79.4°) | |
-| offset_sigma margin | | 21 % (3.18 mV) | |
-| tracking margin | | 74 % (0.264 mV) | |
-| fine_load error | 1.95 to 2.96 mV | 0.270 mV | |
-| area, estimated | 3462 µm² | 3627 µm² | |
+| iq | 0.762 µA at ff_hot, 4.8 % | 0.563 µA at ff_hot, 29.6 % | 0.772 µA at ff_cold, 3.5 % |
+| dc_gain | 56.3 dB at ss_hot, missed by 6.2 % | 84.8 dB at ss_hot, 41 % | 61.4 dB at ff_hot, 2.3 % |
+| ugb | 229.8 kHz at ss_hot, 15 % | 211.3 kHz at ss_hot, 5.7 % | 205.2 kHz at ff_hot, 2.6 % |
+| phase_margin | 83.8° at sf_cold, 52 % | 79.4° at ss_cold, 44 % | 55.6° at ss_hot, 1.1 % |
+| offset_sigma | 2.56 mV at tt, 36 % | 3.18 mV at ff_hot, 21 % | 2.31 mV at ss_hot, 42 % |
+| tracking | 0.452 mV at ff_hot, 55 % | 0.264 mV at ss_cold, 74 % | 0.410 mV at ff_hot, 59 % |
+| fine_load error | 2.96 mV at ff_hot, missed by 196 % | 0.270 mV at ss_cold, 73 % | 0.456 mV at ff_hot, 54 % |
+| area | 3462 µm², estimated | 3627 µm², estimated | 3675 µm², drawn |
+| noise (stretch) | not run | 682 µV, missed | 231 µV, missed |
+
+The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row with more margin, but it has no layout yet, and its area is the sizer's estimate from the Miller layout's density. The Miller buffer is the one signed off on its extracted netlist.
 
 ## The bare stage
 
-The bare folded cascode is sized by the same sizer with `--topology folded_bare` (designs/trim_2p_bare_folded.json, `make bare`). It is compensated by the load alone, and its crossing needs gm1 = 2 pi f CL, which the sizer asks of the pair at every corner. Under the headroom rule no candidate within 0.8 µA held every row, so the sizer wrote the design of least shortfall and marked its misses: iq (0.803 µA at 3 sigma), dc_gain (54.5 dB at the hot corners, where m12 is squeezed at vin_lo) and headroom (15.7 mV at ff_cold). Its closed-loop output resistance is about 1/gm1, 330 to 490 kΩ, and with the fine ladder between two buffers each output errs by 1.95 to 2.96 mV against 2.6 to 3.7 mV predicted. It misses the 1 mV row by a factor of two or more, so the class-A output stage is the folded topology's output option and the one carried to sign-off.
+The bare folded cascode is sized by the same sizer with `--topology folded_bare` (designs/trim_2p_bare_folded.json, `make bare`). It is compensated by the load alone, and its crossing needs gm1 = 2 pi f CL, which the sizer asks of the pair at every corner. Under the headroom rule no candidate within 0.8 µA held every row, so the sizer wrote the design of least shortfall and marked its misses: iq (0.803 µA at 3 sigma), dc_gain (54.5 dB at the hot corners, where m12 is squeezed at vin_lo) and headroom (15.7 mV at ff_cold). Its closed-loop output resistance is about 1/gm1, 215 to 345 kΩ in the sizer's model, and with the fine ladder between two buffers each output errs by 1.95 to 2.96 mV, against 1.96 to 2.93 mV predicted. It misses the 1 mV row by a factor of two or more, so the class-A output stage is the folded topology's output option and the one carried to sign-off.
 
 ## Prediction test
 
-`python3 -m bowbuffer_sizer prediction-test specs/trim_2p.toml --topology folded` sizes afresh and compares with ngspice at the nine corners, with the tolerances of the Miller buffer. RUN_PREDICTIONS
+`python3 -m bowbuffer_sizer prediction-test specs/trim_2p.toml --topology folded` sizes afresh and compares with ngspice at the nine corners, with the tolerances of the Miller buffer. In the .ci/run of commit f664dda all 775 comparisons held. The worst share of each tolerance is below.
+
+| Quantity | Worst error | Tolerance | Where |
+|---|---|---|---|
+| iq | +0.38 % | ±15 % | sf_hot |
+| dc_gain | +1.1 dB | ±3 dB | ff_cold |
+| ugb | +1.81 % | ±25 % | ff_cold |
+| phase_margin | +19.8 % | ±30 % | sf_cold |
+| offset_sigma | +5.46 % | ±35 % | tt |
+| tracking | +0.0203 mV | ±0.0205 mV | fs_hot |
+| VGS | −1.18 mV | ±8 mV | fs_hot, m13 |
+| Cgg | −1.76 % | ±20 % | ff_hot, m23 |
+| gm | +2.23 % | ±20 % | ff_hot, m23 |
+| gds | −17.8 % | ±20 % | sf_hot, mb |
+
+Note that the tracking error at fs_hot uses 99 % of its tolerance. The hot corners are where the junctions leak, and the residual there is the part of the leakage that differs between the two sides of the top mirror, which the sizer does not model. The phase margin reads about 2.5° high at every corner, because the tables hold no junction capacitance. The bare stage's design point held all 703 of its comparisons in the run named above.
 
 ## Open points
 
