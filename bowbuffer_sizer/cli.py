@@ -15,6 +15,7 @@ from .spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = Path(__file__).resolve().parent / "layout" / "generator.py"
+LAID_OUT = ("miller",)
 
 
 def write_netlist(design, folder):
@@ -167,6 +168,9 @@ def draw_plots(args):
 
 def build_views(args):
     design = load(args.design)
+    if args.command in ("layout", "build") and design.topology not in LAID_OUT:
+        raise DesignError(f"{design.path}: the layout generator draws the {' and '.join(LAID_OUT)} topology alone, "
+                          f"and {design.topology} has no layout in this release")
     written = []
     if args.command in ("netlist", "build"):
         written += write_netlist(design, args.cells)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F3.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ This table carries each finding of "Design review of the first plan" with the te
      - high
      - The bare stage takes inn on the output side, and the loop readers refuse a loop whose gain at the lowest frequency is not positive.
      - tests/test_folded.py checks that both folded options feed back negatively and that a positive loop is refused.
+   * - F4
+     - ``build`` on designs/trim_2p_folded.json wrote the netlist and benches and then failed inside the layout generator with "no device rz".
+     - low
+     - ``layout`` and ``build`` refuse a topology that the generator does not draw, with a plain line and before anything is written.
+     - test_folded_design_has_no_layout in tests/test_design.py. The folded faults rebuild with ``netlist`` alone.

@@ -105,6 +105,19 @@ def test_layout_run_that_prints_an_error_fails(tmp_path, monkeypatch):
     assert not (tmp_path / "trim_2p_miller.gds").exists()
 
 
+@pytest.mark.parametrize("command", ["layout", "build"])
+def test_folded_design_has_no_layout(command, tmp_path):
+    folders = {"--gds": tmp_path / "gds", "--cells": tmp_path / "cells", "--benches": tmp_path / "benches"}
+    arguments = [part for option, folder in folders.items() for part in (option, str(folder))]
+    done = subprocess.run([sys.executable, "-m", "bowbuffer_sizer", command, "designs/trim_2p_folded.json", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+    assert done.returncode == 2
+    assert "trim_2p_folded.json: the layout generator draws the miller topology alone" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not any(folder.exists() for folder in folders.values())
+
+
 def test_iq_floor_is_the_design_points():
     import tomllib
 

@@ -1,3 +1,4 @@
+import json
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import typical_condition
 
-from bowbuffer_sizer import design, folded, miller, simulate, spec
+from bowbuffer_sizer import design, folded, miller, predictions, simulate, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIFICATION = ROOT / "specs/trim_2p.toml"
@@ -208,6 +209,28 @@ def test_headroom_refuses_nothing_to_judge(devices):
 ])
 def test_fine_load_error_by_hand(resistance, tracking, expected):
     assert folded.fine_load_error(resistance, tracking) == pytest.approx(expected, rel=1e-9)
+
+
+# Headroom against ngspice
+
+@pytest.mark.parametrize("end", ["vin_lo", "vin_hi"])
+def test_headroom_drain_voltages_agree_with_ngspice(tmp_path, end):
+    # ff_cold is where m16 has the least headroom. The op bench is run with its input moved to the end of
+    # the range, and every instance's VDS is compared with the design point's headroom entry.
+    point = design.load(DESIGN)
+    corner = spec.load(SPECIFICATION).corner("ff_cold")
+    moved = replace(corner, params={**corner.params, "vcm": corner.params[end]})
+    values = simulate.run(predictions.probed_op_deck(point), moved, tmp_path, [ROOT / "cells/trim_2p_folded.spice"])
+    entries = json.loads(DESIGN.read_text())["predictions"]["corners"]["ff_cold"]["headroom"][end]
+
+    errors = {}
+    for device in predictions.mos_devices(point):
+        for instance in predictions.instances(device):
+            errors[instance] = simulate.figure(values, f"{instance}_vds") - entries[device.name]["vds"]
+    largest = max(errors, key=lambda name: abs(errors[name]))
+    print(f"{end}: largest VDS error {errors[largest] * 1e3:+.2f} mV on {largest}")
+    assert len(errors) == 20
+    assert abs(errors[largest]) < 5e-3
 
 
 # Drain junction

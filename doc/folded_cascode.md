@@ -39,7 +39,7 @@ The first level of nominal current at which a candidate holds every row with its
 
 ### Headroom
 
-Every device that is not a diode must keep VDS at least 25 mV above the VDSsat of its table, at every corner, at vin_lo, vcm and vin_hi, and in both mismatch cases. A diode's VDS is its own VGS, so the mirror that copies it is judged instead. The design point lists VDS and VDSsat of every device at vin_lo and vin_hi at each corner (predictions.corners.NAME.headroom), and the tightest one. A design that cannot keep the margin is written with "headroom" among its misses.
+Every device that is not a diode must keep VDS at least 25 mV above the VDSsat of its table, at every corner, at vin_lo, vcm and vin_hi, and in both mismatch cases. A diode's VDS is its own VGS, so the mirror that copies it is judged instead. The design point lists VDS and VDSsat of every device at vin_lo and vin_hi at each corner (predictions.corners.NAME.headroom), and the tightest one. A design that cannot keep the margin is written with "headroom" among its misses. The drain voltages come from the sizer's own operating point, so tests/test_folded.py runs the op bench at ff_cold, where m16 is tightest, with the input at each end of the range, and holds every instance's VDS within 5 mV of the design point's.
 
 At 1.2 V this rule is what shapes the design. Four devices are stacked in each branch, and the kit's thresholds move by about 0.25 V between ff_hot and ss_cold. The sink's drain must stay above 4 UT plus the margin at ff_cold, and the mirror side's column must still fit under 1.2 V at ss_cold.
 
@@ -111,8 +111,18 @@ The bare folded cascode is sized by the same sizer with `--topology folded_bare`
 
 Note that the tracking error at fs_hot uses 99 % of its tolerance. The hot corners are where the junctions leak, and the residual there is the part of the leakage that differs between the two sides of the top mirror, which the sizer does not model. The phase margin reads about 2.5° high at every corner, because the tables hold no junction capacitance. The bare stage's design point held all 703 of its comparisons in the run named above.
 
+## Planted faults
+
+Two faults are planted in a copy by signoff/trim_2p_folded.toml, and each must make a schematic row fail.
+
+| Fault | What the patch does | Row that must catch it |
+|---|---|---|
+| starved_cascode_bias | draws m23 at four 2 µm fingers, so the cascode gate voltage no longer clears the folding sinks | tracking |
+| compensation_on_first | ties cc to first instead of fold_b, which puts the second pole at about gm6 / CL | phase_margin |
+
+Faults in the layout, such as the Miller buffer's opened tail mirror, wait for the folded layout.
+
 ## Open points
 
 - The noise stretch row is missed by far (562 to 682 µV on the schematic against 150 µV), and the sizer's estimate (362 µV) leaves out the cascodes, the output stage and the bias legs.
 - The DC sweeps of the track and fine_load benches run at abstol 1e-14. At 1e-15 the two-buffer sweep of this design failed to converge at single points, and ngspice's transient fallback returned first at vdd and an error of 315 mV.
-- The configuration lists no fault yet.
