@@ -8,10 +8,10 @@ import numpy as np
 
 from . import simulate
 from .design import GRID_UM
-from .miller import (FREQUENCIES, INPUTS, MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError,
-                     _capacitor_side, _device_entry, _side_variances, _significant, bounds, cases_of, closed_loop_noise,
-                     conditions_of, corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares,
-                     snap, targets)
+from .miller import (AREA_CAPACITOR_RING_UM, AREA_PER_DEVICE_UM2, AREA_PER_GATE, FREQUENCIES, INPUTS,
+                     MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError, _capacitor_side, _device_entry,
+                     _side_variances, _significant, bounds, cases_at, cases_of, closed_loop_noise, conditions_of,
+                     corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares, snap, targets)
 from .tables import TableError
 
 OUTPUTS = ("bare", "class_a")
@@ -497,25 +497,27 @@ def evaluate(sizes, conditions):
 
 
 def crossings(sizes, corner):
-    """The passive crossings that move the loop: every one with a capacitor, the corner's own without."""
-    return corner.crossings if sizes.output == "class_a" else {(corner.corner.res, corner.corner.cap): corner.parts}
+    """The capacitor corners that move the loop, each with one measured part, or the corner's own part
+    where there is no capacitor. The folded loop holds no resistor, so crossings that differ in res alone
+    give the same loop and are read once."""
+    if sizes.output == "bare":
+        return {corner.corner.cap: corner.parts}
+    found = {}
+    for (_, cap), part in corner.crossings.items():
+        found.setdefault(cap, part)
+    return found
 
 
 def loop_cases(sizes, condition, evaluation, crossing_only=False):
     """Loop figures of one corner as [(case, figures)], every input and both mismatch cases at every
-    crossing of the capacitor. With crossing_only, only the crossings of the largest capacitance."""
+    corner of the capacitor. With crossing_only, only the crossings of the largest capacitance."""
     corner, cload = condition.corner, condition.params["cload"]
-    devices = [(side, evaluation.points[side][0]) for side in INPUTS] + list(evaluation.shifted.items())
-    found_crossings = list(crossings(sizes, corner).items())
+    found = list(crossings(sizes, corner).items())
     if crossing_only and sizes.output == "class_a":
-        largest = max(capacitance(sizes, part) for _, part in found_crossings)
-        found_crossings = [(key, part) for key, part in found_crossings if capacitance(sizes, part) == largest]
-    found = []
-    for (res, cap), part in found_crossings:
-        for case, biased in devices:
-            label = f"{corner.name}, cap {cap}, " + (f"{case} {condition.params[case]:g} V" if case in INPUTS else f"{case} mismatch")
-            found.append((label, crossing_figures(sizes, biased, corner, cload, part)))
-    return found
+        largest = max(capacitance(sizes, part) for _, part in found)
+        found = [(cap, part) for cap, part in found if capacitance(sizes, part) == largest]
+    places = [(f"cap {cap}", part) for cap, part in found]
+    return cases_at(condition, evaluation, places, lambda biased, part: crossing_figures(sizes, biased, corner, cload, part))
 
 
 def refusals(evaluation):
@@ -877,8 +879,6 @@ def _try_candidate(sizes):
 # Area, from the Miller layout's drawn area per gate area and per device
 
 def area_estimate(sizes):
-    from .miller import AREA_CAPACITOR_RING_UM, AREA_PER_DEVICE_UM2, AREA_PER_GATE
-
     gates = sum(device.area for device in sizes.mos().values())
     devices = sum(device.units for device in sizes.mos().values())
     capacitor = (sizes.cc_side + 2 * AREA_CAPACITOR_RING_UM) ** 2 if sizes.cc_side else 0.0

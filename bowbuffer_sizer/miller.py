@@ -704,16 +704,24 @@ def loop_cases(sizes, condition, evaluation, crossing_only=False):
     nominal devices, and both mismatch cases at vcm. With crossing_only, only the cases of the largest
     capacitance, which set the slowest crossing."""
     corner, cload = condition.corner, condition.params["cload"]
-    devices = [(side, evaluation.points[side][0]) for side in INPUTS] + list(evaluation.shifted.items())
     crossings = corner.crossings.items()
     if crossing_only:
         largest = max(part.capacitance(sizes.cc_side, sizes.cc_side) for _, part in crossings)
         crossings = [(key, part) for key, part in crossings if part.capacitance(sizes.cc_side, sizes.cc_side) == largest]
+    places = [(f"res {res}, cap {cap}", part) for (res, cap), part in crossings]
+    return cases_at(condition, evaluation, places, lambda biased, part: crossing_figures(sizes, biased, corner, cload, part))
+
+
+def cases_at(condition, evaluation, places, figures_at):
+    """[(case, figures)] of every input and both mismatch cases at each (place, part) of places, where
+    figures_at(devices, part) reads the loop."""
+    devices = [(side, evaluation.points[side][0]) for side in INPUTS] + list(evaluation.shifted.items())
     found = []
-    for (res, cap), part in crossings:
+    for place, part in places:
         for case, biased in devices:
-            label = f"{corner.name}, res {res}, cap {cap}, " + (f"{case} {condition.params[case]:g} V" if case in INPUTS else f"{case} mismatch")
-            found.append((label, crossing_figures(sizes, biased, corner, cload, part)))
+            where = f"{case} {condition.params[case]:g} V" if case in INPUTS else f"{case} mismatch"
+            label = f"{condition.corner.name}, {place}, {where}"
+            found.append((label, figures_at(biased, part)))
     return found
 
 

@@ -31,7 +31,6 @@ MILLER = (
 )
 
 
-
 def _folded(output):
     """Roles of the folded cascode; drain is the net where the two cascodes meet."""
     drain = "first" if output else "out"
