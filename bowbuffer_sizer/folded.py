@@ -10,7 +10,7 @@ from . import simulate
 from .design import GRID_UM
 from .miller import (AREA_CAPACITOR_RING_UM, AREA_PER_DEVICE_UM2, AREA_PER_GATE, FREQUENCIES, INPUTS,
                      MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError, _capacitor_side, _device_entry,
-                     _side_variances, _significant, bounds, cases_at, cases_of, closed_loop_noise, conditions_of,
+                     _side_variances, _significant, bounds, closed_loop_noise, conditions_of,
                      corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares, snap, targets)
 from .tables import TableError
 
@@ -65,9 +65,12 @@ OUTPUT_LENGTH_UM = (4.0, 10.0)
 # is judged instead.
 HEADROOM_V = 0.025
 
-# Margins kept for extraction and the prediction's own error, as in the Miller sizer
+# Margins kept for extraction and the prediction's own error. The folded buffer has no layout yet, so its
+# loss to extraction cannot be measured, and ugb and phase margin keep fixed margins in its place.
 OFFSET_MARGIN = 1.30
 FINE_LOAD_MARGIN = 0.3
+UGB_MARGIN = 0.04
+PHASE_MARGIN_DEG = 1.5
 
 # The fine ladder between two buffer outputs, and the widest span that step I leaves across it
 FINE_LADDER_OHMS = 1e6
@@ -486,6 +489,29 @@ class Evaluation:
     slack: float
 
 
+def cases_of(sizes, condition, operating_point, mismatch_shifts):
+    """A topology's op point at every input, and its devices in each mismatch case at vcm."""
+    corner, params = condition.corner, condition.params
+    iref = params["ibias"]
+    points = {side: operating_point(sizes, corner, params[side], iref) for side in INPUTS}
+    shifted = {case: operating_point(sizes, corner, params["vcm"], iref, shifts)[0]
+               for case, shifts in mismatch_shifts(sizes, points["vcm"][0]).items()}
+    return points, shifted
+
+
+def cases_at(condition, evaluation, places, figures_at):
+    """[(case, figures)] of every input and both mismatch cases at each (place, part) of places, where
+    figures_at(devices, part) reads the loop."""
+    devices = [(side, evaluation.points[side][0]) for side in INPUTS] + list(evaluation.shifted.items())
+    found = []
+    for place, part in places:
+        for case, biased in devices:
+            where = f"{case} {condition.params[case]:g} V" if case in INPUTS else f"{case} mismatch"
+            label = f"{condition.corner.name}, {place}, {where}"
+            found.append((label, figures_at(biased, part)))
+    return found
+
+
 def evaluate_corner(sizes, condition):
     points, shifted = cases_of(sizes, condition, operating_point, mismatch_shifts)
     slacks = [tightest(found)[1] for found, _, _ in points.values()] + [tightest(found)[1] for found in shifted.values()]
@@ -776,7 +802,7 @@ def shortfalls(sizes, conditions, evaluations, loops, limits):
 def goals_for(rows, output, margins=True):
     """The Miller sizer's targets, the headroom margin in mV, and for the class-A option the fine ladder's
     load on the tracking limit."""
-    found = targets(rows, margins)
+    found = targets(rows, margins, UGB_MARGIN, PHASE_MARGIN_DEG)
     found["headroom"] = ("min", HEADROOM_V * 1e3)
     if output == "class_a" and "tracking" in rows:
         found["fine_load"] = ("max", rows["tracking"].maximum * (1 - (FINE_LOAD_MARGIN if margins else 0)))

@@ -38,10 +38,12 @@ MIRROR_UNITS = 1
 SECOND_STAGE_LENGTH_UM = (2.0, 2.4, 2.8, 3.6)
 RESISTOR_WIDTH_UM = passives.RESISTOR_WIDTH
 
-# Margins that the schematic prediction keeps for extraction and the prediction's own error. The passive
-# spread and the bias mismatch are read as cases of their own.
-UGB_MARGIN = 0.04
-PHASE_MARGIN_DEG = 1.5
+# The ugb and phase-margin targets sit above the limit by the loss from the sizer's nominal prediction to
+# the extracted netlist, the most found at the 243 points of the loop rows at the three inputs (see "The
+# Miller sizer"). The mismatch is allowed for apart, through SPREAD_SIGMAS. The other rows keep fixed
+# margins for extraction and the prediction's own error.
+UGB_LOSS = 0.023
+PHASE_MARGIN_LOSS_DEG = 1.6
 GAIN_MARGIN_DB = 1.0
 IQ_MARGIN = 0.01
 OFFSET_MARGIN = 1.30
@@ -78,8 +80,10 @@ PASSIVE_SQUARE = (("bcs", "bcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("wcs", "wcs")
 # Inputs at which the op point and the loop are read
 INPUTS = ("vcm", "vin_lo", "vin_hi")
 
-# The bias mirror's mismatch is allowed for by reading the loop with its currents moved this many sigma.
+# The supply current is read with the bias mirror's mismatch at MISMATCH_SIGMAS. The loop figures are
+# read SPREAD_SIGMAS of their predicted mismatch spread below nominal, at every input and passive crossing.
 MISMATCH_SIGMAS = 3.0
+SPREAD_SIGMAS = 4.0
 
 # Curves kept on each corner, about 8 kB each, because the search reads the same biases again for every
 # second stage of a first stage
@@ -142,6 +146,7 @@ class Bias:
     cgg: float
     cgd: float
     vdsat: float
+    vth: float
 
 
 def snap(value):
@@ -199,7 +204,7 @@ class Corner:
     def _bias(device, point, vds, vsb):
         width = device.width
         return Bias(point.vgs, vds, vsb, point.density * width, point.gm * width, point.gds * width,
-                    point.gmb * width, point.cgg * width, point.cgd * width, point.vdsat)
+                    point.gmb * width, point.cgg * width, point.cgd * width, point.vdsat, point.vth)
 
 
 # Operating point from the tables
@@ -230,19 +235,21 @@ def _first_stage(sizes, corner, vin, iref, tail_shift):
     raise SizingError(f"the tail voltage at {corner.name} does not settle")
 
 
-def operating_point(sizes, corner, vin, iref, shifts=(0.0, 0.0)):
+def operating_point(sizes, corner, vin, iref, shifts=(0.0, 0.0, 0.0)):
     """Every device's bias in the buffer connection at input vin, and the signed error vout - vin.
-    shifts move the gate voltages of m5 and m7 against mb's."""
+    shifts move the gate voltages of m5 and m7 against mb's, and of m4 against m3's."""
     vdd = corner.vdd
     vout = vin
     devices, vtail = first_stage(sizes, corner, vin, iref, shifts[0])
+    if shifts[2]:
+        devices, vtail = _split(sizes, corner, devices, vin, shifts[2])
     m3 = devices["m3"]
-    half = devices["m5"].id / 2
     m7 = corner.at_gate(sizes.m7, devices["mb"].vgs + shifts[1], vdd - vout)
     m6 = corner.at_current(sizes.m6, m7.id, vout)
     first = m6.vgs
-    m4 = corner.at_gate(sizes.m4, m3.vgs, first)
-    m2 = corner.at_current(sizes.m2, half / sizes.m2.units, vtail - first, vdd - vtail)
+    m4 = corner.at_gate(sizes.m4, m3.vgs + shifts[2], first)
+    m2 = corner.at_current(sizes.m2, (devices["m5"].id - devices["m1"].id * sizes.m1.units) / sizes.m2.units,
+                           vtail - first, vdd - vtail)
 
     # The mirror output and the pair's drain see first instead of the diode voltage, and the pair
     # makes up the difference in current with a differential input. Near the knee gds moves fast with
@@ -254,6 +261,18 @@ def operating_point(sizes, corner, vin, iref, shifts=(0.0, 0.0)):
     devices.update({"m7": m7, "m2": m2, "m4": m4, "m6": m6})
     nodes = {"bias": vdd - devices["mb"].vgs, "tail": vtail, "mirror": m3.vgs, "first": first, "out": vout}
     return {name: devices[name] for name in sizes.mos()}, nodes, error
+
+
+def _split(sizes, corner, devices, vin, mirror_shift):
+    """The first stage with m4's gate moved against m3's. The mirror then copies r times m3's current at
+    equal drain voltage, and the tail divides as 1 : r between m1 and m2, the input taking up the rest."""
+    m3 = devices["m3"]
+    ratio = corner.at_gate(sizes.m4, m3.vgs + mirror_shift, m3.vgs).id * sizes.m4.units / (m3.id * sizes.m3.units)
+    side = devices["m5"].id / (1 + ratio)
+    m3 = corner.diode(sizes.m3, side / sizes.m3.units)
+    vtail = vin + devices["m1"].vgs
+    m1 = corner.at_current(sizes.m1, side / sizes.m1.units, vtail - m3.vgs, corner.vdd - vtail)
+    return {**devices, "m1": m1, "m3": m3}, vin + m1.vgs
 
 
 # Small-signal loop
@@ -449,19 +468,46 @@ def bias_spread(sizes, devices):
     return spread
 
 
-def mismatch_shifts(sizes, devices):
-    """Gate-voltage shifts of m5 and m7 against mb at MISMATCH_SIGMAS along two directions: "slow" lowers
-    the tail current the most, which lowers the crossing, and "fast" raises the tail current against the
-    second stage's the most, which lowers the phase margin. mb's own error is common to both devices."""
+def mirror_spread(sizes, devices):
+    """Variance of ln I4 / I3 of the load mirror, from the threshold and current-factor mismatch of both sides."""
+    found = 0.0
+    for name in ("m3", "m4"):
+        device = getattr(sizes, name)
+        threshold, current = _side_variances(device, device.units)
+        found += (devices[name].gm / devices[name].id) ** 2 * threshold + current
+    return found
+
+
+def mismatch_moves(sizes, devices):
+    """Gate-voltage moves (m5, m7, m4) of one sigma of each independent mismatch that moves the loop. mb's
+    error reaches m5 and m7 together through its gate, m5 and m7 carry their own, and the load mirror's
+    sets the share of the tail that m2 carries. The pair's mismatch moves the input and not the currents,
+    so it leaves the loop as it is."""
     spread = bias_spread(sizes, devices)
-    slope = {name: devices[name].gm / devices[name].id for name in ("m5", "m7")}
-    k = MISMATCH_SIGMAS
-    tail = math.sqrt(spread["mb"] + spread["m5"])
-    ratio = math.sqrt(spread["m5"] + spread["m7"])
+    slope = {name: devices[name].gm / devices[name].id for name in ("m5", "m7", "m4")}
+    reference = math.sqrt(spread["mb"])
     return {
-        "slow": (-k * tail / slope["m5"], -k * spread["mb"] / tail / slope["m7"]),
-        "fast": (k * spread["m5"] / ratio / slope["m5"], -k * spread["m7"] / ratio / slope["m7"]),
+        "mb": (-reference / slope["m5"], -reference / slope["m7"], 0.0),
+        "m5": (math.sqrt(spread["m5"]) / slope["m5"], 0.0, 0.0),
+        "m7": (0.0, math.sqrt(spread["m7"]) / slope["m7"], 0.0),
+        "mirror": (0.0, 0.0, math.sqrt(mirror_spread(sizes, devices)) / slope["m4"]),
     }
+
+
+def spread(nominal, moved):
+    """Nominal figures and each figure's sigma, from the figures with each mismatch moved SPREAD_SIGMAS
+    either way: {mismatch: (figures raised, figures lowered)}. Each mismatch's share is taken by central
+    difference, and the shares add as variances because the mismatches are independent."""
+    sigma = {}
+    for key in nominal:
+        variance = sum(((up[key] - down[key]) / (2 * SPREAD_SIGMAS)) ** 2 for up, down in moved.values())
+        sigma[key] = math.sqrt(variance)
+    return sigma
+
+
+def spread_bound(nominal, sigma):
+    """Each figure lowered by SPREAD_SIGMAS of its spread."""
+    return {key: value - SPREAD_SIGMAS * sigma[key] for key, value in nominal.items()}
 
 
 def iq_sigma(sizes, devices):
@@ -473,6 +519,60 @@ def iq_sigma(sizes, devices):
 
 # Rows read at the bounds of the crossing and mismatch cases, not at the corner alone
 BOUND_FIGURES = ("op.iq_ua", "loop.gain_db", "loop.ugb_khz", "loop.pm_deg")
+
+
+# Headroom
+
+# Every device meant to be saturated keeps VDS at least HEADROOM_V above the VDSsat of its table, at every
+# corner, input and mismatch case. Below threshold the table's VDSsat is not the knee (see "Device
+# tables"), so there a device is judged by its gds, which may be at most KNEE_GDS_RATIO times its gds
+# KNEE_STEP_V further up. The knee's part of gds falls e-fold every UT, so at that ratio the knee adds at
+# most about half again to the saturated gds.
+HEADROOM_V = 0.025
+KNEE_STEP_V = 0.1
+KNEE_GDS_RATIO = 1.5
+SATURATED = ("m1", "m2", "m4", "m5", "m6", "m7")
+
+
+def judged(corner, device, bias):
+    """How one device meets the headroom rule, as (test, value, share): VDS - VDSsat in V at or above
+    threshold, or its gds over the gds KNEE_STEP_V higher below it, with the share of the margin left,
+    negative where the rule refuses the device."""
+    if not all(math.isfinite(value) for value in (bias.vgs, bias.vds, bias.vdsat, bias.vth, bias.gds)):
+        raise SizingError("a device has no finite VGS, VDS, VDSsat, threshold or gds")
+    if bias.vgs >= bias.vth:
+        slack = bias.vds - bias.vdsat
+        return "vdsat", slack, (slack - HEADROOM_V) / HEADROOM_V
+    higher = corner.curve(device, bias.vds + KNEE_STEP_V, bias.vsb).at_vgs(bias.vgs).gds * device.width
+    if not higher > 0:
+        raise SizingError(f"gds {KNEE_STEP_V * 1e3:.0f} mV above VDS {bias.vds:.3f} V is {higher!r}")
+    ratio = bias.gds / higher
+    return "gds", ratio, (KNEE_GDS_RATIO - ratio) / (KNEE_GDS_RATIO - 1)
+
+
+def tightest_case(corner, sizes, cases):
+    """The device nearest to failing the headroom rule, or furthest past it, over {case: devices}, as
+    {"case", "device", "test", "value", "share"}."""
+    found = None
+    for case, devices in cases.items():
+        for name in SATURATED:
+            test, value, share = judged(corner, getattr(sizes, name), devices[name])
+            if found is None or share < found["share"]:
+                found = {"case": case, "device": name, "test": test, "value": value, "share": share}
+    if found is None:
+        raise SizingError("no case to judge for headroom")
+    return found
+
+
+def refusal(found):
+    """The headroom rule's words on a tightest entry, or None where the device keeps its margin."""
+    if found["share"] >= 0:
+        return None
+    if found["test"] == "vdsat":
+        return (f"{found['device']} has VDS {found['value'] * 1e3:.1f} mV above VDSsat at {found['case']}, "
+                f"where at least {HEADROOM_V * 1e3:.0f} mV is kept")
+    return (f"{found['device']} has gds {found['value']:.2f} times its gds {KNEE_STEP_V * 1e3:.0f} mV higher at "
+            f"{found['case']}, where at most {KNEE_GDS_RATIO:g} is kept")
 
 
 # Nulling resistor
@@ -520,6 +620,8 @@ def predict_corner(sizes, condition):
     gm6 = max(evaluation.points[side][0]["m6"].gm for side in INPUTS)
     nulling = {res: nulling_product(corner.passives[(res, corner.corner.cap)].resistance(sizes.rz_length), gm6)
                for res in PASSIVE_CORNERS}
+    drains = {side: {name: {"vds": _significant(bias.vds, 4), "vdsat": _significant(bias.vdsat, 4)}
+                     for name, bias in evaluation.points[side][0].items()} for side in INPUTS}
     return {
         "figures": {
             "op.iq_ua": iq * 1e6,
@@ -542,6 +644,9 @@ def predict_corner(sizes, condition):
         "pm_halved_cc_deg": halved["pm_deg"],
         "rz_gm6": nulling_product(corner.parts.resistance(sizes.rz_length), devices["m6"].gm),
         "rz_gm6_res": nulling,
+        "loop_sigma": loop_spread(sizes, condition, evaluation, "vcm", corner.parts)[1],
+        "headroom": drains,
+        "tightest": evaluation.tightest,
     }
 
 
@@ -673,55 +778,62 @@ def _capacitor_side(part, capacitance):
 
 @dataclass(frozen=True)
 class Evaluation:
-    """A design at one corner: the op point at each input, the devices with the bias mirror's currents
-    moved to the "slow" and "fast" mismatch cases, and the supply current's sigma."""
+    """A design at one corner: the op point at each input, the devices at each input with each mismatch
+    moved SPREAD_SIGMAS either way, the supply current's sigma and the tightest device of the headroom rule."""
     points: dict
-    shifted: dict
+    moved: dict
     iq_sigma: float
+    tightest: dict
 
 
 def evaluate_corner(sizes, condition):
-    points, shifted = cases_of(sizes, condition, operating_point, mismatch_shifts)
-    return Evaluation(points, shifted, iq_sigma(sizes, points["vcm"][0]))
-
-
-def cases_of(sizes, condition, operating_point, mismatch_shifts):
-    """A topology's op point at every input, and its devices in each mismatch case at vcm."""
     corner, params = condition.corner, condition.params
     iref = params["ibias"]
-    points = {side: operating_point(sizes, corner, params[side], iref) for side in INPUTS}
-    shifted = {case: operating_point(sizes, corner, params["vcm"], iref, shifts)[0]
-               for case, shifts in mismatch_shifts(sizes, points["vcm"][0]).items()}
-    return points, shifted
+    points, moved = {}, {}
+    for side in INPUTS:
+        points[side] = operating_point(sizes, corner, params[side], iref)
+        moved[side] = {name: tuple(operating_point(sizes, corner, params[side], iref,
+                                                   tuple(sign * SPREAD_SIGMAS * value for value in move))[0]
+                                   for sign in (1, -1))
+                       for name, move in mismatch_moves(sizes, points[side][0]).items()}
+    cases = {f"{side} {params[side]:g} V": points[side][0] for side in INPUTS}
+    for side in INPUTS:
+        for name, pair in moved[side].items():
+            for sign, devices in zip(("+", "-"), pair):
+                cases[f"{side} {params[side]:g} V, {name} {sign}{SPREAD_SIGMAS:g} sigma"] = devices
+    return Evaluation(points, moved, iq_sigma(sizes, points["vcm"][0]), tightest_case(corner, sizes, cases))
 
 
 def evaluate(sizes, conditions):
     return {condition.corner.name: evaluate_corner(sizes, condition) for condition in conditions}
 
 
-def loop_cases(sizes, condition, evaluation, crossing_only=False):
-    """Loop figures of one corner as [(case, figures)]: every input at every passive crossing with the
-    nominal devices, and both mismatch cases at vcm. With crossing_only, only the cases of the largest
-    capacitance, which set the slowest crossing."""
+def loop_spread(sizes, condition, evaluation, side, part):
+    """Nominal loop figures at one input and passive part, and the sigma of each from the mismatch."""
     corner, cload = condition.corner, condition.params["cload"]
+
+    def read(devices):
+        return crossing_figures(sizes, devices, corner, cload, part)
+
+    nominal = read(evaluation.points[side][0])
+    return nominal, spread(nominal, {name: (read(up), read(down)) for name, (up, down) in evaluation.moved[side].items()})
+
+
+def loop_cases(sizes, condition, evaluation, crossing_only=False):
+    """Loop figures of one corner as [(case, figures)], each figure SPREAD_SIGMAS of its spread below
+    nominal, at every input and passive crossing. With crossing_only, only the crossings of the largest
+    capacitance, which set the slowest crossing."""
+    corner, params = condition.corner, condition.params
     crossings = corner.crossings.items()
     if crossing_only:
         largest = max(part.capacitance(sizes.cc_side, sizes.cc_side) for _, part in crossings)
         crossings = [(key, part) for key, part in crossings if part.capacitance(sizes.cc_side, sizes.cc_side) == largest]
-    places = [(f"res {res}, cap {cap}", part) for (res, cap), part in crossings]
-    return cases_at(condition, evaluation, places, lambda biased, part: crossing_figures(sizes, biased, corner, cload, part))
-
-
-def cases_at(condition, evaluation, places, figures_at):
-    """[(case, figures)] of every input and both mismatch cases at each (place, part) of places, where
-    figures_at(devices, part) reads the loop."""
-    devices = [(side, evaluation.points[side][0]) for side in INPUTS] + list(evaluation.shifted.items())
     found = []
-    for place, part in places:
-        for case, biased in devices:
-            where = f"{case} {condition.params[case]:g} V" if case in INPUTS else f"{case} mismatch"
-            label = f"{condition.corner.name}, {place}, {where}"
-            found.append((label, figures_at(biased, part)))
+    for (res, cap), part in crossings:
+        for side in INPUTS:
+            nominal, sigma = loop_spread(sizes, condition, evaluation, side, part)
+            label = f"{corner.name}, res {res}, cap {cap}, {side} {params[side]:g} V, {SPREAD_SIGMAS:g} sigma"
+            found.append((label, spread_bound(nominal, sigma)))
     return found
 
 
@@ -753,10 +865,10 @@ def assemble(conditions, targets, tail_units, second_units, pair, mirror, length
     sizes = centre_second_stage(sizes, conditions)
     evaluations = evaluate(sizes, conditions)
 
-    # Cc from gm1 at the slowest corner, tail current low by the mismatch allowance and the largest
-    # capacitance: ugb is about CROSSING_SHARE gm1 / (2 pi Cc).
+    # Cc from gm1 at the slowest corner and the largest capacitance: ugb is about CROSSING_SHARE gm1 /
+    # (2 pi Cc). The corrections below take the spread off.
     wanted = targets["ugb_khz"] * 1e3
-    side = min(_capacitor_side(part, CROSSING_SHARE * evaluations[condition.corner.name].shifted["slow"]["m1"].gm * pair.units
+    side = min(_capacitor_side(part, CROSSING_SHARE * evaluations[condition.corner.name].points["vcm"][0]["m1"].gm * pair.units
                                / (2 * math.pi * wanted))
                for condition in conditions for part in condition.corner.crossings.values())
 
@@ -776,7 +888,8 @@ def assemble(conditions, targets, tail_units, second_units, pair, mirror, length
 
 def shortfalls(conditions, evaluations, loops, limits):
     """Each row's worst predicted figure against its target, as a signed share (negative misses). iq is
-    read at MISMATCH_SIGMAS of the bias mirror, the loop rows at every crossing and mismatch case."""
+    read at MISMATCH_SIGMAS of the bias mirror, the loop rows SPREAD_SIGMAS of their spread below nominal
+    at every input and crossing."""
     worst = {"iq": [], "dc_gain": [], "ugb": [], "phase_margin": [], "tracking": []}
     for condition in conditions:
         name = condition.corner.name
@@ -802,13 +915,13 @@ def signed_shares(worst, limits):
     return found
 
 
-def targets(rows, margins=True):
+def targets(rows, margins=True, ugb_share=UGB_LOSS, phase_deg=PHASE_MARGIN_LOSS_DEG):
     """Each row's limit, moved inwards by the sizer's margin, as (kind, value) in the units the benches print."""
     share = 1 if margins else 0
     moves = {"iq": ("max", lambda limit: limit * (1 - share * IQ_MARGIN)),
              "dc_gain": ("min", lambda limit: limit + share * GAIN_MARGIN_DB),
-             "ugb": ("min", lambda limit: limit * (1 + share * UGB_MARGIN)),
-             "phase_margin": ("min", lambda limit: limit + share * PHASE_MARGIN_DEG),
+             "ugb": ("min", lambda limit: limit * (1 + share * ugb_share)),
+             "phase_margin": ("min", lambda limit: limit + share * phase_deg),
              "tracking": ("max", lambda limit: limit * (1 - share * TRACKING_MARGIN))}
     found = {}
     for name, (kind, move) in moves.items():
@@ -821,9 +934,10 @@ def targets(rows, margins=True):
 def search(conditions, rows, jobs=1):
     """Every tail and second-stage unit count whose nominal current fits the iq row, with every mirror
     that meets the offset rule and at every second-stage length. Counts are tried in order of nominal
-    current, and the first count at which some design holds every row with margin gives the design of
-    least area there. With none at any count, the designs that hold every limit come first, and among
-    them the one whose worst shortfall is least."""
+    current, and the first count at which some design holds every row with margin gives the design there.
+    Of those, the designs that keep the headroom margin come first, or else the one of most headroom, and
+    then the one of least area. With none at any count, the designs that hold every limit come first, and
+    among them the one whose worst shortfall is least."""
     goals, limits = targets(rows), targets(rows, margins=False)
     offset_target = rows["offset_sigma"].maximum * 1e-3 / OFFSET_MARGIN
     reference = conditions[0].params["ibias"] * 1e6
@@ -851,7 +965,7 @@ def search(conditions, rows, jobs=1):
             tried += found
             passing = [entry for entry in found if min(entry[1].values()) >= 0]
             if passing:
-                return min(passing, key=lambda entry: area_estimate(entry[0]))[0], len(tried)
+                return min(passing, key=lambda entry: (-min(entry[3], 0.0), area_estimate(entry[0])))[0], len(tried)
     finally:
         if pool:
             pool.shutdown()
@@ -868,13 +982,14 @@ def _try_candidate(task):
     conditions, goals, limits = _SEARCH
     tail_units, second_units, pair, mirror, length = task
     try:
-        sizes, evaluations, loops = assemble(conditions, {"ugb_khz": goals["ugb"][1]}, tail_units, second_units,
-                                             pair, mirror, length)
+        sizes, evaluations, loops = assemble(conditions, {"ugb_khz": goals["ugb"][1]},
+                                             tail_units, second_units, pair, mirror, length)
     except (TableError, SizingError):
         return None
     with_margin = shortfalls(conditions, evaluations, loops, goals)
     bare = shortfalls(conditions, evaluations, loops, limits)
-    return sizes, with_margin, bare
+    headroom = min(evaluation.tightest["share"] for evaluation in evaluations.values())
+    return sizes, with_margin, bare, headroom
 
 
 # Area
@@ -1036,10 +1151,17 @@ def design_point(specification, sizes, conditions, rows, tried):
 
     summary, misses = row_summary(rows, predicted, area)
     worst_iq = max(entry["figures"]["op.iq_ua"] for entry in predicted.values())
+    least = min(({**entry["tightest"], "corner": name} for name, entry in predicted.items()), key=lambda entry: entry["share"])
+    refused = {name: refusal(entry["tightest"]) for name, entry in predicted.items() if refusal(entry["tightest"])}
+    if refused:
+        misses.append("headroom")
     corners = {}
     for name, entry in predicted.items():
         corners[name] = {
             **corner_entry(entry),
+            "loop_sigma": {key: _significant(value, 4) for key, value in entry["loop_sigma"].items()},
+            "headroom": entry["headroom"],
+            "tightest": _tightest_entry(entry["tightest"]),
             "iq_sigma_ua": _significant(entry["iq_sigma_ua"], 4),
             "iq_without_tail_ua": _significant(entry["iq_without_tail_ua"], 4),
             "offset_pair_mv": _significant(entry["offset_pair_mv"], 4),
@@ -1074,12 +1196,22 @@ def design_point(specification, sizes, conditions, rows, tried):
             "offset_sigma_quarter_pair_mv": worst_of("offset_quarter_pair_mv", True),
             "phase_margin_halved_cc_deg": worst_of("pm_halved_cc_deg", False),
             "rz_gm6": worst_of("rz_gm6", True),
+            "headroom_margin_mv": HEADROOM_V * 1e3,
+            "knee_gds_ratio": KNEE_GDS_RATIO,
+            "tightest_headroom": {**_tightest_entry(least), "corner": least["corner"]},
+            "headroom_refused": refused,
             "iq_floor_ua": iq_floor(predicted),
             "area_um2": _significant(area, 4),
             "iq_bound_ua": _significant(bound * 1e6, 4),
             "iq_to_bound": _significant(worst_iq / (bound * 1e6), 4),
         },
     }
+
+
+def _tightest_entry(found):
+    value = found["value"] * 1e3 if found["test"] == "vdsat" else found["value"]
+    return {"device": found["device"], "test": found["test"], "value": _significant(value, 4),
+            "unit": "mV" if found["test"] == "vdsat" else "ratio", "case": found["case"]}
 
 
 def iq_floor(predicted):

@@ -148,7 +148,7 @@ MARGIN = 0.025
 
 def biased(slack, vdsat=0.1):
     return miller.Bias(vgs=0.3, vds=vdsat + slack, vsb=0.0, id=1e-7, gm=2e-6, gds=1e-8, gmb=3e-7,
-                       cgg=1e-14, cgd=1e-15, vdsat=vdsat)
+                       cgg=1e-14, cgd=1e-15, vdsat=vdsat, vth=0.2)
 
 
 def test_headroom_just_below_the_margin_is_refused():
