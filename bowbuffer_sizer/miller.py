@@ -69,8 +69,11 @@ DIODE_STEPS = 20
 CENTRING_SPAN = 3.0
 CENTRING_STEPS = 10
 
-# Corrections of Cc from the predicted crossing
+# Corrections of Cc from the predicted crossing, and the bisection that balances it against the phase
+# margin within BALANCE_SPAN times the side that meets the ugb target
 CAPACITOR_STEPS = 3
+BALANCE_SPAN = 1.15
+BALANCE_STEPS = 8
 
 # The loop is read at the corner's own passives and at the four corners of the res and cap
 # square, which bound every figure that moves one way with Rz and another with Cc.
@@ -819,10 +822,9 @@ def loop_spread(sizes, condition, evaluation, side, part):
     return nominal, spread(nominal, {name: (read(up), read(down)) for name, (up, down) in evaluation.moved[side].items()})
 
 
-def loop_cases(sizes, condition, evaluation, crossing_only=False):
-    """Loop figures of one corner as [(case, figures)], each figure SPREAD_SIGMAS of its spread below
-    nominal, at every input and passive crossing. With crossing_only, only the crossings of the largest
-    capacitance, which set the slowest crossing."""
+def spread_cases(sizes, condition, evaluation, crossing_only=False):
+    """Loop figures of one corner as [(case, nominal, sigma)] at every input and passive crossing. With
+    crossing_only, only the crossings of the largest capacitance, which set the slowest crossing."""
     corner, params = condition.corner, condition.params
     crossings = corner.crossings.items()
     if crossing_only:
@@ -832,9 +834,49 @@ def loop_cases(sizes, condition, evaluation, crossing_only=False):
     for (res, cap), part in crossings:
         for side in INPUTS:
             nominal, sigma = loop_spread(sizes, condition, evaluation, side, part)
-            label = f"{corner.name}, res {res}, cap {cap}, {side} {params[side]:g} V, {SPREAD_SIGMAS:g} sigma"
-            found.append((label, spread_bound(nominal, sigma)))
+            found.append((f"{corner.name}, res {res}, cap {cap}, {side} {params[side]:g} V, {SPREAD_SIGMAS:g} sigma", nominal, sigma))
     return found
+
+
+def loop_cases(sizes, condition, evaluation, crossing_only=False):
+    """Loop figures of one corner as [(case, figures)], each figure SPREAD_SIGMAS of its spread below nominal."""
+    return [(label, spread_bound(nominal, sigma)) for label, nominal, sigma in spread_cases(sizes, condition, evaluation, crossing_only)]
+
+
+def sigma_margins(spreads, goals):
+    """The least count of sigma by which the crossing and the phase margin sit above their targets over
+    [(case, nominal, sigma)], as (ugb, phase margin)."""
+    found = []
+    for key, row in (("ugb_khz", "ugb"), ("pm_deg", "phase_margin")):
+        found.append(min((nominal[key] - goals[row][1]) / sigma[key] for _, nominal, sigma in spreads))
+    return tuple(found)
+
+
+def balanced_capacitor(sizes, conditions, evaluations, goals):
+    """Cc grown from the least that meets the ugb target, where the phase margin holds fewer sigma above
+    its target than the crossing does, until both hold the same. A larger Cc lowers the crossing and
+    raises the phase margin, so the count that both hold is greatest where they meet."""
+    def margins(side):
+        trying = replace(sizes, cc_side=side)
+        spreads = [entry for condition in conditions
+                   for entry in spread_cases(trying, condition, evaluations[condition.corner.name])]
+        return sigma_margins(spreads, goals)
+
+    found = {sizes.cc_side: margins(sizes.cc_side)}
+    if found[sizes.cc_side][1] >= found[sizes.cc_side][0]:
+        return sizes
+    low, high = sizes.cc_side, snap(sizes.cc_side * BALANCE_SPAN)
+    found[high] = margins(high)
+    for _ in range(BALANCE_STEPS):
+        middle = snap((low + high) / 2)
+        if middle in (low, high):
+            break
+        found[middle] = margins(middle)
+        if found[middle][1] < found[middle][0]:
+            low = middle
+        else:
+            high = middle
+    return replace(sizes, cc_side=max((low, high), key=lambda side: min(found[side])))
 
 
 def bounds(cases, iq_high, mirrors="the bias mirror"):
@@ -851,9 +893,10 @@ def loop_everywhere(sizes, conditions, evaluations, crossing_only=False):
             for condition in conditions}
 
 
-def assemble(conditions, targets, tail_units, second_units, pair, mirror, length):
+def assemble(conditions, goals, tail_units, second_units, pair, mirror, length):
     """A whole design from its unit counts, pair, mirror and second-stage length: m6 by the
-    balance rule, Cc from the slowest crossing and Rz from the largest gm6 and the largest resistance."""
+    balance rule, Cc from the slowest crossing, balanced against the phase margin, and Rz from the largest
+    gm6 and the largest resistance."""
     typical = next(condition for condition in conditions if condition.corner.corner.process == "tt")
     sizes = Sizes(mb=_bias_device(1), m5=_bias_device(tail_units), m7=_bias_device(second_units),
                   m1=pair, m2=pair, m3=mirror, m4=mirror, m6=Mos(NMOS, mirror.finger, length, 1),
@@ -867,7 +910,7 @@ def assemble(conditions, targets, tail_units, second_units, pair, mirror, length
 
     # Cc from gm1 at the slowest corner and the largest capacitance: ugb is about CROSSING_SHARE gm1 /
     # (2 pi Cc). The corrections below take the spread off.
-    wanted = targets["ugb_khz"] * 1e3
+    wanted = goals["ugb"][1] * 1e3
     side = min(_capacitor_side(part, CROSSING_SHARE * evaluations[condition.corner.name].points["vcm"][0]["m1"].gm * pair.units
                                / (2 * math.pi * wanted))
                for condition in conditions for part in condition.corner.crossings.values())
@@ -883,6 +926,7 @@ def assemble(conditions, targets, tail_units, second_units, pair, mirror, length
         slowest = min(figures["ugb_khz"] for cases in loops.values() for _, figures in cases) * 1e3
         side = sizes.cc_side * math.sqrt(slowest / wanted)
         sizes = replace(sizes, cc_side=round(math.floor(side / GRID_UM) * GRID_UM, 2))
+    sizes = balanced_capacitor(sizes, conditions, evaluations, goals)
     return sizes, evaluations, loop_everywhere(sizes, conditions, evaluations)
 
 
@@ -982,8 +1026,7 @@ def _try_candidate(task):
     conditions, goals, limits = _SEARCH
     tail_units, second_units, pair, mirror, length = task
     try:
-        sizes, evaluations, loops = assemble(conditions, {"ugb_khz": goals["ugb"][1]},
-                                             tail_units, second_units, pair, mirror, length)
+        sizes, evaluations, loops = assemble(conditions, goals, tail_units, second_units, pair, mirror, length)
     except (TableError, SizingError):
         return None
     with_margin = shortfalls(conditions, evaluations, loops, goals)

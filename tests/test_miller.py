@@ -157,39 +157,73 @@ def bias_mirror(typical, sizes):
     return devices, variances
 
 
-def test_mismatch_shifts_by_hand(typical, sizes):
-    # Each case is the point of the MISMATCH_SIGMAS ellipsoid of the (mb, m5, m7) ln I errors that moves a
-    # linear function of them furthest: k C a / sqrt(a C a). mb's error reaches m5 and m7 through its gate.
+def test_mismatch_moves_by_hand(typical, sizes):
+    # One sigma of each device's ln I, taken to a gate voltage through its own gm/ID. mb's error reaches
+    # m5 and m7 together, and the load mirror's is the sum of both sides.
     corner, params = typical.corner, typical.params
     devices, variances = bias_mirror(typical, sizes)
-    covariance = np.diag(variances)
-    slopes = np.array([devices[name].gm / devices[name].id for name in ("mb", "m5", "m7")])
+    slopes = {name: devices[name].gm / devices[name].id for name in ("m5", "m7", "m4")}
+    mirror = sum(ln_current_variance(getattr(sizes, name), devices[name]) for name in ("m3", "m4"))
+    hand = {
+        "mb": (-math.sqrt(variances[0]) / slopes["m5"], -math.sqrt(variances[0]) / slopes["m7"], 0.0),
+        "m5": (math.sqrt(variances[1]) / slopes["m5"], 0.0, 0.0),
+        "m7": (0.0, math.sqrt(variances[2]) / slopes["m7"], 0.0),
+        "mirror": (0.0, 0.0, math.sqrt(mirror) / slopes["m4"]),
+    }
+    found = miller.mismatch_moves(sizes, devices)
+    for name in hand:
+        print(f"{name}: {[f'{value * 1e3:.4f}' for value in found[name]]} mV, by hand {[f'{value * 1e3:.4f}' for value in hand[name]]} mV")
+        assert found[name] == pytest.approx(hand[name], rel=0.01, abs=1e-12), name
 
-    def shifts(direction, sign):
-        direction = np.array(direction, dtype=float)
-        errors = sign * miller.MISMATCH_SIGMAS * covariance @ direction / math.sqrt(direction @ covariance @ direction)
-        gates = errors / slopes
-        return gates[1] - gates[0], gates[2] - gates[0]
+    # The tail moves by one sigma of m5 alone in ln I, and the mirror splits the tail by its own sigma.
+    moved = miller.operating_point(sizes, corner, params["vcm"], params["ibias"], found["m5"])[0]
+    assert math.log(moved["m5"].id / devices["m5"].id) == pytest.approx(math.sqrt(variances[1]), rel=0.15)
+    split = miller.operating_point(sizes, corner, params["vcm"], params["ibias"], found["mirror"])[0]
+    ratio = split["m2"].id * sizes.m2.units / (split["m1"].id * sizes.m1.units)
+    print(f"m2 over m1 {ratio:.5f}, ln {math.log(ratio):.5f} against one sigma {math.sqrt(mirror):.5f}")
+    assert math.log(ratio) == pytest.approx(math.sqrt(mirror), rel=0.15)
+    assert split["m5"].id == pytest.approx(devices["m5"].id, rel=1e-3)
 
-    # Slow: least I5 against Ib; fast: most I5 against I7
-    hand = {"slow": shifts((-1, 1, 0), -1), "fast": shifts((0, 1, -1), 1)}
-    found = miller.mismatch_shifts(sizes, devices)
-    spread = miller.bias_spread(sizes, devices)
-    for case in ("slow", "fast"):
-        print(f"{case}: dV5 {found[case][0] * 1e3:.4f} mV, dV7 {found[case][1] * 1e3:.4f} mV, "
-              f"by hand {hand[case][0] * 1e3:.4f} mV, {hand[case][1] * 1e3:.4f} mV")
-    assert [spread[name] for name in ("mb", "m5", "m7")] == pytest.approx(variances, rel=0.01)
-    assert found["slow"][0] < 0 and found["slow"][1] < 0
-    assert found["fast"][0] > 0 and found["fast"][1] < 0
-    for case in ("slow", "fast"):
-        assert found[case] == pytest.approx(hand[case], rel=0.01), case
 
-    # The slow case lowers the tail by the whole k sigma of mb against m5.
-    slow = miller.operating_point(sizes, corner, params["vcm"], params["ibias"], found["slow"])[0]
-    moved = math.log(slow["m5"].id / devices["m5"].id)
-    expected = -miller.MISMATCH_SIGMAS * math.sqrt(variances[0] + variances[1])
-    print(f"tail ln I moved {moved:.5f}, by hand {expected:.5f}")
-    assert moved == pytest.approx(expected, rel=0.15)
+MOVED = {"m5": ({"ugb_khz": 212.0, "pm_deg": 57.0}, {"ugb_khz": 188.0, "pm_deg": 59.0}),
+         "mirror": ({"ugb_khz": 206.0, "pm_deg": 56.2}, {"ugb_khz": 194.0, "pm_deg": 59.8})}
+
+
+@pytest.mark.parametrize("order", [("m5", "mirror"), ("mirror", "m5")])
+def test_spread_adds_the_mismatches_as_variances(order):
+    # Central differences over 2 k sigma: ugb 24 / 8 = 3 and 12 / 8 = 1.5 kHz, phase margin 2 / 8 and 3.6 / 8 deg.
+    nominal = {"ugb_khz": 200.0, "pm_deg": 58.0}
+    sigma = miller.spread(nominal, {name: MOVED[name] for name in order})
+    k = miller.SPREAD_SIGMAS
+    assert sigma["ugb_khz"] == pytest.approx(math.hypot(24 / (2 * k), 12 / (2 * k)))
+    assert sigma["pm_deg"] == pytest.approx(math.hypot(2 / (2 * k), 3.6 / (2 * k)))
+    bound = miller.spread_bound(nominal, sigma)
+    assert bound["ugb_khz"] == pytest.approx(200.0 - k * sigma["ugb_khz"])
+
+
+def test_spread_refuses_a_missing_figure():
+    moved = {"m5": ({"ugb_khz": 212.0}, {"ugb_khz": 188.0, "pm_deg": 59.0})}
+    with pytest.raises(KeyError):
+        miller.spread({"ugb_khz": 200.0, "pm_deg": 58.0}, moved)
+
+
+@pytest.fixture(scope="module")
+def typical_spread(typical, sizes):
+    evaluation = miller.evaluate_corner(sizes, typical)
+    return miller.loop_spread(sizes, typical, evaluation, "vin_hi", typical.corner.crossings[("wcs", "wcs")])
+
+
+@pytest.mark.parametrize("step, holds", [(-0.01, True), (0.01, False)], ids=["just_inside", "just_past"])
+def test_spread_margin_at_four_sigma(typical_spread, step, holds):
+    # A limit set a hundredth of a sigma below or above nominal - 4 sigma, at tt with both passives wcs
+    nominal, sigma = typical_spread
+    bound = miller.spread_bound(nominal, sigma)
+    for key, row in (("ugb_khz", "ugb"), ("pm_deg", "phase_margin")):
+        limit = nominal[key] - miller.SPREAD_SIGMAS * sigma[key] + step * sigma[key]
+        share = miller.signed_shares({row: [bound[key]]}, {row: ("min", limit)})[row]
+        print(f"{key}: nominal {nominal[key]:.3f}, sigma {sigma[key]:.4f}, limit {limit:.4f}, share {share:+.2e}")
+        assert sigma[key] > 0
+        assert (share >= 0) is holds, key
 
 
 def test_iq_sigma_by_hand(typical, sizes):

@@ -13,21 +13,27 @@ The sizer works in gm/ID form. Every value it uses comes from the device tables 
 1. The bias leg is fixed. mb is one PMOS finger of 2 µm by 8 µm that sinks the 50 nA reference, and the tail m5 and the second-stage source m7 are whole numbers of the same finger. The finger is large because the supply current and the tail's share of it follow the mismatch of mb against m5 and m7.
 2. The first stage is sized for the offset row. The kit's Pelgrom coefficients give the input-referred variance of the pair and of the load mirror, with threshold, mobility, width and length mismatch. Every mirror candidate that can stay below half the target variance is kept, each with the pair of least area whose σ meets the limit divided by 1.3 at every corner and whose mirror share is at most half of the total. The mirror is not chosen at this step, because its gate voltage sets both m4's drain voltage, and so the gain at ff_hot, and the inversion of m6, and so the phase margin.
 3. m6 starts at the mirror diode's gate voltage at the typical corner, which is the zero systematic offset condition, in fingers of the mirror's width. Its finger count is then chosen by golden-section search so that the worst tracking error over the corners is least.
-4. Cc comes from GBW = gm1/Cc at the slowest corner, with the crossing at 0.9 of GBW, with the largest cap_cmim of the crossings and with the tail current lowered by the mismatch allowance below. It is then corrected three times from the least predicted crossing of those cases. Rz is rppd of 0.5 µm width, as long as Rz·gm6 = 0.95 allows at the largest gm6 and the largest resistance over every corner, input and res corner.
-5. Unit counts are tried in order of nominal current, each with every mirror of step 2 and four second-stage lengths. At the first count where some design holds every row with the margins below, the one of least area wins. If none does at any count, the design that holds every limit with the least shortfall is written with its misses marked, and the command still exits 0.
+4. Cc comes from GBW = gm1/Cc at the slowest corner, with the crossing at 0.9 of GBW and with the largest cap_cmim of the crossings. It is then corrected three times from the least crossing of the cases below, spread included. Rz is rppd of 0.5 µm width, as long as Rz·gm6 = 0.95 allows at the largest gm6 and the largest resistance over every corner, input and res corner.
+5. Unit counts are tried in order of nominal current, each with every mirror of step 2 and four second-stage lengths. At the first count where some design holds every row with the targets below, the designs that also keep the headroom margin come first, then the one of most headroom, then the one of least area. If no design holds every target at any count, the design that holds every limit with the least shortfall is written with its misses marked, and the command still exits 0.
 
-Every loop row is read at vcm, vin_lo and vin_hi, each at the corner's own passives and at the four corners of the square of res and cap (bcs and wcs), and at vcm with two mismatch cases. The cases move m5's and m7's gate voltages against mb's by 3σ of the bias mirror's threshold and current-factor mismatch. "slow" lowers the tail current the most and sets the least crossing. "fast" raises the tail current against the second stage's the most and sets the least phase margin. The iq row is read at the predicted iq plus 3σ of the same mismatch. The nulling resistor is rppd rather than rhigh because of temperature. The kit gives rppd a first-order coefficient of +170 ppm/K and rhigh one of −2300 ppm/K, while 1/gm6 rises with temperature. With Rz·gm6 held at or below 0.95 at the cold wcs corners, rhigh would leave about half the product of rppd at the hot bcs corners, where the phase margin is least.
+Every loop row is read at vcm, vin_lo and vin_hi, each at the corner's own passives and at the four corners of the square of res and cap (bcs and wcs). At each of those points the loop is also read with each independent mismatch moved 4σ up and 4σ down, and the σ of each figure is the sum in quadrature of the four central differences. The mismatches are mb, m5 and m7 of the bias mirror, each from its own threshold and current-factor spread, and the load mirror, whose error sets the share of the tail that m2 carries. The pair's mismatch moves the input and not the currents, so it leaves the loop as it is. The figure that a row is held to is the nominal minus 4σ. The iq row is read at the predicted iq plus 3σ of the bias mirror's mismatch.
+
+The nulling resistor is rppd rather than rhigh because of temperature. The kit gives rppd a first-order coefficient of +170 ppm/K and rhigh one of −2300 ppm/K, while 1/gm6 rises with temperature. With Rz·gm6 held at or below 0.95 at the cold wcs corners, rhigh would leave about half the product of rppd at the hot bcs corners, where the phase margin is least.
 
 | Row | Target on the schematic prediction |
 |---|---|
 | iq | 1 % below the limit, at 3σ |
-| dc_gain | 1 dB above the limit |
-| ugb | 4 % above the limit, at the largest Cc and the "slow" case |
-| phase_margin | 1.5° above the limit, at the smallest Cc and Rz and the "fast" case |
+| dc_gain | 1 dB above the limit, at 4σ |
+| ugb | 2.3 % above the limit, at 4σ |
+| phase_margin | 1.6° above the limit, at 4σ |
 | offset_sigma | the limit divided by 1.3 |
 | tracking | 70 % of the limit |
 
-The margins cover extraction and the prediction's own error. The passive spread and the mismatch are carried by the cases themselves, so the ugb and phase-margin margins are smaller than the 10 % and 2.5° they were before the cases were read.
+The ugb and phase-margin targets are the loss from the sizer's nominal prediction to the extracted netlist, which takes in both the parasitics and the prediction's own error. It was measured on the design point of commit 9b4b95d at all 243 points of the loop rows at the three inputs, with `signoff sim signoff/trim_2p_miller.toml loop --samples 0 --at vcm=0.4,0.5,0.6` on the extracted netlist and the sizer's prediction at the same points. The loss ran from 1.4 to 2.3 % for ugb and from 1.08° to 1.56° for the phase margin, and the targets take the largest. The schematic alone lost 1.1 to 1.4 % and 0.73° to 1.01° to extraction in the same run.
+
+### Headroom
+
+Every device meant to be saturated (m1, m2, m4, m5, m6 and m7) must keep VDS at least 25 mV above the VDSsat of its table at every corner, input and mismatch case. Below its threshold the table's VDSsat is not the knee ("Device tables"), so there a device is judged by its gds instead, which may be at most 1.5 times its gds 100 mV further up. The knee's part of gds falls e-fold every UT, so at that ratio the knee adds at most about half again to the saturated gds. The design point lists VDS and VDSsat of every device at each input and corner, the tightest device with its case, and each corner where the rule refuses a device. Such a design point carries "headroom" among its misses.
 
 Finally the sizer writes iq_floor, halfway between the least predicted iq and the most that an opened tail mirror can leave, which is the reference plus m7's current with out near ground. The configuration's iq_floor row carries the same number, and tests/test_design.py compares them.
 
@@ -35,7 +41,7 @@ Finally the sizer writes iq_floor, halfway between the least predicted iq and th
 
 The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. In the search the crossing is found on a sweep of ten points a decade and refined by false position, which tests/test_miller.py compares with the full 1001-point sweep. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. The area is an estimate from gate area, device count and the capacitor.
 
-The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
+The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the σ of each loop figure at vcm with the corner's own passives, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
 
 ## Prediction test
 
