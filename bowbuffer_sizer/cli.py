@@ -8,7 +8,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, folded, miller, netlist, noise, offset_shares, passives, predictions, simulate, spec, tables
+from . import benches, extraction_loss, folded, miller, netlist, noise, offset_shares, passives, predictions, simulate, spec, tables
 from .design import DesignError, load
 from .simulate import SimulationError
 from .spec import SpecError
@@ -157,6 +157,10 @@ def run_bench(args):
     return 0
 
 
+def extraction_loss_of(args):
+    return extraction_loss.main(args.design, args.values, args.tables, args.jobs)
+
+
 def draw_plots(args):
     # matplotlib is needed by this command alone, and loading it slows every other command by half a second.
     from . import plots
@@ -223,6 +227,11 @@ def main(argv=None):
     command.add_argument("--corner", default=None, help="one corner of the specification (default every corner)")
     command.add_argument("--out", default="build/bench", help="folder of the runs (default build/bench)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    command = commands.add_parser("extraction-loss", help="compare the sign-off's loop crossing and phase margin with the Miller sizer's prediction")
+    command.add_argument("design", help="Miller design point the values were signed off on, such as designs/trim_2p_miller.json")
+    command.add_argument("values", help="values.csv that signoff left, with rows ugb and phase_margin")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     for name, about in (("netlist", "write the cell's subcircuit"), ("benches", "write the bench decks"),
                         ("layout", "draw the GDS with KLayout"), ("build", "netlist, benches and layout")):
         command = commands.add_parser(name, help=about)
@@ -250,8 +259,10 @@ def main(argv=None):
             return write_crossings(args)
         if args.command == "bench":
             return run_bench(args)
+        if args.command == "extraction-loss":
+            return extraction_loss_of(args)
         return build_views(args)
-    except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError) as error:
+    except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError, extraction_loss.LossError) as error:
         print(f"bowbuffer-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,110 @@
+import re
+from pathlib import Path
+
+import pytest
+from conftest import typical_condition
+
+from bowbuffer_sizer import cli, design, extraction_loss, miller
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = "tests/fixtures/extraction_loss/trim_2p_miller_9b4b95d.json"
+EXTRACTED = "tests/fixtures/extraction_loss/extracted_values.csv"
+CASES = "tests/cases/values"
+SUMMARY = re.compile(r"^(\w+) loss, .*: points (\d+), places (\d+)$")
+EXTREME = re.compile(r"^  (most|least) +(\S+)(?: deg)? at (.+), row (\w+), line (\d+):")
+
+
+def run(capsys, monkeypatch, values, design_path=DESIGN):
+    """Exit status, and each figure's count and its most and least loss as (loss, place) from the printout."""
+    monkeypatch.chdir(ROOT)
+    status = cli.main(["extraction-loss", design_path, values, "--jobs", "2"])
+    printed = capsys.readouterr()
+    found, figure = {}, None
+    for line in printed.out.splitlines():
+        summary, extreme = SUMMARY.match(line), EXTREME.match(line)
+        if summary:
+            figure = summary[1]
+            found[figure] = {"points": int(summary[2])}
+        elif extreme:
+            found[figure][extreme[1]] = (float(extreme[2]), extreme[3])
+    return status, found, printed.err
+
+
+@pytest.mark.parametrize("name", ["two_places.csv", "two_places_swapped.csv"])
+def test_most_and_least_loss_do_not_follow_the_row_order(capsys, monkeypatch, name):
+    status, found, _ = run(capsys, monkeypatch, f"{CASES}/{name}")
+    assert status == 0
+    assert found["ugb"]["most"][1] == "tt vcm=0.4"
+    assert found["ugb"]["least"][1] == "tt_res_wcs_cap_wcs vcm=0.6"
+    assert found["phase_margin"]["most"][1] == "tt_res_wcs_cap_wcs vcm=0.6"
+    assert found["phase_margin"]["least"][1] == "tt vcm=0.4"
+    assert found["ugb"]["most"][0] > found["ugb"]["least"][0]
+    assert found["phase_margin"]["most"][0] > found["phase_margin"]["least"][0]
+
+
+def test_rows_of_other_figures_are_skipped(capsys, monkeypatch):
+    # two_places.csv also holds a dc_gain and a dc_gain_input_ends row.
+    status, found, _ = run(capsys, monkeypatch, f"{CASES}/two_places.csv")
+    assert status == 0
+    assert found["ugb"]["points"] == 2 and found["phase_margin"]["points"] == 2
+
+
+@pytest.mark.parametrize("values, message", [
+    (f"{CASES}/vcm_without_number.csv", "cannot read the place 'tt vcm='"),
+    (f"{CASES}/corner_not_in_spec.csv", "has no corner 'tt_warm'"),
+    (f"{CASES}/no_header.csv", "not the sign-off header"),
+    (f"{CASES}/gain_only.csv", "no ugb and no phase_margin row"),
+    (f"{CASES}/absent.csv", "cannot read the values file"),
+])
+def test_unreadable_values_exit_2(capsys, monkeypatch, values, message):
+    status, found, error = run(capsys, monkeypatch, values)
+    assert status == 2 and not found
+    assert len(error.strip().splitlines()) == 1 and message in error
+
+
+def test_folded_design_point_is_refused(capsys, monkeypatch):
+    status, _, error = run(capsys, monkeypatch, EXTRACTED, "designs/trim_2p_folded.json")
+    assert status == 2 and "Miller sizer alone" in error
+
+
+def test_one_point_by_hand(monkeypatch, tmp_path):
+    # one_point.csv holds ugb 250 kHz and phase margin 60 deg at tt, res bcs, cap wcs, input 0.45 V.
+    monkeypatch.chdir(ROOT)
+    condition = typical_condition(tmp_path)
+    point = design.load(DESIGN)
+
+    def mos(name):
+        device = point.device(name)
+        return miller.Mos(device.model, round(device.w / device.fingers, 2), device.l, device.fingers, device.units)
+
+    sizes = miller.Sizes(**{name: mos(name) for name in ("mb", "m5", "m7", "m1", "m2", "m3", "m4", "m6")},
+                         cc_side=point.device("cc").w, rz_length=point.device("rz").l)
+    devices = miller.operating_point(sizes, condition.corner, 0.45, condition.params["ibias"])[0]
+    hand = miller.crossing_figures(sizes, devices, condition.corner, condition.params["cload"],
+                                   condition.corner.passives[("bcs", "wcs")])
+
+    found = extraction_loss.losses(DESIGN, f"{CASES}/one_point.csv", "build/tables", 2)
+    print(f"by hand: ugb {hand['ugb_khz']:.4f} kHz, phase margin {hand['pm_deg']:.4f} deg")
+    assert found["ugb"][0].loss == pytest.approx((hand["ugb_khz"] - 250.0) / hand["ugb_khz"], abs=1e-9)
+    assert found["phase_margin"][0].loss == pytest.approx(hand["pm_deg"] - 60.0, abs=1e-9)
+
+
+def test_bare_corner_reads_its_own_passives_and_vcm(monkeypatch):
+    # tt has res and cap typ and vcm 0.5 in specs/trim_2p.toml.
+    monkeypatch.chdir(ROOT)
+    found = extraction_loss.losses(DESIGN, f"{CASES}/own_passives.csv", "build/tables", 2)
+    for figure in ("ugb", "phase_margin"):
+        bare, named = found[figure]
+        assert (bare.point.res, bare.point.cap, bare.point.vin) == ("typ", "typ", 0.5)
+        assert bare.predicted == named.predicted
+
+
+def test_extracted_loss_is_inside_the_sizer_targets(capsys, monkeypatch):
+    # The rows of the fixture are at the places of the most and least loss of the full run.
+    status, found, _ = run(capsys, monkeypatch, EXTRACTED)
+    assert status == 0
+    assert found["ugb"]["points"] == 12 and found["phase_margin"]["points"] == 12
+    assert found["ugb"]["most"] == (0.0227, "ss_hot_res_bcs_cap_bcs vcm=0.6")
+    assert found["phase_margin"]["most"] == (1.5647, "ss_cold_res_wcs_cap_bcs vcm=0.4")
+    assert 0 < found["ugb"]["least"][0] <= found["ugb"]["most"][0] <= miller.UGB_LOSS
+    assert 0 < found["phase_margin"]["least"][0] <= found["phase_margin"]["most"][0] <= miller.PHASE_MARGIN_LOSS_DEG

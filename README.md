@@ -28,6 +28,7 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 | `python3 -m bowbuffer_sizer crossings SPEC --out FILE` | writes every corner of a specification at the other crossings of the res and cap corners as signoff [[corner]] entries (signoff/trim_2p_crossings.toml, `make designs`) |
 | `python3 -m bowbuffer_sizer prediction-test SPEC --topology miller` | sizes afresh and runs that comparison, for miller and folded (`make predictions`) |
 | `python3 -m bowbuffer_sizer bench DESIGN BENCH [--corner NAME]` | runs one bench on a design's schematic at every corner of its specification and prints each figure with its least and greatest corner |
+| `python3 -m bowbuffer_sizer extraction-loss DESIGN VALUES_CSV [--tables build/tables] [--jobs N]` | reads every ugb and phase-margin row of a values.csv that `signoff` left, predicts each with the Miller sizer at the same corner, passives and input, and prints the most and least loss, (predicted − measured) / predicted for ugb and predicted − measured in degrees for phase margin |
 | `python3 -m bowbuffer_sizer offset-shares DESIGN [--samples 200] [--jobs 1]` | divides the schematic's offset variance at tt between the input pair, the load mirror and the rest, from mismatch runs with each group at ten times its gate area, into build/offset_shares/report.md |
 | `python3 -m bowbuffer_sizer plots` | draws gm/ID, gm/gds and fT of both devices from the tables into doc/tables (`make plots`) |
 | `python3 -m bowbuffer_sizer netlist DESIGN` | writes cells/CELL.spice from a design point |
@@ -36,6 +37,8 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 | `python3 -m bowbuffer_sizer build DESIGN` | all three |
 
 A design point is a JSON file in designs/, written by the sizer, which "The Miller sizer" and "The folded-cascode buffer" describe. The netlist, the benches and the layout are pure functions of it. A specification that the reader refuses writes nothing, and the command exits 2. A row that the sizer cannot meet is marked in the design point and printed, and the command exits 0 so that sign-off can still print the miss. A design point with a missing field, a size that is not positive or off the 10 nm grid, or an unknown device is refused with a message, and nothing is written.
+
+`extraction-loss` takes a Miller design point alone, the one the values were signed off on, and needs both a ugb and a phase-margin row in the file. A file it cannot read, a line without five fields, a place it cannot parse, a corner the specification lacks, a row in another unit than kHz or deg, or a value that is not a number stops it with one line on stderr and exit 2. A place is a corner of the specification, or one of its crossings named CORNER_res_R_cap_C, then optionally ` vcm=V`, the input the run was held at. Without a crossing it reads the corner's own res and cap, and without vcm= the corner's vcm.
 
 ## Layout of the repository
 
