@@ -7,11 +7,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import miller, spec
-from .design import DesignError, load
+from .design import load
 from .simulate import NUMBER, SimulationError
 
 HEADER = ("row", "where", "value", "unit", "netlist")
-MOS_NAMES = ("mb", "m5", "m7", "m1", "m2", "m3", "m4", "m6")
 
 # Sign-off rows of the loop bench, each with the sizer's figure that predicts it
 LOOP_ROWS = {"ugb": "ugb", "ugb_input_ends": "ugb", "phase_margin": "phase_margin", "phase_margin_input_ends": "phase_margin"}
@@ -47,21 +46,6 @@ class Loss:
     point: Point
     predicted: float
     loss: float
-
-
-def sizes_of(design):
-    """miller.Sizes of a Miller design point."""
-    if design.topology != "miller":
-        raise DesignError(f"{design.path}: topology {design.topology!r}; the extraction loss is predicted by the Miller sizer alone")
-    capacitor = design.device("cc")
-    if capacitor.w != capacitor.l:
-        raise DesignError(f"{design.path}: cc is {capacitor.w:g} x {capacitor.l:g} um, and the Miller sizer reads a square cap_cmim")
-
-    def mos(name):
-        device = design.device(name)
-        return miller.Mos(device.model, round(device.w / device.fingers, 2), device.l, device.fingers, device.units)
-
-    return miller.Sizes(**{name: mos(name) for name in MOS_NAMES}, cc_side=capacitor.w, rz_length=design.device("rz").l)
 
 
 def place_of(where, specification, path, line):
@@ -139,7 +123,7 @@ def predict(sizes, conditions, points):
 def losses(design_path, values_path, tables_folder, jobs):
     """The loss of every ugb and phase-margin row of a values file against the sizer, by figure."""
     design = load(design_path)
-    sizes = sizes_of(design)
+    sizes = miller.sizes_of(design)
     specification = spec.load(design.specification)
     points = read_points(values_path, specification)
 

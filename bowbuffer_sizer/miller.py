@@ -653,6 +653,22 @@ def predict_corner(sizes, condition):
     }
 
 
+def sizes_of(point):
+    """The sizes of a Miller design point read by design.load."""
+    if point.topology != "miller":
+        raise SizingError(f"{point.path}: topology {point.topology!r} is not the Miller buffer")
+    capacitor = point.device("cc")
+    if capacitor.w != capacitor.l:
+        raise SizingError(f"{point.path}: cc is {capacitor.w:g} x {capacitor.l:g} um, and the Miller sizer reads a square cap_cmim")
+
+    def mos(name):
+        device = point.device(name)
+        return Mos(device.model, round(device.w / device.fingers, 2), device.l, device.fingers, device.units)
+
+    return Sizes(**{name: mos(name) for name in ("mb", "m5", "m7", "m1", "m2", "m3", "m4", "m6")},
+                 cc_side=capacitor.w, rz_length=point.device("rz").l)
+
+
 def _quarter(device):
     fingers = max(1, device.fingers // 4)
     return replace(device, finger=max(tables.FINGER_WIDTHS[0], snap(device.width / 4 / fingers)), fingers=fingers)

@@ -64,21 +64,14 @@ def test_unreadable_values_exit_2(capsys, monkeypatch, values, message):
 
 def test_folded_design_point_is_refused(capsys, monkeypatch):
     status, _, error = run(capsys, monkeypatch, EXTRACTED, "designs/trim_2p_folded.json")
-    assert status == 2 and "Miller sizer alone" in error
+    assert status == 2 and "is not the Miller buffer" in error
 
 
 def test_one_point_by_hand(monkeypatch, tmp_path):
     # one_point.csv holds ugb 250 kHz and phase margin 60 deg at tt, res bcs, cap wcs, input 0.45 V.
     monkeypatch.chdir(ROOT)
     condition = typical_condition(tmp_path)
-    point = design.load(DESIGN)
-
-    def mos(name):
-        device = point.device(name)
-        return miller.Mos(device.model, round(device.w / device.fingers, 2), device.l, device.fingers, device.units)
-
-    sizes = miller.Sizes(**{name: mos(name) for name in ("mb", "m5", "m7", "m1", "m2", "m3", "m4", "m6")},
-                         cc_side=point.device("cc").w, rz_length=point.device("rz").l)
+    sizes = miller.sizes_of(design.load(DESIGN))
     devices = miller.operating_point(sizes, condition.corner, 0.45, condition.params["ibias"])[0]
     hand = miller.crossing_figures(sizes, devices, condition.corner, condition.params["cload"],
                                    condition.corner.passives[("bcs", "wcs")])

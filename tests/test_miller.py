@@ -28,14 +28,7 @@ def typical(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sizes():
-    point = design.load(DESIGN)
-
-    def mos(name):
-        device = point.device(name)
-        return miller.Mos(device.model, round(device.w / device.fingers, 2), device.l, device.fingers, device.units)
-
-    return miller.Sizes(**{name: mos(name) for name in ("mb", "m5", "m7", "m1", "m2", "m3", "m4", "m6")},
-                        cc_side=point.device("cc").w, rz_length=point.device("rz").l)
+    return miller.sizes_of(design.load(DESIGN))
 
 
 def test_mim_capacitance_by_hand(typical, sizes):
