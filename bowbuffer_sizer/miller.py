@@ -501,6 +501,11 @@ def spread(nominal, moved):
     """Nominal figures and each figure's sigma, from the figures with each mismatch moved SPREAD_SIGMAS
     either way: {mismatch: (figures raised, figures lowered)}. Each mismatch's share is taken by central
     difference, and the shares add as variances because the mismatches are independent."""
+    for name, pair in moved.items():
+        for direction, figures in zip(("raised", "lowered"), pair):
+            if set(figures) != set(nominal):
+                raise SizingError(f"the loop read with {name} {direction} gives {', '.join(sorted(figures))}, "
+                                  f"not the nominal's {', '.join(sorted(nominal))}")
     sigma = {}
     for key in nominal:
         variance = sum(((up[key] - down[key]) / (2 * SPREAD_SIGMAS)) ** 2 for up, down in moved.values())

@@ -132,7 +132,7 @@ def test_spread_bound_by_hand(order):
 def test_figure_missing_from_one_moved_set_is_an_error(side):
     moved = moved_sets(("mb", "mirror"))
     del moved["mirror"][side]["pm_deg"]
-    with pytest.raises(KeyError, match="pm_deg"):
+    with pytest.raises(miller.SizingError, match="mirror"):
         miller.spread(NOMINAL, moved)
 
 
@@ -141,8 +141,6 @@ def test_sigma_missing_a_figure_is_an_error():
         miller.spread_bound(NOMINAL, {"ugb_khz": HAND_SIGMA["ugb_khz"]})
 
 
-@pytest.mark.xfail(strict=True, reason="spread reads only the figures that the nominal holds, so a figure that the "
-                                       "nominal lacks is left out of the sigma without a word")
 def test_figure_missing_from_the_nominal_is_an_error():
-    with pytest.raises(KeyError, match="pm_deg"):
+    with pytest.raises(miller.SizingError, match="not the nominal"):
         miller.spread({"ugb_khz": NOMINAL["ugb_khz"]}, moved_sets(("mb", "mirror")))

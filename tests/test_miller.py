@@ -178,28 +178,6 @@ def test_mismatch_moves_by_hand(typical, sizes):
     assert split["m5"].id == pytest.approx(devices["m5"].id, rel=1e-3)
 
 
-MOVED = {"m5": ({"ugb_khz": 212.0, "pm_deg": 57.0}, {"ugb_khz": 188.0, "pm_deg": 59.0}),
-         "mirror": ({"ugb_khz": 206.0, "pm_deg": 56.2}, {"ugb_khz": 194.0, "pm_deg": 59.8})}
-
-
-@pytest.mark.parametrize("order", [("m5", "mirror"), ("mirror", "m5")])
-def test_spread_adds_the_mismatches_as_variances(order):
-    # Central differences over 2 k sigma: ugb 24 / 8 = 3 and 12 / 8 = 1.5 kHz, phase margin 2 / 8 and 3.6 / 8 deg.
-    nominal = {"ugb_khz": 200.0, "pm_deg": 58.0}
-    sigma = miller.spread(nominal, {name: MOVED[name] for name in order})
-    k = miller.SPREAD_SIGMAS
-    assert sigma["ugb_khz"] == pytest.approx(math.hypot(24 / (2 * k), 12 / (2 * k)))
-    assert sigma["pm_deg"] == pytest.approx(math.hypot(2 / (2 * k), 3.6 / (2 * k)))
-    bound = miller.spread_bound(nominal, sigma)
-    assert bound["ugb_khz"] == pytest.approx(200.0 - k * sigma["ugb_khz"])
-
-
-def test_spread_refuses_a_missing_figure():
-    moved = {"m5": ({"ugb_khz": 212.0}, {"ugb_khz": 188.0, "pm_deg": 59.0})}
-    with pytest.raises(KeyError):
-        miller.spread({"ugb_khz": 200.0, "pm_deg": 58.0}, moved)
-
-
 @pytest.fixture(scope="module")
 def typical_spread(typical, sizes):
     evaluation = miller.evaluate_corner(sizes, typical)
