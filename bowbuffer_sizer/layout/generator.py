@@ -8,12 +8,15 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from bowbuffer_sizer import design as design_points  # noqa: E402
+from bowbuffer_sizer.layout.bias_row import finger_order  # noqa: E402
 from bowbuffer_sizer.topology import PORTS  # noqa: E402
 
 LIBRARY = "SG13_dev"
 PCELLS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
 SUPPLIES = {"sg13_lv_pmos": "vdd", "sg13_lv_nmos": "vss"}
+REFERENCE = "mb"
 TAIL = "m5"
+SECOND_STAGE = "m7"
 PAIR = ("m1", "m2")
 DUMMY = "dummy"
 
@@ -75,6 +78,10 @@ TOPMETAL_WIDTH = 1640
 CAP_PLATE_MARGIN = 600
 PIN_HALF = 100
 GRID = 10
+
+
+class DrawingError(Exception):
+    """KLayout exits 0 and prints nothing on a SystemExit, so a refusal is raised as an error, which it prints."""
 
 
 def microns(value):
@@ -161,6 +168,28 @@ class Row:
     poly_top: int = 0
 
 
+def ring_inset(supply):
+    """From a ring's outline in to its content."""
+    margin = NWELL_OVER_RING if supply == "vdd" else PSD_OVER_RING
+    return margin + RING_ACTIV + RING_GAP
+
+
+@dataclass
+class Ring:
+    """An ntap ring in an NWell on vdd, or a ptap ring on vss, around its content."""
+    content: pya.Box
+    supply: str
+
+    def line(self):
+        """The centre line of the ring."""
+        inner = self.content.enlarged(RING_GAP, RING_GAP)
+        return inner.enlarged(RING_ACTIV // 2, RING_ACTIV // 2)
+
+    def outline(self):
+        inset = ring_inset(self.supply)
+        return self.content.enlarged(inset, inset)
+
+
 @dataclass
 class Region:
     model: str
@@ -176,15 +205,9 @@ class Region:
     def tracks(self):
         return [track for upper, lower in self.channels for track in upper + lower]
 
-    def ring_line(self):
-        """The centre line of the guard ring."""
-        inner = self.content.enlarged(RING_GAP, RING_GAP)
-        return inner.enlarged(RING_ACTIV // 2, RING_ACTIV // 2)
-
-    def outline(self):
-        ring = self.content.enlarged(RING_GAP + RING_ACTIV, RING_GAP + RING_ACTIV)
-        margin = NWELL_OVER_RING if self.supply == "vdd" else PSD_OVER_RING
-        return ring.enlarged(margin, margin)
+    @property
+    def ring(self):
+        return Ring(self.content, self.supply)
 
 
 @dataclass
@@ -245,7 +268,7 @@ class Library:
         if key not in self.cells:
             cell = self.layout.create_cell(name, LIBRARY, {param: str(value) for param, value in params.items()})
             if cell is None:
-                raise SystemExit(f"{LIBRARY} has no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
+                raise DrawingError(f"{LIBRARY} has no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
             self.cells[key] = cell
         return self.cells[key]
 
@@ -261,7 +284,7 @@ class Library:
         cell = self.pcell(PCELLS[model], w=microns(w), l=microns(l), ng=fingers)
         gates, strips = self.boxes(cell, "poly"), self.boxes(cell, "metal1")
         if len(gates) != fingers or len(strips) != fingers + 1:
-            raise SystemExit(f"{model} w={w} l={l} ng={fingers}: the PCell drew {len(gates)} gates and {len(strips)} contact strips")
+            raise DrawingError(f"{model} w={w} l={l} ng={fingers}: the PCell drew {len(gates)} gates and {len(strips)} contact strips")
         body = pya.Box()
         for box in self.boxes(cell, "activ") + gates:
             body += box
@@ -285,13 +308,43 @@ def interleave(first, second):
     return rest[:len(rest) // 2] + order + rest[len(rest) // 2:]
 
 
+def finger_parts(library, device):
+    """One instance for each finger. LVS merges them back into the one device of the netlist."""
+    footprint = library.mos(device.model, device.w / device.fingers, device.l, 1)
+    return [Part(device.name, f"{device.name}_{finger + 1}", device.nets, footprint) for finger in range(device.fingers)]
+
+
+def between_dummies(parts, model, footprint, label):
+    supply = SUPPLIES[model]
+    dummies = [Part(DUMMY, f"dummy_{label}_{side}", (supply,) * 4, footprint) for side in ("left", "right")]
+    return [dummies[0]] + parts + [dummies[1]]
+
+
 def matched_group(library, design, left, right):
     """Units of two devices in common centroid, between dummies tied to the supply."""
     first, second = design.device(left), design.device(right)
-    supply = SUPPLIES[first.model]
     footprint = library.mos(first.model, first.w, first.l, first.fingers)
-    dummies = [Part(DUMMY, f"dummy_{left}_{right}_{side}", (supply,) * 4, footprint) for side in ("left", "right")]
-    return [dummies[0]] + interleave(unit_parts(library, first), unit_parts(library, second)) + [dummies[1]]
+    return between_dummies(interleave(unit_parts(library, first), unit_parts(library, second)), first.model, footprint, f"{left}_{right}")
+
+
+def bias_row(library, design):
+    """The bias mirror finger by finger, centred on its reference, between dummies of the same finger.
+
+    Every finger stands on its own island of Activ, so that each sees the same edges whatever its neighbours."""
+    reference, *outputs = [design.device(name) for name in (REFERENCE, TAIL, SECOND_STAGE)]
+    sizes = {(round(device.w / device.fingers, 3), device.l) for device in (reference, *outputs)}
+    if len(sizes) > 1:
+        raise DrawingError(f"{REFERENCE}, {TAIL} and {SECOND_STAGE} must share one finger size to share the bias row, not {sorted(sizes)}")
+    parts = {device.name: finger_parts(library, device) for device in (reference, *outputs)}
+    order = finger_order((reference.name, reference.fingers), [(device.name, device.fingers) for device in outputs])
+    row = [parts[name].pop(0) for name in order]
+    return between_dummies(row, reference.model, row[0].footprint, "bias")
+
+
+def flanked_row(library, device):
+    """A device between one-finger dummies of its own finger size."""
+    footprint = library.mos(device.model, device.w / device.fingers, device.l, 1)
+    return between_dummies(unit_parts(library, device), device.model, footprint, device.name)
 
 
 def span(parts):
@@ -439,11 +492,10 @@ def spine_heights(regions, spines):
 
 # Drawing
 
-def draw_ring(canvas, region):
-    """An ntap ring in the NWell on vdd, or a ptap ring on vss."""
-    inner = region.content.enlarged(RING_GAP, RING_GAP)
+def draw_ring(canvas, ring):
+    inner = ring.content.enlarged(RING_GAP, RING_GAP)
     outer = inner.enlarged(RING_ACTIV, RING_ACTIV)
-    line = region.ring_line()
+    line = ring.line()
     half = RING_METAL // 2
     canvas.draw("activ", pya.Region(outer) - pya.Region(inner))
     canvas.draw("metal1", pya.Region(line.enlarged(half, half)) - pya.Region(line.enlarged(-half, -half)))
@@ -454,10 +506,10 @@ def draw_ring(canvas, region):
         for offset in range(RING_CONT_PITCH, length - RING_CONT_PITCH + 1, RING_CONT_PITCH):
             x, y = (x0 + offset, y0) if y0 == y1 else (x0, y0 + offset)
             canvas.draw("cont", square(x, y, CONT // 2))
-    if region.supply == "vdd":
-        canvas.draw("nwell", region.outline())
+    if ring.supply == "vdd":
+        canvas.draw("nwell", ring.outline())
     else:
-        implant = pya.Region(region.outline()) - pya.Region(inner.enlarged(-PSD_OVER_RING, -PSD_OVER_RING))
+        implant = pya.Region(ring.outline()) - pya.Region(inner.enlarged(-PSD_OVER_RING, -PSD_OVER_RING))
         canvas.draw("psd", implant)
 
 
@@ -532,7 +584,7 @@ def draw_tail_gate_strap(canvas, straps):
 
 
 def draw_tracks(canvas, region, edge, local):
-    ring = region.ring_line()
+    ring = region.ring.line()
     for track in region.tracks:
         left, right = min(track.columns), max(track.columns)
 
@@ -576,12 +628,12 @@ def resistor_pieces(library, resistor, height):
     return [library.pcell(resistor.model, w=width, l=microns(piece / 1000), b=0) for piece in segment_lengths(length, height - ends)]
 
 
-def draw_resistor(canvas, library, pieces, x):
+def draw_resistor(canvas, library, pieces, x, y):
     """Returns the metal of the first piece's lower end, that of the last free end, and the right edge."""
     ends = []
     for cell in pieces:
         box = cell.bbox()
-        cell_x, cell_y = x - box.left, -box.bottom
+        cell_x, cell_y = x - box.left, y - box.bottom
         canvas.place(cell, cell_x, cell_y)
         lower, upper = sorted(library.boxes(cell, "metal1"), key=lambda end: end.bottom)
         ends.append((lower.moved(cell_x, cell_y), upper.moved(cell_x, cell_y)))
@@ -597,15 +649,21 @@ def draw_resistor(canvas, library, pieces, x):
 
 
 def draw_passives(canvas, library, design, regions, edge, local, x):
+    """The resistor and the capacitor from x rightwards, inset for a ptap ring. Returns that ring."""
     resistor, capacitor = design.device("rz"), design.device("cc")
     foot_net = resistor.nets[0]
     plus_net = capacitor.nets[0]
+    inset = ring_inset("vss")
+    floor = min(region.ring.outline().bottom for region in regions) + inset
+    left = x + inset
 
-    # Nulling resistor, upright from the block's floor and no taller than the rest
-    height = max(max(region.outline().top for region in regions), round(capacitor.l * 1000) + 2 * CAP_PLATE_MARGIN)
-    foot, head, right = draw_resistor(canvas, library, resistor_pieces(library, resistor, height), x)
+    # Nulling resistor, upright from the ring's floor and no taller than the rest
+    cap_height = round(capacitor.l * 1000) + 2 * CAP_PLATE_MARGIN
+    height = max(max(region.ring.outline().top for region in regions) - inset - floor, cap_height)
+    pieces = resistor_pieces(library, resistor, height)
+    foot, head, right = draw_resistor(canvas, library, pieces, left, floor)
 
-    # Its lower end to its local spine over Metal3, across the ring and the edge spines
+    # Its lower end to its local spine over Metal3, across both rings and the edge spines
     foot = foot.center()
     spine = local[foot_net]
     canvas.draw("metal3", pya.Box(spine.x - TRACK_END, foot.y - TRACK_HALF, foot.x + TRACK_END, foot.y + TRACK_HALF))
@@ -620,7 +678,7 @@ def draw_passives(canvas, library, design, regions, edge, local, x):
     plus_x = right + TOPMETAL_WIDTH // 2 + STACK_CLEARANCE
     minus_x = plus_x + STACK_GAP
     cap_x = minus_x + STACK_HALF - PLATE_OVERLAP + CAP_PLATE_MARGIN
-    cap_y = CAP_PLATE_MARGIN
+    cap_y = floor + CAP_PLATE_MARGIN
     canvas.place(mim, cap_x, cap_y)
     top_plate = top_plate.moved(cap_x, cap_y)
 
@@ -642,6 +700,18 @@ def draw_passives(canvas, library, design, regions, edge, local, x):
     canvas.draw("metal1", pya.Box(minus_x - WIRE_HALF, min(head.y, minus_y) - WIRE_HALF, minus_x + WIRE_HALF, max(head.y, minus_y) + WIRE_HALF))
     canvas.place(library.pcell("via_stack", b_layer="Metal1", t_layer="Metal5"), minus_x, minus_y)
 
+    top = floor + max(max(cell.bbox().height() for cell in pieces), cap_height)
+    return Ring(pya.Box(left, floor, cap_x + mim.bbox().right, top), "vss")
+
+
+def draw_floor_bridge(canvas, one, other):
+    """Metal1 along the floor between two ptap rings whose lower sides are level.
+
+    It crosses the column of edge spines below their lower ends, which stop short of the NMOS region's lowest track."""
+    start, end = one.line(), other.line()
+    half = RING_METAL // 2
+    canvas.draw("metal1", pya.Box(start.right, start.bottom - half, end.left, start.bottom + half))
+
 
 def generate(design, out):
     layout = pya.Layout()
@@ -653,12 +723,12 @@ def generate(design, out):
 
     # Rows from the top of each region: the pair at the foot of the PMOS, the load mirror at the head of the NMOS
     pmos_rows = [
-        unit_parts(library, design.device("m7")),
-        unit_parts(library, design.device("mb")) + unit_parts(library, design.device(TAIL)) + matched_group(library, design, *PAIR),
+        bias_row(library, design),
+        matched_group(library, design, *PAIR),
     ]
     nmos_rows = [
         matched_group(library, design, "m3", "m4"),
-        unit_parts(library, design.device("m6")),
+        flanked_row(library, design.device("m6")),
     ]
     width = max(span(parts) for parts in pmos_rows + nmos_rows)
     pmos = Region("sg13_lv_pmos", place_rows(pmos_rows, width))
@@ -679,20 +749,20 @@ def generate(design, out):
     needed = spine_nets(regions, set(signals) | {foot_net, plus_net})
 
     # NMOS on the floor, PMOS above it
-    shift(nmos, -nmos.outline().bottom)
-    shift(pmos, nmos.outline().top + REGION_GAP - pmos.outline().bottom)
+    shift(nmos, -nmos.ring.outline().bottom)
+    shift(pmos, nmos.ring.outline().top + REGION_GAP - pmos.ring.outline().bottom)
     left = min(region.content.left for region in regions)
     right = max(region.content.right for region in regions)
     for region in regions:
         region.content = pya.Box(left, region.content.bottom, right, region.content.top)
 
     for region in regions:
-        draw_ring(canvas, region)
+        draw_ring(canvas, region.ring)
         draw_devices(canvas, region)
         draw_strips(canvas, region)
 
     # Ports on Metal1 spines beside the rings, the one to the Miller capacitor outermost
-    ring_right = max(region.outline().right for region in regions)
+    ring_right = max(region.ring.outline().right for region in regions)
     order = sorted(needed & set(signals) - {plus_net}) + [plus_net]
     edge = {net: Spine(ring_right + SPINE_CLEARANCE + index * SPINE_PITCH) for index, net in enumerate(order)}
     spine_heights(regions, edge)
@@ -710,7 +780,10 @@ def generate(design, out):
 
     for region in regions:
         draw_tracks(canvas, region, edge, local)
-    draw_passives(canvas, library, design, regions, edge, local, max(spine.x for spine in edge.values()) + SPINE_WIDTH // 2 + PASSIVE_GAP)
+    # Passives in a ptap ring of their own, tied to the NMOS ring along the floor
+    passives = draw_passives(canvas, library, design, regions, edge, local, max(spine.x for spine in edge.values()) + SPINE_WIDTH // 2 + PASSIVE_GAP)
+    draw_ring(canvas, passives)
+    draw_floor_bridge(canvas, nmos.ring, passives)
     draw_spines(canvas, edge, "metal1")
     draw_spines(canvas, local, "metal3")
 
@@ -718,7 +791,7 @@ def generate(design, out):
     for net in signals:
         canvas.port(net, edge[net].x, edge[net].middle)
     for region in regions:
-        line = region.ring_line()
+        line = region.ring.line()
         canvas.port(region.supply, line.center().x, line.top if region.supply == "vdd" else line.bottom)
 
     Path(out).parent.mkdir(parents=True, exist_ok=True)

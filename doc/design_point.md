@@ -99,4 +99,10 @@ These were sizer runs on the working tree while this design point was made, and 
 
 ## Layout
 
-The generator draws the PMOS region on top in one NWell with an ntap ring, and the NMOS region below with a ptap ring. The pair and the mirror sit at the right end of their rows next to the capacitor, and the nets mirror and first run on short Metal3 spines over their own devices. The rppd resistor is drawn in series pieces beside the capacitor. The gate strap of the tail source is drawn by a step of its own, so that the fault patch cuts exactly that strap.
+The generator draws the PMOS region on top in one NWell with an ntap ring, and the NMOS region below with a ptap ring. The pair and the mirror sit at the right end of their rows next to the passives, and the nets mirror and first run on short Metal3 spines over their own devices.
+
+The bias mirror is one row at the head of the PMOS region. mb, m5 and m7 share one finger of 2 µm by 8 µm, and each finger is an instance of its own on its own Activ, which LVS merges back into the three devices of the netlist. mb stands in the middle, and bowbuffer_sizer/layout/bias_row.py gives the tail the slots that put the centroids of m5 and m7 on mb's, then those that keep the row most nearly symmetric, then those nearest mb. For this design point the row reads dummy, m7 ×6, m5, mb, m5, m7 ×6, dummy. With three tail fingers and an odd m7 the centroids still coincide, as in dummy, m7 m7 m5 m7 m7 mb m5 m5 m7 m7 m7, dummy. When m5 and m7 together have an odd number of fingers, the row has no middle slot for mb, and the centroids lie up to two thirds of a finger pitch (about 6 µm) apart.
+
+m6 is drawn as one multi-finger device with a dummy of one of its fingers at each end. The load mirror stays dummy, m3, m4, dummy, for the reasons in the section above. The rppd resistor is drawn in series pieces beside the capacitor, and both stand in a ptap ring of their own, which a Metal1 bar along the floor ties to the NMOS ring. The gate straps of the tail source are drawn by a step of their own, so that the fault patch cuts exactly those straps.
+
+The block draws 201.5 µm by 24.6 µm, 4962 µm², over the 4000 µm² of the area stretch row and about twice the sizer's estimate of 2546 µm². The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.
