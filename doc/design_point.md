@@ -106,3 +106,7 @@ The bias mirror is one row at the head of the PMOS region. mb, m5 and m7 share o
 m6 is drawn as one multi-finger device with a dummy of one of its fingers at each end. The load mirror stays dummy, m3, m4, dummy, for the reasons in the section above. The rppd resistor is drawn in series pieces beside the capacitor, and both stand in a ptap ring of their own, which a Metal1 bar along the floor ties to the NMOS ring. The gate straps of the tail source are drawn by a step of their own, so that the fault patch cuts exactly those straps.
 
 The block draws 201.5 µm by 24.6 µm, 4962 µm², over the 4000 µm² of the area stretch row and about twice the sizer's estimate of 2546 µm². The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.
+
+`signoff run signoff/trim_2p_miller.toml --only pex,spec` on this layout passed all 16 binding rows. Against the same run on the layout before it, the rows that take no samples moved by 0.3 % or less (phase_margin 56.55° against 56.61°, ugb 210.35 kHz against 210.75 kHz), and phase_margin_sampled read 55.55° against 55.59°. offset_sigma read 3.05 mV against 2.31 mV. The pair and the load mirror are drawn as before, but the extracted netlist now holds fifteen bias fingers and four more dummies, so every device draws different numbers from the same seeds, and 40 samples spread by about 11 %; the 200 samples on the schematic above give 2.79 mV.
+
+The tail straps now cut two floating gates instead of one. Under open_tail_mirror_iq both settle high at every one of the 81 corners, and iq_floor catches the fault everywhere, from −0.134 to 0.667 µA. So iq never rises above its row, and the open_tail_mirror_iq_high entry, which the layout before caught at three corners, is no longer caught.
