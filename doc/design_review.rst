@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ This table carries each finding of "Design review of the first plan" with the te
      - low
      - ``layout`` and ``build`` refuse a topology that the generator does not draw, with a plain line and before anything is written.
      - test_folded_design_has_no_layout in tests/test_design.py. The folded faults rebuild with ``netlist`` alone.
+   * - E1
+     - At ff_hot with res and cap wcs and the input at 0.6 V, one of 200 mismatch samples crossed at 198.85 kHz. The sizer's 3σ "slow" case had been read at vcm alone, where the crossing is 1.1 kHz higher.
+     - high
+     - The sizer reads every loop row at every input and passive crossing with each mismatch of the bias mirror and the load mirror moved 4σ either way, and holds nominal − 4σ of the predicted spread above the limit plus the measured loss to extraction. The sampled loop rows run at the three inputs, and ugb_sampled_deep holds 200 samples at that corner and input.
+     - ugb_sampled (least 203.61 kHz in 960 samples) and ugb_sampled_deep (least 203.01 kHz in 200, mean 3.09σ above the limit). tests/test_loop_spread.py compares the predicted σ of ugb at that corner and input with 40 samples of ngspice (3.17 against 3.44 kHz), and tests/test_miller.py holds a case just inside and one just past the 4σ target.
+   * - E2
+     - At ss_hot with res and cap bcs the phase margin sat only 3.3σ of its sampled spread above 55° (least 55.24°, mean 56.51°, σ 0.46° in 80 samples).
+     - high
+     - The same spread rule. Where no design holds both loop rows at 4σ, Cc is grown until the crossing and the phase margin hold the same count of σ.
+     - phase_margin_sampled at the three inputs (least 55.44°; at vin_lo the mean sits 2.65σ above the limit, with σ 0.58° in 40 samples). The 4σ target is out of reach for this topology within the iq row, with three attempts recorded in "The Miller sizer", and stays listed in sizer:miller.
+   * - E3
+     - At ff_hot m4 had VDS 0.178 to 0.180 V against PSP's vdss of 0.186 V, and its gds was three times its gds at 0.30 V, so the gain spread there was 0.70 dB.
+     - high
+     - A headroom rule in the Miller sizer: every saturated device keeps VDS 25 mV above its table VDSsat at every corner, input and mismatch case, and a device below threshold keeps its gds within 1.5 times its gds 100 mV higher. The design point lists VDS and VDSsat of every device and marks "headroom" among its misses.
+     - tests/test_headroom.py, with cases 10 mV either side of the margin, ratios either side of the bound, the tightest device and case in both orders, and m4's VDS − VDSsat against ngspice at ff_hot. m4 stays 3.7 to 8.1 mV below its knee at ff_hot, because the mirror diode itself is below its knee there at any size; this stays listed in sizer:miller.
+   * - E4
+     - In the layout mb was one finger at the open end of its row with no dummy, 13.5 µm from m5, m7 was a 12-finger row with bare ends, m6 had no dummies, and rppd and cap_cmim sat outside both guard rings.
+     - medium
+     - The bias mirror is one row of single fingers with mb in the middle, m5 either side of it and m7 outside, between dummies. m6 has a dummy at each end, and the passives stand in a ptap ring of their own.
+     - drc and lvs of signoff/trim_2p_miller.toml, tests/test_bias_row.py for the finger order and tests/test_layout.py, which draws the design point and four copies at the ends of the sizer's range. The load mirror is still one device a side between dummies. The row makes the block 4953 µm², over the area stretch row, listed as layout:miller_area. No layout check of rings and dummies exists yet (layout:ring_and_dummy_check).
+   * - E5
+     - At ss_cold with vdd 1.08 V and the input at 0.6 V, outside the 1.2 V of the specification, the tail m5 had VDS 0.072 V against vdss 0.098 V and its current was 7 % low.
+     - low
+     - None, because the supply is fixed at 1.2 V by the specification. The supply ends are run as scores.
+     - "Crossings" gives the scores at 1.08 and 1.32 V.

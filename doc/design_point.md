@@ -1,6 +1,6 @@
 # The trim_2p_miller design point
 
-designs/trim_2p_miller.json is the design point of the two-stage Miller buffer for specs/trim_2p.toml. It is written by the Miller sizer (see "The Miller sizer"), and CI sizes it again and compares the result with the committed file. The first design point of this topology was set from schematic sweeps before the sizer existed, and has been replaced twice since.
+designs/trim_2p_miller.json is the design point of the two-stage Miller buffer for specs/trim_2p.toml. It is written by the Miller sizer (see "The Miller sizer"), and CI sizes it again and compares the result with the committed file. The first design point of this topology was set from schematic sweeps before the sizer existed, and has been replaced three times since.
 
 ## Circuit
 
@@ -14,27 +14,29 @@ A PMOS input pair with a PMOS tail feeds an NMOS mirror load. The second stage i
 | m1, m2 | input pair | sg13_lv_pmos | 1.0 | 1.0 | 2 | 2 each | 50 nA a side |
 | m3, m4 | load mirror | sg13_lv_nmos | 0.3 | 10.0 | 1 | 1 each | 50 nA |
 | m6 | second stage | sg13_lv_nmos | 0.9 | 2.4 | 3 | 1 | 600 nA |
-| cc | Miller capacitor | cap_cmim | 21.15 | 21.15 | | | |
+| cc | Miller capacitor | cap_cmim | 21.11 | 21.11 | | | |
 | rz | nulling resistor | rppd | 0.5 | 147.02 | | | |
 
-The widths are the totals of one unit. The pair is drawn as four units in an ABBA row with a dummy at each end. The mirror is one device a side between two dummies, so it is not common-centroid (see below).
+The widths are the totals of one unit. The pair is drawn as four units in an ABBA row with a dummy at each end. The mirror is one device a side between two dummies, so it is not common-centroid (see below). The bias mirror is one row of single fingers with mb in the middle (see "Layout").
 
 ## Predictions and what limits the design
 
-Each row's worst predicted figure is read over the corner's own passives, the four corners of the res and cap square, the inputs vcm, vin_lo and vin_hi, and the two 3σ cases of the bias mirror's mismatch that "The Miller sizer" describes. The design draws fifteen times the reference in all, one unit in mb, two in the tail and twelve in the second stage. No design of fourteen units or fewer held every row with the sizer's margins, and of those with fifteen this one has the least area. The phase margin at the hot corners with both passives at bcs and the tail current high binds the second stage, and the gain at ff_hot, where m4 has the least drain voltage, binds the mirror's length from below.
+Each loop row's worst predicted figure is read over the corner's own passives, the four corners of the res and cap square and the inputs vcm, vin_lo and vin_hi, each 4σ of the predicted mismatch spread below nominal, as "The Miller sizer" describes. The design draws fifteen times the reference in all, one unit in mb, two in the tail and twelve in the second stage. No design of sixteen units or fewer, the most that the iq row allows at nominal, holds every row with the sizer's targets, and this one holds every limit with the least shortfall. The phase margin at the hot and cold ss corners with both passives at bcs and the input at vin_lo binds Cc, which the sizer balances against the crossing, and the gain at ff_hot, where m4 has the least drain voltage, binds the mirror's length from below.
 
-| Row | Limit | Predicted worst | Where |
-|---|---|---|---|
-| iq | at most 0.8 µA | 0.785 µA | ff_cold, 3σ of the bias mirror |
-| dc_gain | at least 60 dB | 62.8 dB | ff_hot, vin_lo |
-| ugb | at least 200 kHz | 208.1 kHz | ff_hot, res and cap wcs, "slow" case |
-| phase_margin | at least 55° | 57.6° | ss_hot, res and cap bcs, "fast" case |
-| offset_sigma | at most 4 mV | 2.88 mV | fs_hot |
-| tracking | at most 1 mV | 0.418 mV | ff_hot |
-| area (stretch) | at most 4000 µm² | 2546 µm² | estimate |
-| noise (stretch) | at most 150 µV | 196.2 µV | ss_hot |
+| Row | Limit | Target | Predicted worst | Where |
+|---|---|---|---|---|
+| iq | at most 0.8 µA | 0.792 µA | 0.785 µA | ff_cold, 3σ of the bias mirror |
+| dc_gain | at least 60 dB | 61 dB | 61.8 dB | ff_hot, res and cap wcs, vin_lo, 4σ |
+| ugb | at least 200 kHz | 204.6 kHz | 201.3 kHz | ff_hot, res and cap wcs, vin_hi, 4σ |
+| phase_margin | at least 55° | 56.6° | 56.1° | ss_cold, res and cap bcs, vin_lo, 4σ |
+| offset_sigma | at most 4 mV | 3.08 mV | 2.88 mV | fs_hot |
+| tracking | at most 1 mV | 0.7 mV | 0.418 mV | ff_hot |
+| area (stretch) | at most 4000 µm² | | 2544 µm² | estimate from the earlier layout's density |
+| noise (stretch) | at most 150 µV | | 196.5 µV | ss_hot |
 
-With a quarter-width pair σ is predicted at 4.98 mV, and with Cc halved the phase margin at 45.5°, so both planted faults can be caught. Rz·gm6 is at most 0.862 at the corners of the specification and 0.950 with res at wcs, both at ff_cold. iq_floor is 0.706 µA, halfway between the least predicted iq (0.753 µA) and the most that an opened tail mirror can leave (0.660 µA). The physical bound on iq is 0.286 µA, and the worst iq is 2.64 times that bound.
+The crossing and the phase margin both fall short of their targets at 4σ, the crossing by 1.6 % and the phase margin by 0.9 %, and hold every limit there. The headroom rule refuses m4 at ff_hot and fs_hot. Its tightest case is ff_hot at vin_hi with the load mirror moved 4σ, where m4 sits 11.5 mV below its VDSsat, and at the nominal bias m4 sits 3.7 to 8.1 mV below it at ff_hot. "The Miller sizer" gives the analysis and three attempts.
+
+With a quarter-width pair σ is predicted at 4.98 mV, and with Cc halved the phase margin at 45.4°, so both planted faults can be caught. Rz·gm6 is at most 0.862 at the corners of the specification and 0.950 with res at wcs, both at ff_cold. iq_floor is 0.706 µA, halfway between the least predicted iq (0.753 µA) and the most that an opened tail mirror can leave (0.660 µA). The physical bound on iq is 0.286 µA, and the worst iq is 2.64 times that bound.
 
 ## Offset shares
 
@@ -50,42 +52,42 @@ The pair carries 60 % of the variance and the mirror 38 %, each within about ±7
 
 ## Figures after extraction
 
-The table is the sign-off of `signoff run signoff/trim_2p_miller.toml` in the .ci/run of commit 6d05442, whose last line was SIGNOFF PASS. Every row is measured on the extracted netlist at 81 corners: the nine of the specification and each of them at the eight other crossings of res and cap (signoff/trim_2p_crossings.toml). The offset row takes 40 samples at each corner of the specification, and the sampled rows 40 samples at the corners they name.
+The table is the sign-off of `signoff run signoff/trim_2p_miller.toml` on commit 4b7cf65, whose last line was SIGNOFF PASS. Every row is measured on the extracted netlist at 81 corners: the nine of the specification and each of them at the eight other crossings of res and cap (signoff/trim_2p_crossings.toml). The offset row takes 40 samples at each corner of the specification. The sampled loop rows take 40 samples at vcm, vin_lo and vin_hi at the eight hot corners with both passives at one end, and ugb_sampled_deep 200 samples at ff_hot with res and cap wcs and the input at vin_hi. "Crossings" gives the place of each worst figure and the σ of the sampled rows.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| iq | at most 0.8 µA | 0.756 µA | ff_hot | 5.5 % |
+| iq | at most 0.8 µA | 0.756 µA | ff_hot, res typ, cap wcs | 5.5 % |
 | dc_gain | at least 60 dB | 63.5 dB | ff_hot | 5.8 % |
-| ugb | at least 200 kHz | 210.8 kHz | ff_hot, res and cap wcs | 5.4 % |
-| phase_margin | at least 55° | 56.6° | ss_hot, res and cap bcs | 2.9 % |
-| offset_sigma | at most 4 mV | 2.31 mV | ss_hot | 42 % |
-| tracking | at most 1 mV | 0.410 mV | ff_hot, res wcs, cap bcs | 59 % |
-| iq_floor | at least 0.706 µA | 0.752 µA | ss_cold | 6.5 % |
+| ugb | at least 200 kHz | 211.0 kHz | ff_hot, res and cap wcs | 5.5 % |
+| phase_margin | at least 55° | 56.5° | ss_hot, res and cap bcs | 2.7 % |
+| offset_sigma | at most 4 mV | 3.05 mV | ss_hot | 24 % |
+| tracking | at most 1 mV | 0.410 mV | ff_hot, res bcs, cap wcs | 59 % |
+| iq_floor | at least 0.706 µA | 0.752 µA | ss_cold, res and cap bcs | 6.6 % |
 | dc_gain_input_ends | at least 60 dB | 63.1 dB | ff_hot, vcm 0.4 V | 5.2 % |
-| ugb_input_ends | at least 200 kHz | 209.6 kHz | ff_hot, res and cap wcs, vcm 0.6 V | 4.8 % |
-| phase_margin_input_ends | at least 55° | 56.6° | ss_hot, res and cap bcs, vcm 0.4 V | 2.9 % |
-| dc_gain_sampled | at least 60 dB | 61.4 dB | ff_hot, res and cap wcs | 2.3 % |
-| ugb_sampled | at least 200 kHz | 205.3 kHz | ff_hot, res and cap wcs | 2.6 % |
-| phase_margin_sampled | at least 55° | 55.6° | ss_hot, res and cap bcs | 1.1 % |
-| iq_sampled | at most 0.8 µA | 0.772 µA | ff_cold | 3.5 % |
-| fine_load_tracking | at most 1 mV | 0.456 mV | ff_hot, res and cap bcs | 54 % |
-| area (stretch) | at most 4000 µm² | 3675 µm² | bounding box | |
+| ugb_input_ends | at least 200 kHz | 209.9 kHz | ff_hot, res and cap wcs, vcm 0.6 V | 4.9 % |
+| phase_margin_input_ends | at least 55° | 56.4° | ss_hot, res and cap bcs, vcm 0.4 V | 2.6 % |
+| dc_gain_sampled | at least 60 dB | 61.8 dB | ff_hot, res and cap bcs, vcm 0.4 V | 3.1 % |
+| ugb_sampled | at least 200 kHz | 203.6 kHz | ff_hot, res and cap wcs, vcm 0.6 V | 1.8 % |
+| phase_margin_sampled | at least 55° | 55.4° | ss_hot, res and cap bcs, vcm 0.4 V | 0.8 % |
+| ugb_sampled_deep | at least 200 kHz | 203.0 kHz | ff_hot, res and cap wcs, vcm 0.6 V | 1.5 % |
+| iq_sampled | at most 0.8 µA | 0.775 µA | ff_cold | 3.2 % |
+| fine_load_tracking | at most 1 mV | 0.457 mV | ff_hot, res bcs, cap wcs | 54 % |
+| area (stretch) | at most 4000 µm² | 4953 µm² | bounding box | missed |
 | noise (stretch) | at most 150 µV | 231.1 µV | ss_hot, res and cap bcs | missed |
 
-The sampled phase margin has the least room, 0.6° at the hot corner with both passives at bcs. Extraction takes about 1.2° there, and the prediction reads about 0.7° high on the schematic. The noise stretch row is missed. The noise prediction reads low, 196.2 µV predicted against 223.9 µV on the schematic at ss_hot (`signoff sim signoff/trim_2p_miller.toml noise --corner ss_hot --schematic` on the same clone).
+The sampled phase margin has the least room. At ss_hot with both passives at bcs and the input at vin_lo its 40 samples have a mean of 56.53° and a σ of 0.58°, so the mean sits 2.65σ above the limit. The crossing's 200 samples sit 3.09σ above it. The offset row reads 3.05 mV where the layout before read 2.31 mV with the same pair and mirror. The extracted netlist now holds fifteen bias fingers and more dummies, so every device draws other numbers from the same seeds, and a σ from 40 samples spreads by about 11 %. The offset shares below give 2.79 mV from 200 samples on the schematic.
 
-The same run planted six faults, and each was caught.
+The same run planted five faults, and each was caught.
 
 | Fault | Caught by | Figure under the fault |
 |---|---|---|
-| quarter_input_pair | offset_sigma | 5.65 mV at ss_hot, all nine corners outside |
+| quarter_input_pair | offset_sigma | 5.01 mV at ss_hot, all nine corners outside |
 | halved_miller_cap | phase_margin | 40.3° at ss_cold, res and cap bcs, all 81 corners outside |
 | open_tail_mirror_lvs | lvs | port ibias lacks one sg13_lv_pmos gate |
-| open_tail_mirror_iq | iq_floor | −0.091 µA at ss_cold, res and cap bcs, 72 corners outside |
-| open_tail_mirror_iq_high | iq | 1.40 µA at ss_cold, res and cap wcs, three corners outside |
+| open_tail_mirror_iq | iq_floor | −0.135 µA at ss_cold, res and cap bcs, all 81 corners outside |
 | swapped_tables | the prediction test | the sizer cannot bias the pair inside the tables |
 
-With the tail-mirror strap cut, the gate of m5 has no defined voltage. It is held only by leakage and the shunt on every node, and where it settles depends on the solver's path. At most corners it settles near vdd, and iq falls below the floor. At a few corners it settles low and the tail opens, and iq rises to 1.0 to 1.4 µA, above the iq row. The two fault entries are separate runs, and their corners did not settle alike. In the run for iq_floor every one of the 81 corners was outside one of the two current rows, but in the run for iq tt with res at wcs settled at 0.796 µA, between the floor and the maximum. So the opened mirror is caught in every run, but not at every corner of every run.
+With the tail straps cut, the two gates of m5 have no defined voltage and are held only by leakage and the shunt on every node. In the bias-row layout both settle near vdd at all 81 corners, so the tail starves and iq falls below the floor everywhere, from −0.135 to 0.667 µA. The layout before settled low at a few corners and raised iq above its row there, and a second fault entry judged by iq caught those. No corner does so now, and that entry was dropped.
 
 ## The load mirror
 
@@ -105,8 +107,4 @@ The bias mirror is one row at the head of the PMOS region. mb, m5 and m7 share o
 
 m6 is drawn as one multi-finger device with a dummy of one of its fingers at each end. The load mirror stays dummy, m3, m4, dummy, for the reasons in the section above. The rppd resistor is drawn in series pieces beside the capacitor, and both stand in a ptap ring of their own, which a Metal1 bar along the floor ties to the NMOS ring. The gate straps of the tail source are drawn by a step of their own, so that the fault patch cuts exactly those straps.
 
-The block draws 201.5 µm by 24.6 µm, 4962 µm², over the 4000 µm² of the area stretch row and about twice the sizer's estimate of 2546 µm². The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.
-
-`signoff run signoff/trim_2p_miller.toml --only pex,spec` on this layout passed all 16 binding rows. Against the same run on the layout before it, the rows that take no samples moved by 0.3 % or less (phase_margin 56.55° against 56.61°, ugb 210.35 kHz against 210.75 kHz), and phase_margin_sampled read 55.55° against 55.59°. offset_sigma read 3.05 mV against 2.31 mV. The pair and the load mirror are drawn as before, but the extracted netlist now holds fifteen bias fingers and four more dummies, so every device draws different numbers from the same seeds, and 40 samples spread by about 11 %; the 200 samples on the schematic above give 2.79 mV.
-
-The tail straps now cut two floating gates instead of one. Under open_tail_mirror_iq both settle high at every one of the 81 corners, and iq_floor catches the fault everywhere, from −0.134 to 0.667 µA. So iq never rises above its row, and the open_tail_mirror_iq_high entry, which the layout before caught at three corners, is no longer caught.
+The block draws 4953 µm² in the sign-off above, over the 4000 µm² of the area stretch row and about twice the sizer's estimate of 2544 µm², which still follows the earlier layout's density (layout:miller_area in signoff/pending). The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.

@@ -33,7 +33,7 @@ The sizer uses the Miller sizer's corners, cases and loop solver. Each candidate
 1. The cascodes, the cascode bias diode and its leg current, the top mirror and the output device are chosen in turn for the most headroom at every corner and at both ends of the input range. A choice is kept when it mends the tightest device without harming a tighter one.
 2. The pair and the top mirror are the least area that meets the offset target (the limit divided by 1.3) with the sinks.
 3. Cc comes from gm1 at the slowest case, UGB = gm1 / (2 pi Cc), and is then corrected from the predicted slowest crossing.
-4. Every row is read at the corner's own passives and at the four corners of the res and cap square, at vin_lo, vcm and vin_hi, and in the "slow" and "fast" 3-sigma cases of the bias mirrors. iq is read at 3 sigma. The margins are the Miller sizer's, and the fine ladder's load is held to 0.7 mV.
+4. Every row is read at the corner's own passives and at the four corners of the res and cap square, at vin_lo, vcm and vin_hi, and in the "slow" and "fast" 3-sigma cases of the bias mirrors at vcm. iq is read at 3 sigma. The margins are those the Miller sizer kept before it took the loss to extraction and 4σ of the predicted spread: 4 % on ugb, 1.5° on the phase margin, 1 dB on the gain and 1 % on iq. The folded buffer has no layout yet, so its loss to extraction cannot be measured. The fine ladder's load is held to 0.7 mV.
 
 The first level of nominal current at which a candidate holds every row with its margin gives the design of least area there.
 
@@ -126,3 +126,4 @@ Faults in the layout, such as the Miller buffer's opened tail mirror, wait for t
 
 - The noise stretch row is missed by far (562 to 682 µV on the schematic against 150 µV), and the sizer's estimate (362 µV) leaves out the cascodes, the output stage and the bias legs.
 - The DC sweeps of the track and fine_load benches run at abstol 1e-14. At 1e-15 the two-buffer sweep of this design failed to converge at single points, and ngspice's transient fallback returned first at vdd and an error of 315 mV.
+- The folded sizer still reads its mismatch cases at vcm alone and judges headroom by the table's VDSsat alone. The Miller sizer now reads 4σ of the predicted spread at every input and judges a device below threshold by its gds, and the folded sizer has not been moved to those rules.

@@ -29,7 +29,9 @@ The nulling resistor is rppd rather than rhigh because of temperature. The kit g
 | offset_sigma | the limit divided by 1.3 |
 | tracking | 70 % of the limit |
 
-The ugb and phase-margin targets are the loss from the sizer's nominal prediction to the extracted netlist, which takes in both the parasitics and the prediction's own error. It was measured on the design point of commit 9b4b95d at all 243 points of the loop rows at the three inputs, with `signoff sim signoff/trim_2p_miller.toml loop --samples 0 --at vcm=0.4,0.5,0.6` on the extracted netlist and the sizer's prediction at the same points. The loss ran from 1.4 to 2.3 % for ugb and from 1.08° to 1.56° for the phase margin, and the targets take the largest. The schematic alone lost 1.1 to 1.4 % and 0.73° to 1.01° to extraction in the same run.
+The ugb and phase-margin targets are the loss from the sizer's nominal prediction to the extracted netlist, which takes in both the parasitics and the prediction's own error. It was measured on the design point of commit 9b4b95d at all 243 points of the loop rows at the three inputs. `signoff sim signoff/trim_2p_miller.toml loop --samples 0 --at vcm=0.4,0.5,0.6` ran the loop bench on the extracted netlist, and `python3 -m bowbuffer_sizer extraction-loss` compared its values.csv with the sizer's prediction at the same points. The loss ran from 1.38 to 2.27 % for ugb and from 1.08° to 1.56° for the phase margin, and the targets take the largest. Against the schematic of the same tree the prediction's own error was 0.28 to 0.85 % and 0.34° to 0.58°.
+
+When no design holds every target, Cc is grown from the least that meets the ugb target until the crossing and the phase margin hold the same count of σ above their targets (`balanced_capacitor`). That way the miss is shared between the two rows rather than left on the phase margin alone.
 
 ### Headroom
 
@@ -59,3 +61,19 @@ The design point also carries, at every corner, the worst of each loop row over 
 | every MOS device | Cgg, gm and gds | ±20 % |
 
 The test fails when any comparison misses, and also when the sizer cannot size at all. The swapped_tables fault of signoff/trim_2p_miller.toml runs it with the NMOS and PMOS tables exchanged and must see it fail. Note that with the tables exchanged the sizer already stops at the first operating point, because the input pair's VSB at ff_hot falls outside the tables, so that fault is caught by the refusal and not by a comparison.
+
+## What the topology cannot reach
+
+For specs/trim_2p.toml the sizer finds no Miller design that holds every row at 4σ of its spread with the loss to extraction, and none that keeps m4 25 mV past its VDSsat at ff_hot. The design point carries "headroom" among its misses, and sizer:miller in signoff/pending says so. Both limits come from the load mirror.
+
+At ff_hot the kit's NMOS threshold is so low that the mirror diode m3 sits below its own knee at 50 nA, whatever its size. m4 has the diode's VDS when the first stage is balanced, so it sits there too. A single-device op deck of sg13_lv_nmos at mos_ff and 125 °C, a diode carrying 50 nA, gave VGS − vdss of −17, −5, +8 and +22 mV at 0.3 µm width and lengths of 10, 14, 20 and 28 µm, and −26 mV at 0.15 µm by 10 µm. A wider mirror sits lower still. The load mirror's mismatch also carries most of the spread of the crossing and the phase margin, because it sets the share of the tail that m2 carries (0.60° of 0.63° of phase-margin σ at ss_cold with res and cap bcs, in the design point of commit 9b4b95d).
+
+Three attempts were made with sizer runs on the working tree of this change, before the capacitor balance was added, each with one rule or range changed.
+
+| Attempt | What was changed | Best figure | Why it was not kept |
+|---|---|---|---|
+| 1 | the mirror may have 2 or 3 fingers of 0.3 µm | phase margin holds its target at 4σ (share +0.08) | m4 falls deeper below its knee, and the gain at 4σ falls to 52.6 dB at best against 60 dB |
+| 2 | the device tables run to 14 and 20 µm, and the mirror may be that long | phase margin at 4σ short by 3 % (14 µm) and 13 to 16 % (20 µm) of its target | the mirror's pole falls with its gate area, and the phase margin with it |
+| 3 | m6 is made longer, in 0.1 µm steps, while the tracking error stays within its target | m4 at −1.2 mV instead of −11.5 mV past VDSsat in its worst mismatch case at ff_hot | the phase margin at 4σ falls by a further 1.1°, and the tracking error rises from 0.42 to 0.68 mV |
+
+A second stage with one more unit would lift the phase margin, but its nominal iq of 0.80 µA meets the iq row with no room for the bias mirror's spread. The mirror would need a topology of its own, such as a cascoded or level-shifted load, to keep m4 saturated at ff_hot and to take the mirror's share out of the loop's spread.
