@@ -161,7 +161,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - In the layout mb was one finger at the open end of its row with no dummy, 13.5 µm from m5, m7 was a 12-finger row with bare ends, m6 had no dummies, and rppd and cap_cmim sat outside both guard rings.
      - medium
      - The bias mirror is one row of single fingers with mb in the middle, m5 either side of it and m7 outside, between dummies. m6 has a dummy at each end, and the passives stand in a ptap ring of their own.
-     - drc and lvs of signoff/trim_2p_miller.toml, tests/test_bias_row.py for the finger order and tests/test_layout.py, which draws the design point and four copies at the ends of the sizer's range. The load mirror is still one device a side between dummies. The row makes the block 4953 µm², over the area stretch row, listed as layout:miller_area. No layout check of rings and dummies exists yet (layout:ring_and_dummy_check).
+     - drc and lvs of signoff/trim_2p_miller.toml, tests/test_bias_row.py for the finger order and tests/test_layout.py, which draws the design point and four copies at the ends of the sizer's range. The load mirror is still one device a side between dummies. The row makes the block 4953 µm², over the area stretch row, listed in sizer:miller. No layout check of rings and dummies exists yet (layout:ring_and_dummy_check).
    * - E5
      - At ss_cold with vdd 1.08 V and the input at 0.6 V, outside the 1.2 V of the specification, the tail m5 had VDS 0.072 V against vdss 0.098 V and its current was 7 % low.
      - low

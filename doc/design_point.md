@@ -107,4 +107,4 @@ The bias mirror is one row at the head of the PMOS region. mb, m5 and m7 share o
 
 m6 is drawn as one multi-finger device with a dummy of one of its fingers at each end. The load mirror stays dummy, m3, m4, dummy, for the reasons in the section above. The rppd resistor is drawn in series pieces beside the capacitor, and both stand in a ptap ring of their own, which a Metal1 bar along the floor ties to the NMOS ring. The gate straps of the tail source are drawn by a step of their own, so that the fault patch cuts exactly those straps.
 
-The block draws 4953 µm² in the sign-off above, over the 4000 µm² of the area stretch row and about twice the sizer's estimate of 2544 µm², which still follows the earlier layout's density (layout:miller_area in signoff/pending). The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.
+The block draws 4953 µm² in the sign-off above, over the 4000 µm² of the area stretch row and about twice the sizer's estimate of 2544 µm², which still follows the earlier layout's density (sizer:miller in signoff/pending). The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.
