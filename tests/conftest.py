@@ -1,7 +1,7 @@
 from dataclasses import replace
 from pathlib import Path
 
-from bowbuffer_sizer import miller, passives, spec
+from bowbuffer_sizer import miller, passives, predictions, simulate, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,3 +17,12 @@ def corner_condition(name, folder):
 
 def typical_condition(folder):
     return corner_condition("tt", folder)
+
+
+def drain_errors(point, values, entries):
+    """Each MOS instance's VDS from a probed op run minus the design point's headroom entry for its device."""
+    errors = {}
+    for device in predictions.mos_devices(point):
+        for instance in predictions.instances(device):
+            errors[instance] = simulate.figure(values, f"{instance}_vds") - entries[device.name]["vds"]
+    return errors

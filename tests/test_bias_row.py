@@ -13,7 +13,7 @@ def order(tail, second):
     return finger_order(("mb", 1), [("m5", tail), ("m7", second)])
 
 
-def test_todays_row_is_symmetric_about_mb():
+def test_design_point_row_is_symmetric_about_mb():
     assert order(2, 12) == ("m7",) * 6 + ("m5", "mb", "m5") + ("m7",) * 6
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import typical_condition
+from conftest import drain_errors, typical_condition
 
 from bowbuffer_sizer import design, folded, miller, predictions, simulate, spec
 
@@ -223,10 +223,7 @@ def test_headroom_drain_voltages_agree_with_ngspice(tmp_path, end):
     values = simulate.run(predictions.probed_op_deck(point), moved, tmp_path, [ROOT / "cells/trim_2p_folded.spice"])
     entries = json.loads(DESIGN.read_text())["predictions"]["corners"]["ff_cold"]["headroom"][end]
 
-    errors = {}
-    for device in predictions.mos_devices(point):
-        for instance in predictions.instances(device):
-            errors[instance] = simulate.figure(values, f"{instance}_vds") - entries[device.name]["vds"]
+    errors = drain_errors(point, values, entries)
     largest = max(errors, key=lambda name: abs(errors[name]))
     print(f"{end}: largest VDS error {errors[largest] * 1e3:+.2f} mV on {largest}")
     assert len(errors) == 20

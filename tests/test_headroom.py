@@ -4,6 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from conftest import drain_errors
 
 from bowbuffer_sizer import design, miller, predictions, simulate, spec
 
@@ -132,10 +133,7 @@ def test_drain_voltages_and_m4_knee_agree_with_ngspice(tmp_path, side):
     values = simulate.run(deck, moved, tmp_path, [ROOT / "cells/trim_2p_miller.spice"])
     entries = json.loads(DESIGN.read_text())["predictions"]["corners"]["ff_hot"]["headroom"][side]
 
-    errors = {}
-    for device in predictions.mos_devices(point):
-        for instance in predictions.instances(device):
-            errors[instance] = simulate.figure(values, f"{instance}_vds") - entries[device.name]["vds"]
+    errors = drain_errors(point, values, entries)
     largest = max(errors, key=lambda name: abs(errors[name]))
     measured = simulate.figure(values, "xm4_vds") - simulate.figure(values, "m4_vdss")
     predicted = entries["m4"]["vds"] - entries["m4"]["vdsat"]
