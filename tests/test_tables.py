@@ -131,7 +131,7 @@ BROKEN = {
     "edge_negative": (lambda: _changed("cgg_edge", lambda values: -values), "cgg_edge must be finite and not negative"),
     "meta_garbled": (lambda: _changed("meta", lambda values: np.array("{model: nmos")), "meta record is garbled"),
     "old_format": (lambda: _changed("meta", lambda values: _meta(format=0)), "table format 0"),
-    "other_process": (lambda: _changed("meta", lambda values: _meta(process="nokit")), "which the tables do not cover"),
+    "other_process": (lambda: _changed("meta", lambda values: _meta(process="typical")), "which the tables do not cover"),
 }
 
 

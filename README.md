@@ -15,7 +15,7 @@ The tools come with the machine image and are not installed by the project: ngsp
 
 ## Sign-off
 
-The project signs its blocks off with `signoff`, the machine's sign-off command. `signoff run signoff/NAME.toml` judges a design on what was just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints at the end of every run. The locked specifications and limits are byte-equal copies of the lead's lock, and signoff compares them itself.
+The project signs its blocks off with `signoff`, the machine's sign-off command. `signoff run signoff/NAME.toml` judges a design on what was just built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints at the end of every run. The specifications and limits are locked copies, and signoff compares them with the lock itself.
 
 ## Commands
 
