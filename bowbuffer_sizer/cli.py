@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import benches, extraction_loss, folded, miller, netlist, noise, offset_shares, passives, predictions, simulate, spec, tables
-from .design import DesignError, load
+from .design import CELL_NAME, CELL_RULE, DesignError, load
 from .simulate import SimulationError
 from .spec import SpecError
 
@@ -47,6 +47,12 @@ def write_layout(design, folder):
     return [path]
 
 
+def read_design(path):
+    """A design point and its specification, each through its own reader."""
+    design = load(path)
+    return design, spec.load(design.specification)
+
+
 def build_tables(args):
     written, runs, seconds, jobs = tables.build(args.specifications, args.out, args.jobs)
     for path in written:
@@ -67,6 +73,9 @@ def design_text(data, command):
 def size_design(args):
     """Size, write the design point and print each row's prediction; the path of the design point."""
     specification = spec.load(args.specification)
+    if not CELL_NAME.fullmatch(specification.path.stem):
+        raise SpecError(f"{specification.path}: the design's cell is named after the file, and {specification.path.stem!r} "
+                        f"is not a plain SPICE name ({CELL_RULE})")
     sizers = {"miller": miller.size,
               "folded": lambda *given: folded.size(*given, output="class_a"),
               "folded_bare": lambda *given: folded.size(*given, output="bare")}
@@ -129,12 +138,10 @@ def write_crossings(args):
 
 def run_bench(args):
     """One bench of a design on its schematic at every corner of its specification, or at one."""
-    design = load(args.design)
+    design, specification = read_design(args.design)
     if args.bench not in benches.BENCHES:
         raise DesignError(f"unknown bench {args.bench!r}; known: {', '.join(benches.BENCHES)}")
-    corners = spec.corners(design.specification)
-    if args.corner is not None:
-        corners = [spec.corner(design.specification, args.corner)]
+    corners = specification.corners if args.corner is None else [specification.corner(args.corner)]
     jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
     if jobs < 1:
         raise SimulationError(f"jobs must be at least 1, not {jobs}")
@@ -171,7 +178,7 @@ def draw_plots(args):
 
 
 def build_views(args):
-    design = load(args.design)
+    design, _ = read_design(args.design)
     if args.command in ("layout", "build") and design.topology not in LAID_OUT:
         raise DesignError(f"{design.path}: the layout generator draws the {' and '.join(LAID_OUT)} topology alone, "
                           f"and {design.topology} has no layout in this release")

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,6 +10,11 @@ GRID_UM = 0.01
 MOS_MIN_FINGER_UM = 0.15
 MOS_MIN_LENGTH_UM = 0.13
 TOP_FIELDS = ("cell", "topology", "specification", "origin", "devices")
+
+# The cell names the subcircuit and the files written for it, so it is a plain SPICE name
+# and can hold no space, dot or path separator.
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+CELL_RULE = "a letter, then letters, digits and underscores"
 
 
 class DesignError(Exception):
@@ -76,6 +82,9 @@ def parse(data, path="design point"):
     for key in TOP_FIELDS:
         if key not in data:
             raise DesignError(f"{path}: missing field {key!r}")
+    cell = data["cell"]
+    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell):
+        raise DesignError(f"{path}: cell {cell!r} is not a plain SPICE name ({CELL_RULE})")
     topology = data["topology"]
     if topology not in TOPOLOGIES:
         raise DesignError(f"{path}: unknown topology {topology!r}; known: {', '.join(TOPOLOGIES)}")
@@ -116,7 +125,7 @@ def parse(data, path="design point"):
             raise DesignError(f"{path}: device {name} size {w:g} x {l:g} um is off the 10 nm grid")
         devices.append(Device(name, model, role.nets, w, l, fingers, units, role.about))
 
-    return Design(Path(path), data["cell"], topology, data["specification"], data["origin"], tuple(devices), data)
+    return Design(Path(path), cell, topology, data["specification"], data["origin"], tuple(devices), data)
 
 
 def load(path):

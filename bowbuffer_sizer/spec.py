@@ -223,20 +223,6 @@ def _check_corner(source, index, entry, earlier):
             raise SpecError(f"{source}: {where}: params.{name} = {value!r} is not a number or a SPICE number") from None
 
 
-def corners(path):
-    found = [_corner(source, index, entry) for index, (source, entry) in enumerate(_entries(_gather(Path(path)), "corner"), 1)]
-    if not found:
-        raise SpecError(f"{path}: no [[corner]] entries")
-    return found
-
-
-def corner(path, name):
-    for one in corners(path):
-        if one.name == name:
-            return one
-    raise SpecError(f"{path}: no corner named {name!r}")
-
-
 # Rows
 
 def _figure(source, where, figure):
@@ -351,3 +337,11 @@ def load(path):
     if not rows:
         raise SpecError(f"{path}: no [[spec]] rows")
     return Specification(path, kind, kit, tuple(found), tuple(rows))
+
+
+def corners(path):
+    return list(load(path).corners)
+
+
+def corner(path, name):
+    return load(path).corner(name)

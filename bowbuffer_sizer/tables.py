@@ -27,13 +27,17 @@ DRAIN_SOURCE = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
 GATE_STEP = 0.01
 GATE_TOP = 1.2
 AXES = ("finger_width", "length", "source_bulk", "drain_source", "gate_source")
+AXIS_UNITS = ("um", "um", "V", "V", "V")
 
 # Quantities per point. Currents, transconductances and capacitances are per um of drawn width.
 # Cgg is the whole gate capacitance and Cgd includes the overlap, because PSP reports the
 # overlaps apart from its intrinsic cgg and cgd.
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "vth", "vdsat")
 PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgd")
-POSITIVE = ("id", "cgg")
+
+# A lookup divides by these, so each must be positive at every point. gm and gmb are not among
+# them, because a deep-off device at -40 C reports them slightly negative.
+POSITIVE = ("id", "gds", "cgg")
 
 # The kit divides the outer fringe (cfrw) by ng, so a device carries the fringe of one finger
 # however many it has. Each table keeps that edge apart, per um of finger width, from an op of
@@ -84,8 +88,6 @@ def conditions(spec_paths):
     found = set()
     for path in spec_paths:
         for corner in spec.corners(path):
-            if corner.process not in PROCESSES:
-                raise TableError(f"{path}: corner {corner.name} has process {corner.process!r}; known: {', '.join(PROCESSES)}")
             if corner.vdd > GATE_TOP + 1e-9:
                 raise TableError(f"{path}: corner {corner.name} has vdd {corner.vdd:g} V, above the tables' {GATE_TOP:g} V sweep")
             found.add((corner.process, corner.temp))
@@ -334,6 +336,15 @@ def read_archive(path, required, error, name, readable, hint):
     return contents, meta
 
 
+def _first(bad, values, axes):
+    """Where the first flagged value of a table lies, and how many are flagged, in words."""
+    index = tuple(int(where[0]) for where in np.nonzero(bad))
+    point = ", ".join(f"{name} {axis[k]:g} {unit}" for name, unit, axis, k in zip(AXES, AXIS_UNITS, axes, index))
+    count = int(np.count_nonzero(bad))
+    others = {1: "", 2: " and at 1 other point"}.get(count, f" and at {count - 1} other points")
+    return f"{values[index]:g} at {point}{others}"
+
+
 def load(path):
     contents, meta = read_archive(path, (*AXES, *QUANTITIES), TableError, "table", "table file", "run `make tables` first")
     try:
@@ -355,10 +366,13 @@ def load(path):
         values = np.asarray(contents[quantity], dtype=float)
         if values.shape != shape:
             raise TableError(f"{path}: {quantity} has shape {values.shape}, the axes give {shape}")
-        if not np.all(np.isfinite(values)):
-            raise TableError(f"{path}: {quantity} holds values that are not finite")
-        if quantity in POSITIVE and not np.all(values > 0):
-            raise TableError(f"{path}: {quantity} must be positive everywhere")
+        bad = ~np.isfinite(values)
+        if bad.any():
+            raise TableError(f"{path}: {quantity} holds values that are not finite ({_first(bad, values, axes)})")
+        bad = values <= 0
+        if quantity in POSITIVE and bad.any():
+            raise TableError(f"{path}: {quantity} must be positive everywhere, as a lookup divides by it, "
+                             f"but is {_first(bad, values, axes)}")
         data[quantity] = values
     for name in EDGES:
         if name not in contents:

@@ -1,6 +1,8 @@
 from dataclasses import replace
 from pathlib import Path
 
+import pytest
+
 from bowbuffer_sizer import miller, passives, predictions, simulate, spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,3 +28,13 @@ def drain_errors(point, values, entries):
         for instance in predictions.instances(device):
             errors[instance] = simulate.figure(values, f"{instance}_vds") - entries[device.name]["vds"]
     return errors
+
+
+@pytest.fixture
+def without_ngspice(monkeypatch):
+    """Fail the test if it starts an ngspice run, for a refusal that must come before any."""
+    def started(*arguments, **options):
+        pytest.fail("an ngspice run was started")
+
+    monkeypatch.setattr(simulate, "prepare", started)
+    monkeypatch.setattr(simulate, "ngspice", started)

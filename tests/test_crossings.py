@@ -37,10 +37,13 @@ def test_crossing_corners_read_back(tmp_path):
     assert len(entries) == 72
     assert [entry["name"] for entry in entries] == [crossed.name for crossed in expected]
 
-    # The signoff configuration includes this file, so spec must read it back to the same corners.
+    # The signoff configuration includes this file beside the specification, so spec must read both
+    # back to the specification's corners and then these.
     path = tmp_path / "crossings.toml"
     path.write_text(text)
-    assert spec.corners(path) == expected
+    both = tmp_path / "both.toml"
+    both.write_text(f"include = [{str(ROOT / SPECIFICATION)!r}, {str(path)!r}]\n")
+    assert spec.corners(both) == [*specification.corners, *expected]
 
 
 def test_committed_crossings_are_current(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bowbuffer_sizer import design, netlist
+from bowbuffer_sizer import cli, design, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/designs"
@@ -49,6 +49,68 @@ def test_refused_design_writes_nothing(case, tmp_path):
 
 def test_every_case_file_is_listed():
     assert {path.name for path in CASES.glob("*.json")} == (set(REFUSED) | set(ACCEPTED)) - {"no_such_file.json"}
+
+
+def _written(folder, **changes):
+    path = folder / "design.json"
+    path.write_text(json.dumps(json.loads(GOOD.read_text()) | changes))
+    return path
+
+
+# Cell names
+
+@pytest.mark.parametrize("cell", ["trim 2p", "../escaped/trim", "trim.2p"])
+def test_cell_that_is_no_spice_name_is_refused_by_the_netlist_command(cell, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    path = _written(tmp_path, cell=cell)
+    assert cli.main(["netlist", str(path), "--cells", str(tmp_path / "work/cells")]) == 2
+    assert f"cell {cell!r} is not a plain SPICE name" in capsys.readouterr().err
+    assert [found.name for found in tmp_path.iterdir()] == ["design.json"]
+
+
+def test_plain_cell_name_is_netlisted(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = _written(tmp_path, cell="trim_2p")
+    assert cli.main(["netlist", str(path), "--cells", str(tmp_path / "work/cells")]) == 0
+    assert sorted(found.name for found in (tmp_path / "work").rglob("*")) == ["cells", "trim_2p.spice"]
+    assert ".subckt trim_2p vdd vss ibias inp inn out" in (tmp_path / "work/cells/trim_2p.spice").read_text().splitlines()
+
+
+@pytest.mark.parametrize("cell", ["2p_trim", "_trim", "trim-2p", "trim/2p", "trim\\2p", "tr\u00edm", "trim\n", "", 7, None])
+def test_cell_that_is_no_spice_name_is_refused(cell):
+    data = json.loads(GOOD.read_text()) | {"cell": cell}
+    with pytest.raises(design.DesignError, match="is not a plain SPICE name"):
+        design.parse(data, "cell.json")
+
+
+@pytest.mark.parametrize("cell", ["t", "T2", "trim_2p_miller_", "trim__2p"])
+def test_plain_cell_name_is_accepted(cell):
+    assert design.parse(json.loads(GOOD.read_text()) | {"cell": cell}, "cell.json").cell == cell
+
+
+# The design point's specification
+
+COMMANDS = {
+    "netlist": ["--cells", "{out}/cells"],
+    "benches": ["--benches", "{out}/benches"],
+    "build": ["--cells", "{out}/cells", "--benches", "{out}/benches", "--gds", "{out}/gds"],
+    "bench": ["op", "--out", "{out}/bench"],
+    "predictions": ["--out", "{out}/predictions"],
+    "offset-shares": ["--out", "{out}/offset_shares"],
+    "extraction-loss": ["{out}/values.csv", "--tables", "build/tables"],
+}
+
+
+@pytest.mark.parametrize("command", sorted(COMMANDS))
+@pytest.mark.parametrize("case", ["kit_nokit.toml", "garbled.toml", "no_such_file.toml"])
+def test_design_with_a_refused_specification_writes_nothing(command, case, tmp_path, monkeypatch, capsys, without_ngspice):
+    monkeypatch.chdir(ROOT)
+    path = _written(tmp_path, specification=f"tests/cases/specs/{case}")
+    out = tmp_path / "work"
+    arguments = [part.format(out=out) for part in COMMANDS[command]]
+    assert cli.main([command, str(path), *arguments]) == 2
+    assert case in capsys.readouterr().err
+    assert not out.exists()
 
 
 def _parsed(case):

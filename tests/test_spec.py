@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bowbuffer_sizer import benches, spec
+from bowbuffer_sizer import benches, cli, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/specs"
@@ -20,7 +20,9 @@ REFUSALS = [
     ("no_corners.toml", None, "[[corner]]"),
     ("no_rows.toml", None, "[[spec]]"),
     ("corner_without_vdd.toml", "corner 'tt'", "vdd"),
+    ("corner_without_temp.toml", "corner 'tt'", "temp"),
     ("corner_process_typical.toml", "corner 'tt'", "process"),
+    ("unknown_process.toml", "corner 'typical'", "process"),
     ("corner_res_high.toml", "corner 'tt'", "res"),
     ("corner_cap_max.toml", "corner 'tt'", "cap"),
     ("corner_without_vin_hi.toml", "corner 'tt'", "params.vin_hi"),
@@ -44,6 +46,9 @@ REFUSALS = [
     ("include_loop.toml", None, "include"),
     ("include_missing.toml", None, "include"),
 ]
+
+# Files the reader takes. supply_above_sweep.toml is refused by the tables alone.
+ACCEPTED = ("adds_up.toml", "iq_out_of_reach.toml", "supply_above_sweep.toml")
 
 
 @pytest.fixture(autouse=True)
@@ -185,4 +190,49 @@ def test_size_refuses_a_bad_specification_and_writes_nothing(case, where, key, t
     assert done.returncode == 2
     assert case in done.stderr and key in done.stderr
     assert where is None or where in done.stderr
+    assert not out.exists()
+
+
+def test_every_case_file_is_listed():
+    refused = {case for case, _, _ in REFUSALS} - {"no_such_file.toml"}
+    assert {path.name for path in CASES.glob("*.toml")} == refused | set(ACCEPTED)
+
+
+@pytest.mark.parametrize("case", ACCEPTED)
+def test_accepted_specification_loads(case):
+    assert spec.load(CASES / case).rows
+
+
+@pytest.mark.parametrize("case, where, key", REFUSALS)
+def test_tables_refuses_a_bad_specification_and_writes_nothing(case, where, key, tmp_path, capsys, without_ngspice):
+    out = tmp_path / "tables"
+    assert cli.main(["tables", str(CASES / case), "--out", str(out), "--jobs", "1"]) == 2
+    stderr = capsys.readouterr().err
+    assert case in stderr and key in stderr
+    assert where is None or where in stderr
+    assert not out.exists()
+
+
+def test_tables_refuses_a_bad_specification_after_a_good_one(tmp_path, capsys, without_ngspice):
+    out = tmp_path / "tables"
+    assert cli.main(["tables", "specs/trim_2p.toml", str(CASES / "kit_nokit.toml"), "--out", str(out), "--jobs", "1"]) == 2
+    assert "kit_nokit.toml: kit = 'nokit'" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["kit_nokit.toml", "garbled.toml", "no_such_file.toml"])
+def test_crossings_refuses_a_bad_specification_and_writes_nothing(case, tmp_path, capsys):
+    out = tmp_path / "crossings.toml"
+    assert cli.main(["crossings", str(CASES / case), "--out", str(out)]) == 2
+    assert case in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name", ["trim 2p", "trim.2p", "2p_trim"])
+def test_size_refuses_a_specification_whose_name_is_no_cell_name(name, tmp_path, capsys, without_ngspice):
+    path = tmp_path / f"{name}.toml"
+    path.write_text((ROOT / "specs/trim_2p.toml").read_text())
+    out = tmp_path / "design"
+    assert cli.main(["size", str(path), "--topology", "miller", "--out", str(out), "--jobs", "1"]) == 2
+    assert f"{name!r} is not a plain SPICE name" in capsys.readouterr().err
     assert not out.exists()

@@ -125,6 +125,9 @@ BROKEN = {
     "wrong_shape": (lambda: _changed("gds", lambda values: values[:, :-1]), "gds has shape"),
     "not_finite": (lambda: _poisoned("cgd", np.nan), "cgd holds values that are not finite"),
     "negative_current": (lambda: _poisoned("id", -1e-12), "id must be positive"),
+    "zero_gds": (lambda: _poisoned("gds", 0.0), "gds must be positive"),
+    "negative_gds": (lambda: _poisoned("gds", -1e-15), "gds must be positive"),
+    "zero_cgg": (lambda: _poisoned("cgg", 0.0), "cgg must be positive"),
     "falling_axis": (lambda: _changed("length", lambda values: values[::-1].copy()), "axis length is not a rising list"),
     "edge_missing": (lambda: _without("cgd_edge"), "lacks cgd_edge"),
     "edge_wrong_shape": (lambda: _changed("cgg_edge", lambda values: values[:-1]), "cgg_edge has shape"),
@@ -141,6 +144,27 @@ def test_broken_table_is_refused(case, tmp_path):
     path = _write(tmp_path / "broken.npz", build())
     with pytest.raises(tables.TableError, match=words):
         tables.load(path)
+
+
+def test_refusal_names_the_file_the_quantity_and_the_point(tmp_path):
+    path = _write(tmp_path / "zero_gds.npz", _poisoned("gds", 0.0))
+    point = "finger_width 0.3 um, length 0.2 um, source_bulk 0 V, drain_source 0.2 V, gate_source 0.4 V"
+    with pytest.raises(tables.TableError) as refused:
+        tables.load(path)
+    assert str(refused.value) == f"{path}: gds must be positive everywhere, as a lookup divides by it, but is 0 at {point}"
+
+
+def test_refusal_counts_the_other_points(tmp_path):
+    contents = _changed("gds", lambda values: np.where(np.arange(values.shape[-1]) < 3, 0.0, values))
+    with pytest.raises(tables.TableError, match=r"gate_source 0 V and at \d+ other points$"):
+        tables.load(_write(tmp_path / "zero_gds.npz", contents))
+
+
+def test_gds_just_above_zero_loads(tmp_path):
+    least = np.nextafter(np.float32(0), np.float32(1))
+    found = tables.load(_write(tmp_path / "small_gds.npz", _poisoned("gds", least)))
+    assert found.data["gds"][1, 2, 0, 3, 40] == pytest.approx(float(least), rel=1e-6)
+    assert found.data["gds"][1, 2, 0, 3, 40] > 0
 
 
 def test_missing_table_is_refused(tmp_path):

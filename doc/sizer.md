@@ -4,7 +4,7 @@
 
 ## Specification
 
-A specification is a signoff limits file, read by bowbuffer_sizer/spec.py. Bench figures (BENCH.NAME, which a bench of bowbuffer_sizer/benches.py must print) and layout figures (CELL.area_um2 or $top.area_um2) are both accepted. Every corner needs the parameters cload, ibias, vcm, vin_lo and vin_hi. The reader refuses a malformed file, an unknown key, row or bench figure, a missing corner parameter, a unit that is not the figure's own and any kit but ihp-sg13g2, and names the file, the row or corner and the key. Nothing is written then. The refusal cases are in tests/cases/specs and are run through the reader and through `size` by tests/test_spec.py.
+A specification is a signoff limits file, read by bowbuffer_sizer/spec.py. Bench figures (BENCH.NAME, which a bench of bowbuffer_sizer/benches.py must print) and layout figures (CELL.area_um2 or $top.area_um2) are both accepted. Every corner needs the parameters cload, ibias, vcm, vin_lo and vin_hi. The reader refuses a malformed file, an unknown key, row or bench figure, a missing corner parameter, a unit that is not the figure's own and any kit but ihp-sg13g2, and names the file, the row or corner and the key. Nothing is written then. Every command that reads a specification, directly or through a design point, reads it through this reader, so a refused file stops `tables`, `crossings`, `bench` and the rest alike with exit 2. The refusal cases are in tests/cases/specs. tests/test_spec.py runs each through the reader, `size` and `tables`, and tests/test_design.py runs a design point whose specification is refused through every command that reads one.
 
 ## Method
 

@@ -37,7 +37,7 @@ The kit divides the outer fringe capacitance by the finger count, so a device ca
 
 ## Lookups
 
-`tables.load_for(folder, model, process, temp)` reads a table and refuses a missing, truncated or garbled file with a message that names it. `Table.curve(length, vds, vsb, finger_width, fingers)` interpolates to one device and bias and returns every quantity against VGS. It interpolates in the logarithm of finger width and length, and linearly in VSB and VDS. The current goes through its logarithm, and gm, gds and gmb go as shares of the current, because those ratios stay smooth where currents span decades. The share of gds goes through its logarithm too, because near the knee gds falls exponentially with VDS. With a straight blend, a scratch prediction test of an earlier candidate design read the diodes' gds up to 26 % off, and that run was not kept. With the logarithm the worst gds error is 17.6 %, for the mirror diode at sf_hot, in the prediction test of the .ci/run of commit db506d8.
+`tables.load_for(folder, model, process, temp)` reads a table and refuses a missing, truncated or garbled file with a message that names it. It also refuses a table in which id, gds or cgg is not positive at some point, because a lookup divides by each, and names the quantity and the first such point. `Table.curve(length, vds, vsb, finger_width, fingers)` interpolates to one device and bias and returns every quantity against VGS. It interpolates in the logarithm of finger width and length, and linearly in VSB and VDS. The current goes through its logarithm, and gm, gds and gmb go as shares of the current, because those ratios stay smooth where currents span decades. The share of gds goes through its logarithm too, because near the knee gds falls exponentially with VDS. With a straight blend, a scratch prediction test of an earlier candidate design read the diodes' gds up to 26 % off, and that run was not kept. With the logarithm the worst gds error is 17.6 %, for the mirror diode at sf_hot, in the prediction test of the .ci/run of commit db506d8.
 
 `Table.lookup(..., density=...)` finds the VGS for a current density, and `Table.lookup(..., gm_id=...)` for a gm/ID. The gm/ID lookup works on the branch above the gm/ID peak only, and it refuses a gm/ID above 90 % of the peak, because the curve is too flat there to fix a bias. A weakly inverted device must therefore be looked up by current density. A lookup refuses any value outside the swept range on every axis.
 
@@ -45,7 +45,7 @@ The figures in doc/tables show gm/ID against current density, the intrinsic gain
 
 ## Checks
 
-tests/test_tables.py checks the files and the lookups. Weak-inversion gm/ID must lie between 1/(1.7 UT) and 1/UT at every condition and length. At equal current density the PMOS VGS must exceed the NMOS VGS by more than 50 mV. Lookups just past each end of every axis fail, and missing, truncated and garbled files are refused.
+tests/test_tables.py checks the files and the lookups. Weak-inversion gm/ID must lie between 1/(1.7 UT) and 1/UT at every condition and length. At equal current density the PMOS VGS must exceed the NMOS VGS by more than 50 mV. Lookups just past each end of every axis fail, and missing, truncated and garbled files are refused, as are tables with gds or cgg at 0 or gds below 0 at one point. A table whose gds at that point is the least positive float32 loads.
 
 tests/test_table_physics.py compares the tables with direct simulations of one device at tt and 27 °C. The figures below come from running that file on the tables of commit 4979648. The vdsat check was added two commits later and was run on the same tables.
 
