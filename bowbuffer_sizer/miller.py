@@ -6,6 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import noise, passives, tables
+from .benches import REFERENCE_STEP
 from .predictions import DEVICE_FIELDS
 from .spec import PARAMETERS
 from .design import GRID_UM
@@ -50,6 +51,9 @@ OFFSET_MARGIN = 1.30
 MIRROR_VARIANCE_SHARE = 0.5
 TRACKING_MARGIN = 0.3
 RZ_GM6 = 0.95
+
+# The reference-gain row's bounds are written in hundredths.
+GAIN_STEPS = 100
 
 # Above Rz gm6 = 1 the nulling zero moves into the left half-plane and can sit on p2, where a halved Cc
 # would still pass.
@@ -608,6 +612,16 @@ def supply_current_without_tail(sizes, corner, devices):
     return devices["mb"].id + corner.at_gate(sizes.m7, devices["mb"].vgs, corner.vdd).id
 
 
+def reference_gains(sizes, corner, vin, iref):
+    """d iq / d ibias over the reference bench's step in ibias, with the tail and with the tail cut off."""
+    step = iref * REFERENCE_STEP
+    low = operating_point(sizes, corner, vin, iref)[0]
+    high = operating_point(sizes, corner, vin, iref + step)[0]
+    with_tail = (supply_current(iref + step, high) - supply_current(iref, low)) / step
+    without_tail = (supply_current_without_tail(sizes, corner, high) - supply_current_without_tail(sizes, corner, low)) / step
+    return with_tail, without_tail
+
+
 def predict_corner(sizes, condition):
     corner, params = condition.corner, condition.params
     iref = params["ibias"]
@@ -624,6 +638,7 @@ def predict_corner(sizes, condition):
     errors = {side: evaluation.points[side][2] for side in ("vin_lo", "vin_hi")}
 
     iq = supply_current(iref, devices)
+    gain_with_tail, gain_without_tail = reference_gains(sizes, corner, params["vcm"], iref)
     cases = loop_cases(sizes, condition, evaluation)
     gm6 = max(evaluation.points[side][0]["m6"].gm for side in INPUTS)
     nulling = {res: nulling_product(corner.passives[(res, corner.corner.cap)].resistance(sizes.rz_length), gm6)
@@ -646,6 +661,8 @@ def predict_corner(sizes, condition):
         "bounds": bounds(cases, iq + MISMATCH_SIGMAS * evaluation.iq_sigma),
         "iq_sigma_ua": evaluation.iq_sigma * 1e6,
         "iq_without_tail_ua": supply_current_without_tail(sizes, corner, devices) * 1e6,
+        "reference_gain": gain_with_tail,
+        "reference_gain_without_tail": gain_without_tail,
         "offset_pair_mv": math.sqrt(pair_variance) * 1e3,
         "offset_load_mv": math.sqrt(load_variance) * 1e3,
         "offset_quarter_pair_mv": math.sqrt(quarter_variance) * 1e3,
@@ -1228,6 +1245,8 @@ def design_point(specification, sizes, conditions, rows, tried):
             "tightest": _tightest_entry(entry["tightest"]),
             "iq_sigma_ua": _significant(entry["iq_sigma_ua"], 4),
             "iq_without_tail_ua": _significant(entry["iq_without_tail_ua"], 4),
+            "reference_gain": _significant(entry["reference_gain"], 4),
+            "reference_gain_without_tail": _significant(entry["reference_gain_without_tail"], 4),
             "offset_pair_mv": _significant(entry["offset_pair_mv"], 4),
             "offset_load_mv": _significant(entry["offset_load_mv"], 4),
             "rz_gm6": _significant(entry["rz_gm6"], 4),
@@ -1265,6 +1284,7 @@ def design_point(specification, sizes, conditions, rows, tried):
             "tightest_headroom": {**_tightest_entry(least), "corner": least["corner"]},
             "headroom_refused": refused,
             "iq_floor_ua": iq_floor(predicted),
+            "reference_gain": reference_gain_window(predicted),
             "area_um2": _significant(area, 4),
             "iq_bound_ua": _significant(bound * 1e6, 4),
             "iq_to_bound": _significant(worst_iq / (bound * 1e6), 4),
@@ -1279,11 +1299,32 @@ def _tightest_entry(found):
 
 
 def iq_floor(predicted):
-    """Halfway between the least predicted iq and the most that an opened tail mirror can leave, so that
-    a floor row on iq catches the opened mirror at every corner."""
+    """Halfway between the least predicted iq and the most that an opened tail mirror can leave when its
+    gate starves the tail. A floating gate that settles near its bias leaves iq above it."""
     with_tail = min(entry["figures"]["op.iq_ua"] for entry in predicted.values())
     without_tail = max(entry["iq_without_tail_ua"] for entry in predicted.values())
     if without_tail >= with_tail:
         raise SizingError(f"the opened tail can leave {without_tail:.4g} uA, above the least iq {with_tail:.4g} uA")
     return {"value": round((with_tail + without_tail) / 2, 3), "with_tail": _significant(with_tail, 4),
             "without_tail": _significant(without_tail, 4)}
+
+
+def reference_gain_window(predicted):
+    """Bounds of the reference-gain row: the predicted gains widened on either side by half the gap from the
+    least of them to the greatest gain without the tail, so that the lower bound lies halfway between the two.
+    Each bound is rounded inwards to a whole count of 1 / GAIN_STEPS."""
+    gains = {name: entry["reference_gain"] for name, entry in predicted.items()}
+    without = {name: entry["reference_gain_without_tail"] for name, entry in predicted.items()}
+    least, greatest, opened = min(gains, key=gains.get), max(gains, key=gains.get), max(without, key=without.get)
+    if round((gains[least] - without[opened]) * GAIN_STEPS, 6) < 2:
+        raise SizingError(f"the reference gain without the tail, {without[opened]:.4g} at {opened}, is not "
+                          f"{2 / GAIN_STEPS:g} below the least gain with it, {gains[least]:.4g} at {least}")
+    half = (gains[least] - without[opened]) / 2
+
+    # Steps are counted to six places first, so that a float just off a whole step does not round past it.
+    lower = math.ceil(round((gains[least] - half) * GAIN_STEPS, 6)) / GAIN_STEPS
+    upper = math.floor(round((gains[greatest] + half) * GAIN_STEPS, 6)) / GAIN_STEPS
+    return {"min": lower, "max": upper,
+            "least": {"value": _significant(gains[least], 4), "corner": least},
+            "greatest": {"value": _significant(gains[greatest], 4), "corner": greatest},
+            "without_tail": {"value": _significant(without[opened], 4), "corner": opened}}

@@ -1,5 +1,7 @@
+import dataclasses
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -282,3 +284,49 @@ def test_noise_total_matches_spectrum(tmp_path, record_property):
     record_property("own_vn_uv", 1e6 * math.sqrt(power))
     assert vn_uv == pytest.approx(1e6 * math.sqrt(power), rel=0.03)
 
+
+
+def configured_row(name):
+    rows = tomllib.loads((ROOT / "signoff" / f"{CELL}.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+def test_reference_gain_matches_two_op_runs(tmp_path, record_property):
+    gain = simulate.figure(simulate_deck(bench("reference"), tmp_path / "reference"), "gain")
+    at_reference = simulate.figure(simulate_deck(bench("op"), tmp_path / "op"), "iq_ua")
+    stepped = edit(bench("op"), "ireference ibias 0 {ibias}", "ireference ibias 0 {ibias * 1.1}")
+    at_step = simulate.figure(simulate_deck(stepped, tmp_path / "stepped"), "iq_ua")
+    own = (at_step - at_reference) * 1e-6 / (0.1 * spec.spice_number(TT.params["ibias"]))
+
+    record_property("gain", gain)
+    record_property("own_gain", own)
+    assert gain == pytest.approx(own, rel=1e-3)
+
+
+def held_tail(text, volts):
+    """Copy of the cell with m5's gate held at a fixed voltage below vdd, so that the tail keeps a current but
+    no longer follows ibias."""
+    return edit(text, "xm5 tail ibias vdd vdd", f"vheld held vdd {-volts:.5f}\nxm5 tail held vdd vdd")
+
+
+# A floating tail gate that settles at its own bias leaves iq inside the window, and only the reference gain
+# sees it. The gate is held at mb's predicted source-gate voltage at tt.
+def test_tail_gate_held_at_its_bias_is_caught_by_the_gain_alone(tmp_path, record_property):
+    gate = load(DESIGN).raw["predictions"]["corners"]["tt"]["devices"]["mb"]["vgs"]
+    (tmp_path / "held.spice").write_text(held_tail(NETLIST.read_text(), gate))
+    netlists = [tmp_path / "held.spice"]
+    iq = simulate.figure(simulate_deck(bench("op"), tmp_path / "op", netlists), "iq_ua")
+    gain = simulate.figure(simulate_deck(bench("reference"), tmp_path / "reference", netlists), "gain")
+
+    window, bounds = configured_row("iq_window"), configured_row("reference_gain")
+    record_property("iq_ua", iq)
+    record_property("gain", gain)
+    assert window["min"] <= iq <= window["max"]
+    assert gain < bounds["min"]
+    assert gain == pytest.approx(13, rel=0.02)
+
+
+def test_reference_bench_without_a_reference_current_fails(tmp_path):
+    unfed = dataclasses.replace(TT, params={**TT.params, "ibias": 0})
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(bench("reference"), unfed, tmp_path / "reference", [str(NETLIST)])

@@ -2,11 +2,12 @@ import json
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from bowbuffer_sizer import design, netlist
+from bowbuffer_sizer import design, netlist, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/designs"
@@ -118,13 +119,36 @@ def test_folded_design_has_no_layout(command, tmp_path):
     assert not any(folder.exists() for folder in folders.values())
 
 
-def test_iq_floor_is_the_design_points():
-    import tomllib
+def configuration():
+    return tomllib.loads((ROOT / "signoff/trim_2p_miller.toml").read_text())
 
-    rows = tomllib.loads((ROOT / "signoff/trim_2p_miller.toml").read_text())["spec"]
-    floor = next(row for row in rows if row["name"] == "iq_floor")
-    predicted = json.loads(GOOD.read_text())["predictions"]["iq_floor_ua"]
 
-    assert floor["figure"] == "op.iq_ua"
-    assert floor["min"] == predicted["value"]
-    assert predicted["without_tail"] < floor["min"] < predicted["with_tail"]
+def configuration_row(name):
+    return next(row for row in configuration()["spec"] if row["name"] == name)
+
+
+def test_iq_window_is_the_design_points_floor_and_the_specifications_maximum():
+    row = configuration_row("iq_window")
+    floor = json.loads(GOOD.read_text())["predictions"]["iq_floor_ua"]
+    limit = spec.load(ROOT / "specs/trim_2p.toml").row("iq").maximum
+
+    assert row["figure"] == "op.iq_ua"
+    assert (row["min"], row["max"]) == (floor["value"], limit)
+    assert floor["without_tail"] < row["min"] < floor["with_tail"] < row["max"]
+
+
+def test_reference_gain_row_is_the_design_points():
+    row = configuration_row("reference_gain")
+    window = json.loads(GOOD.read_text())["predictions"]["reference_gain"]
+    benches = {bench["name"]: bench["deck"] for bench in configuration()["bench"]}
+
+    assert row["figure"] == "reference.gain"
+    assert benches["reference"] == "benches/trim_2p_miller_reference.sp"
+    assert (row["min"], row["max"]) == (window["min"], window["max"])
+    assert window["without_tail"]["value"] < row["min"] < window["least"]["value"] <= window["greatest"]["value"] < row["max"]
+
+
+def test_opened_tail_fault_is_held_by_the_reference_gain():
+    faults = {fault["name"]: fault for fault in configuration()["fault"]}
+    assert faults["open_tail_mirror_gain"]["fails"] == "spec:reference_gain"
+    assert faults["open_tail_mirror_lvs"]["fails"] == "lvs"

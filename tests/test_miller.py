@@ -261,3 +261,58 @@ def test_iq_floor_is_halfway(entries):
 def test_iq_floor_refuses_a_tail_that_leaves_too_much(without):
     with pytest.raises(miller.SizingError, match="opened tail"):
         miller.iq_floor(predicted([("tt", 0.740, 0.410), ("ff_hot", 0.720, without)]))
+
+
+def gains(entries):
+    return {name: {"reference_gain": gain, "reference_gain_without_tail": without} for name, gain, without in entries}
+
+
+# The least gain, the greatest gain and the greatest gain without the tail sit at three corners.
+GAIN_ENTRIES = [("tt", 15.06, 13.21), ("ff_hot", 15.11, 13.16), ("ss_cold", 15.04, 13.19)]
+
+
+@pytest.mark.parametrize("entries", [GAIN_ENTRIES, GAIN_ENTRIES[::-1]], ids=["forward", "reversed"])
+def test_reference_gain_window_is_halfway_below_and_as_far_above(entries):
+    found = miller.reference_gain_window(gains(entries))
+    half = (15.04 - 13.21) / 2
+    assert (found["min"], found["max"]) == (14.13, 16.02)
+    assert 15.04 - half <= found["min"] < 15.04 - half + 0.01
+    assert 15.11 + half - 0.01 < found["max"] <= 15.11 + half
+    assert found["least"] == {"value": 15.04, "corner": "ss_cold"}
+    assert found["greatest"] == {"value": 15.11, "corner": "ff_hot"}
+    assert found["without_tail"] == {"value": 13.21, "corner": "tt"}
+
+
+# A gap of two hundredths still leaves a whole hundredth between the gain without the tail and the floor.
+def test_reference_gain_window_at_the_least_gap():
+    found = miller.reference_gain_window(gains([("tt", 15.06, 13.21), ("ff_hot", 15.11, 15.04)]))
+    assert (found["min"], found["max"]) == (15.05, 15.12)
+
+
+@pytest.mark.parametrize("without", [15.05, 15.06, 15.20], ids=["just_inside_the_least_gap", "equal", "above"])
+def test_reference_gain_window_refuses_a_tail_that_adds_nothing(without):
+    with pytest.raises(miller.SizingError, match="without the tail"):
+        miller.reference_gain_window(gains([("tt", 15.06, 13.21), ("ff_hot", 15.11, without)]))
+
+
+def mirror_ratio(point, name):
+    """A bias-mirror output's copy of mb, from the finger counts at one finger size and length."""
+    reference, output = point.device("mb"), point.device(name)
+    assert (output.l, output.w / output.fingers) == (reference.l, reference.w / reference.fingers)
+    return output.fingers * output.units / (reference.fingers * reference.units)
+
+
+def test_reference_gain_bounds_against_hand_sum_of_mirror_ratios():
+    point = design.load(DESIGN)
+    with_tail = 1 + mirror_ratio(point, "m5") + mirror_ratio(point, "m7")
+    without_tail = 1 + mirror_ratio(point, "m7")
+    half = (with_tail - without_tail) / 2
+    window = point.raw["predictions"]["reference_gain"]
+
+    # The table model differs from the hand sum by each output's drain voltage against mb's alone: m7 sits
+    # 0.3 V above mb at vcm and near vdd without the tail.
+    assert window["least"]["value"] == pytest.approx(with_tail, rel=0.01)
+    assert window["greatest"]["value"] == pytest.approx(with_tail, rel=0.01)
+    assert window["without_tail"]["value"] == pytest.approx(without_tail, rel=0.02)
+    assert window["min"] == pytest.approx(with_tail - half, rel=0.01)
+    assert window["max"] == pytest.approx(with_tail + half, rel=0.01)
