@@ -27,6 +27,18 @@ The figures below are from a pytest run of the file on the schematic at tt, with
 
 The plain runs read vos_mv = 0.1730 mV, err_lo_mv = 0.1939 mV and err_hi_mv = 0.1562 mV.
 
+## Reference bench
+
+The reference bench was added after the run above. Its three tests were run with the whole file on commit 9fe3781 at tt, and all fourteen tests of the file passed.
+
+| Test | Figure | Compared with | Tolerance | Bench | Reference |
+|---|---|---|---|---|---|
+| test_reference_gain_matches_two_op_runs | gain | (iq at 1.1 ibias − iq at ibias) / 0.1 ibias from two runs of the op bench | 0.1 % | 15.05635 | 15.05634 |
+| test_tail_gate_held_at_its_bias_is_caught_by_the_gain_alone | iq_ua, gain | iq_window and reference_gain of the configuration, with m5's gate held at mb's predicted source-gate voltage at tt | inside, below | 0.75357 uA, 13.066 | 0.706 to 0.8 uA, at least 14.12 |
+| test_reference_bench_without_a_reference_current_fails | gain | ngspice's error on the division by a zero step | must fail | fails | |
+
+The held gate stands for a floating gate that settles at its own bias. The tail then keeps its current, so iq stays inside its window, but it no longer follows ibias, and the gain falls to about the sum of the other ratios, 13.
+
 ## Notes
 
 No bench was found wrong. Note that vn_uv, at 214 uV, is above the 150 uV stretch row of the specification. That is a property of the design and not a fault of the bench.

@@ -37,13 +37,17 @@ When no design holds every target, Cc is grown from the least that meets the ugb
 
 Every device meant to be saturated (m1, m2, m4, m5, m6 and m7) must keep VDS at least 25 mV above the VDSsat of its table at every corner, input and mismatch case. Below its threshold the table's VDSsat is not the knee ("Device tables"), so there a device is judged by its gds instead, which may be at most 1.5 times its gds 100 mV further up. The knee's part of gds falls e-fold every UT, so at that ratio the knee adds at most about half again to the saturated gds. The design point lists VDS and VDSsat of every device at each input and corner, the tightest device with its case, and each corner where the rule refuses a device. Such a design point carries "headroom" among its misses.
 
-Finally the sizer writes iq_floor, halfway between the least predicted iq and the most that an opened tail mirror can leave, which is the reference plus m7's current with out near ground. The configuration's iq_floor row carries the same number, and tests/test_design.py compares them.
+Finally the sizer writes two figures that hold the bias mirror to its design. The first is iq_floor, halfway between the least predicted iq and the most that an opened tail mirror can leave when its floating gate starves the tail, which is the reference plus m7's current with out near ground. The configuration's iq_window row holds iq between that floor and the specification's maximum.
+
+A floating gate need not starve the tail. Where it settles near its bias, the tail keeps most of its current and iq stays inside the window, as a gate held at mb's predicted bias shows in tests/test_bench_checks.py. The tail then no longer follows the reference, though, so the sizer also predicts the reference gain d iq/d ibias. It solves the operating point at ibias and at 1.1 ibias at every corner, as the reference bench does, once with the tail and once with the tail cut off. With the tail the gain is about the sum of the mirror ratios (mb's 1 and the ratios of m5 and m7), and without it that sum less the tail's ratio. The bounds of the reference_gain row are the predicted gains widened on either side by half the gap from the least of them to the greatest gain without the tail, each rounded inwards to a hundredth, so that the lower bound lies halfway between the two. The sizer refuses a design whose gap is less than two hundredths.
+
+The configuration carries the floor and both bounds. tests/test_design.py compares them with the design point, and tests/test_miller.py compares the bounds with a hand sum of the mirror ratios from the finger counts.
 
 ## Predictions
 
 The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. In the search the crossing is found on a sweep of ten points a decade and refined by false position, which tests/test_miller.py compares with the full 1001-point sweep. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. The area is an estimate from gate area, device count and the capacitor.
 
-The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the σ of each loop figure at vcm with the corner's own passives, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
+The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the σ of each loop figure at vcm with the corner's own passives, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It also carries the reference gain with the tail and without it at every corner. Over all corners it carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor, the bounds of the reference gain and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
 
 ## Prediction test
 
