@@ -9,8 +9,8 @@ import numpy as np
 from . import simulate
 from .design import GRID_UM
 from .miller import (AREA_CAPACITOR_RING_UM, AREA_PER_DEVICE_UM2, AREA_PER_GATE, FREQUENCIES, INPUTS,
-                     MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError, _capacitor_side, _device_entry,
-                     _side_variances, _significant, bounds, closed_loop_noise, conditions_of,
+                     MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError, Target, _capacitor_side,
+                     _device_entry, _side_variances, _significant, bounds, closed_loop_noise, conditions_of,
                      corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares, snap, targets)
 from .tables import TableError
 
@@ -589,7 +589,8 @@ def predict_corner(sizes, condition):
             "fine_load.err_mv": fine_load_error(resistance, tracking) * 1e3,
         },
         "devices": devices,
-        "bounds": bounds(cases, iq + MISMATCH_SIGMAS * evaluation.iq_sigma, "the bias mirrors"),
+        "bounds": bounds([(case, figures, figures) for case, figures in cases], iq - MISMATCH_SIGMAS * evaluation.iq_sigma,
+                         iq + MISMATCH_SIGMAS * evaluation.iq_sigma, "the bias mirrors"),
         "iq_sigma_ua": evaluation.iq_sigma * 1e6,
         "offset_mv": {share: math.sqrt(variance) * 1e3 for share, variance in shares.items()},
         "output_resistance_ohm": resistance,
@@ -751,7 +752,7 @@ def assemble(conditions, goals, sizes, offset_target):
     """A whole design from its unit counts: headroom kept, the pair and the top mirror from the offset
     target, and for the class-A option Cc from the slowest crossing."""
     sizes = with_headroom(sizes, conditions)
-    crossing = goals["ugb"][1] * 1e3 if sizes.output == "bare" else 0.0
+    crossing = goals["ugb"].minimum * 1e3 if sizes.output == "bare" else 0.0
     sizes = first_stage(sizes, conditions, offset_target, crossing)
     if sizes is None:
         raise SizingError("no pair and top mirror meet the offset target with headroom")
@@ -760,7 +761,7 @@ def assemble(conditions, goals, sizes, offset_target):
     if sizes.output == "class_a":
         # Cc from gm1 at the slowest corner, tail current low by the mismatch allowance and the largest
         # capacitance, then corrected from the predicted slowest crossing.
-        wanted = goals["ugb"][1] * 1e3
+        wanted = goals["ugb"].minimum * 1e3
         side = min(_capacitor_side(part, unity_gain_estimate(evaluations[condition.corner.name].shifted["slow"]["m1"].gm
                                                              * sizes.m1.units, wanted))
                    for condition in conditions for part in condition.corner.crossings.values())
@@ -779,23 +780,25 @@ def loop_everywhere(sizes, conditions, evaluations, crossing_only=False):
 
 
 def shortfalls(sizes, conditions, evaluations, loops, limits):
-    """Each row's worst predicted figure against its target, as a signed share (negative misses)."""
+    """Each row's worst predicted figure against its targets, as a signed share (negative misses). iq is
+    read at MISMATCH_SIGMAS of the bias mirrors either way, and the other figures at every case."""
     worst = {"iq": [], "dc_gain": [], "ugb": [], "phase_margin": [], "tracking": [], "fine_load": [], "headroom": []}
     for condition in conditions:
         name = condition.corner.name
         evaluation = evaluations[name]
-        iq = supply_current(condition.params["ibias"], evaluation.points["vcm"][0]) + MISMATCH_SIGMAS * evaluation.iq_sigma
-        worst["iq"].append(iq * 1e6)
+        iq = supply_current(condition.params["ibias"], evaluation.points["vcm"][0])
+        spread = MISMATCH_SIGMAS * evaluation.iq_sigma
+        worst["iq"].append(((iq - spread) * 1e6, (iq + spread) * 1e6))
         tracking = max(abs(evaluation.points[side][2]) for side in ("vin_lo", "vin_hi"))
-        worst["tracking"].append(tracking * 1e3)
         resistance = max(output_resistance(sizes, evaluation.points[side][0], condition.corner, condition.params["cload"])
                          for side in INPUTS)
-        worst["fine_load"].append(fine_load_error(resistance, tracking) * 1e3)
-        worst["headroom"].append(evaluation.slack * 1e3)
+        fine_load, slack = fine_load_error(resistance, tracking) * 1e3, evaluation.slack * 1e3
+        worst["tracking"].append((tracking * 1e3, tracking * 1e3))
+        worst["fine_load"].append((fine_load, fine_load))
+        worst["headroom"].append((slack, slack))
         for _, figures in loops[name]:
-            worst["dc_gain"].append(figures["gain_db"])
-            worst["ugb"].append(figures["ugb_khz"])
-            worst["phase_margin"].append(figures["pm_deg"])
+            for row, key in (("dc_gain", "gain_db"), ("ugb", "ugb_khz"), ("phase_margin", "pm_deg")):
+                worst[row].append((figures[key], figures[key]))
     return signed_shares(worst, limits)
 
 
@@ -803,9 +806,9 @@ def goals_for(rows, output, margins=True):
     """The Miller sizer's targets, the headroom margin in mV, and for the class-A option the fine ladder's
     load on the tracking limit."""
     found = targets(rows, margins, UGB_MARGIN, PHASE_MARGIN_DEG)
-    found["headroom"] = ("min", HEADROOM_V * 1e3)
+    found["headroom"] = Target(minimum=HEADROOM_V * 1e3)
     if output == "class_a" and "tracking" in rows:
-        found["fine_load"] = ("max", rows["tracking"].maximum * (1 - (FINE_LOAD_MARGIN if margins else 0)))
+        found["fine_load"] = Target(maximum=rows["tracking"].maximum * (1 - (FINE_LOAD_MARGIN if margins else 0)))
     return found
 
 

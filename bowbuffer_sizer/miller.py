@@ -518,6 +518,11 @@ def spread_bound(nominal, sigma):
     return {key: value - SPREAD_SIGMAS * sigma[key] for key, value in nominal.items()}
 
 
+def spread_ceiling(nominal, sigma):
+    """Each figure raised by SPREAD_SIGMAS of its spread."""
+    return {key: value + SPREAD_SIGMAS * sigma[key] for key, value in nominal.items()}
+
+
 def iq_sigma(sizes, devices):
     """Standard deviation of the supply current from the bias mirror's mismatch; the reference is exact."""
     spread = bias_spread(sizes, devices)
@@ -525,8 +530,12 @@ def iq_sigma(sizes, devices):
     return math.sqrt((tail + second) ** 2 * spread["mb"] + tail ** 2 * spread["m5"] + second ** 2 * spread["m7"])
 
 
-# Rows read at the bounds of the crossing and mismatch cases, not at the corner alone
-BOUND_FIGURES = ("op.iq_ua", "loop.gain_db", "loop.ugb_khz", "loop.pm_deg")
+# Rows read at the bounds of the crossing and mismatch cases, not at the corner alone. Each is bounded
+# both ways, and the design point records the side that the usual limit reads, a maximum for iq and a
+# minimum for the loop.
+RECORDED_SIDES = {"op.iq_ua": "high", "loop.gain_db": "low", "loop.ugb_khz": "low", "loop.pm_deg": "low"}
+BOUND_FIGURES = tuple(RECORDED_SIDES)
+SIDES = ("low", "high")
 
 
 # Headroom
@@ -643,7 +652,7 @@ def predict_corner(sizes, condition):
             "noise.vn_uv": output_noise(sizes, devices, corner, gain) * 1e6,
         },
         "devices": devices,
-        "bounds": bounds(cases, iq + MISMATCH_SIGMAS * evaluation.iq_sigma),
+        "bounds": bounds(cases, iq - MISMATCH_SIGMAS * evaluation.iq_sigma, iq + MISMATCH_SIGMAS * evaluation.iq_sigma),
         "iq_sigma_ua": evaluation.iq_sigma * 1e6,
         "iq_without_tail_ua": supply_current_without_tail(sizes, corner, devices) * 1e6,
         "offset_pair_mv": math.sqrt(pair_variance) * 1e3,
@@ -860,8 +869,10 @@ def spread_cases(sizes, condition, evaluation, crossing_only=False):
 
 
 def loop_cases(sizes, condition, evaluation, crossing_only=False):
-    """Loop figures of one corner as [(case, figures)], each figure SPREAD_SIGMAS of its spread below nominal."""
-    return [(label, spread_bound(nominal, sigma)) for label, nominal, sigma in spread_cases(sizes, condition, evaluation, crossing_only)]
+    """Loop figures of one corner as [(case, lowered, raised)], each figure SPREAD_SIGMAS of its spread
+    below and above nominal."""
+    return [(label, spread_bound(nominal, sigma), spread_ceiling(nominal, sigma))
+            for label, nominal, sigma in spread_cases(sizes, condition, evaluation, crossing_only)]
 
 
 def sigma_margins(spreads, goals):
@@ -869,7 +880,7 @@ def sigma_margins(spreads, goals):
     [(case, nominal, sigma)], as (ugb, phase margin)."""
     found = []
     for key, row in (("ugb_khz", "ugb"), ("pm_deg", "phase_margin")):
-        found.append(min((nominal[key] - goals[row][1]) / sigma[key] for _, nominal, sigma in spreads))
+        found.append(min((nominal[key] - goals[row].minimum) / sigma[key] for _, nominal, sigma in spreads))
     return tuple(found)
 
 
@@ -900,12 +911,16 @@ def balanced_capacitor(sizes, conditions, evaluations, goals):
     return replace(sizes, cc_side=max((low, high), key=lambda side: min(found[side])))
 
 
-def bounds(cases, iq_high, mirrors="the bias mirror"):
-    """Worst loop figures over the cases, and the supply current at MISMATCH_SIGMAS, each with its case."""
-    found = {"op.iq_ua": {"value": iq_high * 1e6, "case": f"{MISMATCH_SIGMAS:g} sigma of {mirrors}"}}
+def bounds(cases, iq_low, iq_high, mirrors="the bias mirror"):
+    """Each bounded figure at its low and its high bound with the case that sets it: the loop figures over
+    [(case, lowered, raised)], and the supply current at MISMATCH_SIGMAS of the bias mirrors either way."""
+    where = f"{MISMATCH_SIGMAS:g} sigma of {mirrors}"
+    found = {"op.iq_ua": {"low": {"value": iq_low * 1e6, "case": f"-{where}"}, "high": {"value": iq_high * 1e6, "case": where}}}
     for figure, key in (("loop.gain_db", "gain_db"), ("loop.ugb_khz", "ugb_khz"), ("loop.pm_deg", "pm_deg")):
-        case, figures = min(cases, key=lambda entry: entry[1][key])
-        found[figure] = {"value": figures[key], "case": case}
+        case, lowered, _ = min(cases, key=lambda entry: entry[1][key])
+        low = {"value": lowered[key], "case": case}
+        case, _, raised = max(cases, key=lambda entry: entry[2][key])
+        found[figure] = {"low": low, "high": {"value": raised[key], "case": case}}
     return found
 
 
@@ -931,7 +946,7 @@ def assemble(conditions, goals, tail_units, second_units, pair, mirror, length):
 
     # Cc from gm1 at the slowest corner and the largest capacitance: ugb is about CROSSING_SHARE gm1 /
     # (2 pi Cc). The corrections below take the spread off.
-    wanted = goals["ugb"][1] * 1e3
+    wanted = goals["ugb"].minimum * 1e3
     side = min(_capacitor_side(part, CROSSING_SHARE * evaluations[condition.corner.name].points["vcm"][0]["m1"].gm * pair.units
                                / (2 * math.pi * wanted))
                for condition in conditions for part in condition.corner.crossings.values())
@@ -944,7 +959,7 @@ def assemble(conditions, goals, tail_units, second_units, pair, mirror, length):
     # Cc corrected from the predicted slowest crossing, which the second pole pulls below gm1/Cc.
     for _ in range(CAPACITOR_STEPS):
         loops = loop_everywhere(sizes, conditions, evaluations, crossing_only=True)
-        slowest = min(figures["ugb_khz"] for cases in loops.values() for _, figures in cases) * 1e3
+        slowest = min(figures["ugb_khz"] for cases in loops.values() for _, figures, _ in cases) * 1e3
         side = sizes.cc_side * math.sqrt(slowest / wanted)
         sizes = replace(sizes, cc_side=round(math.floor(side / GRID_UM) * GRID_UM, 2))
     sizes = balanced_capacitor(sizes, conditions, evaluations, goals)
@@ -952,47 +967,65 @@ def assemble(conditions, goals, tail_units, second_units, pair, mirror, length):
 
 
 def shortfalls(conditions, evaluations, loops, limits):
-    """Each row's worst predicted figure against its target, as a signed share (negative misses). iq is
-    read at MISMATCH_SIGMAS of the bias mirror, the loop rows SPREAD_SIGMAS of their spread below nominal
-    at every input and crossing."""
+    """Each row's worst predicted figure against its targets, as a signed share (negative misses). iq is
+    read at MISMATCH_SIGMAS of the bias mirror, the loop rows SPREAD_SIGMAS of their spread from nominal
+    at every input and crossing, each below nominal against a minimum and above it against a maximum."""
     worst = {"iq": [], "dc_gain": [], "ugb": [], "phase_margin": [], "tracking": []}
     for condition in conditions:
         name = condition.corner.name
         evaluation = evaluations[name]
-        iq = supply_current(condition.params["ibias"], evaluation.points["vcm"][0]) + MISMATCH_SIGMAS * evaluation.iq_sigma
-        worst["iq"].append(iq * 1e6)
-        worst["tracking"].append(max(abs(evaluation.points[side][2]) for side in ("vin_lo", "vin_hi")) * 1e3)
-        for _, figures in loops[name]:
-            worst["dc_gain"].append(figures["gain_db"])
-            worst["ugb"].append(figures["ugb_khz"])
-            worst["phase_margin"].append(figures["pm_deg"])
+        iq = supply_current(condition.params["ibias"], evaluation.points["vcm"][0])
+        spread = MISMATCH_SIGMAS * evaluation.iq_sigma
+        worst["iq"].append(((iq - spread) * 1e6, (iq + spread) * 1e6))
+        tracking = max(abs(evaluation.points[side][2]) for side in ("vin_lo", "vin_hi")) * 1e3
+        worst["tracking"].append((tracking, tracking))
+        for _, lowered, raised in loops[name]:
+            worst["dc_gain"].append((lowered["gain_db"], raised["gain_db"]))
+            worst["ugb"].append((lowered["ugb_khz"], raised["ugb_khz"]))
+            worst["phase_margin"].append((lowered["pm_deg"], raised["pm_deg"]))
     return signed_shares(worst, limits)
 
 
 def signed_shares(worst, limits):
-    """Each row's worst figure against its (kind, target), as a signed share of the target."""
+    """Each row's worst figure against its Target, as a signed share of the target. worst holds each row's
+    (low, high) of every case, the low read against the minimum and the high against the maximum, and a
+    row with both limits takes the side of least share."""
     found = {}
-    for row, (kind, target) in limits.items():
-        if kind == "max":
-            found[row] = (target - max(worst[row])) / abs(target)
-        else:
-            found[row] = (min(worst[row]) - target) / abs(target)
+    for row, target in limits.items():
+        sides = []
+        if target.minimum is not None:
+            sides.append((min(low for low, _ in worst[row]) - target.minimum) / abs(target.minimum))
+        if target.maximum is not None:
+            sides.append((target.maximum - max(high for _, high in worst[row])) / abs(target.maximum))
+        found[row] = min(sides)
     return found
 
 
+@dataclass(frozen=True)
+class Target:
+    """A row's limits as the sizer holds them, in the units the benches print; either may be None."""
+    minimum: float = None
+    maximum: float = None
+
+
 def targets(rows, margins=True, ugb_share=UGB_LOSS, phase_deg=PHASE_MARGIN_LOSS_DEG):
-    """Each row's limit, moved inwards by the sizer's margin, as (kind, value) in the units the benches print."""
+    """Each row's limits, each moved inwards by the sizer's margin, as a Target in the units the benches
+    print. The margin is a share of the limit or an amount in its unit."""
     share = 1 if margins else 0
-    moves = {"iq": ("max", lambda limit: limit * (1 - share * IQ_MARGIN)),
-             "dc_gain": ("min", lambda limit: limit + share * GAIN_MARGIN_DB),
-             "ugb": ("min", lambda limit: limit * (1 + share * ugb_share)),
-             "phase_margin": ("min", lambda limit: limit + share * phase_deg),
-             "tracking": ("max", lambda limit: limit * (1 - share * TRACKING_MARGIN))}
+    moves = {"iq": (IQ_MARGIN, True), "dc_gain": (GAIN_MARGIN_DB, False), "ugb": (ugb_share, True),
+             "phase_margin": (phase_deg, False), "tracking": (TRACKING_MARGIN, True)}
+
+    def inwards(limit, direction, margin, relative):
+        if limit is None:
+            return None
+        step = direction * share * margin
+        return limit * (1 + step * math.copysign(1.0, limit)) if relative else limit + step
+
     found = {}
-    for name, (kind, move) in moves.items():
-        limit = None if name not in rows else (rows[name].maximum if kind == "max" else rows[name].minimum)
-        if limit is not None:
-            found[name] = (kind, move(limit))
+    for name, (margin, relative) in moves.items():
+        if name in rows:
+            row = rows[name]
+            found[name] = Target(inwards(row.minimum, 1, margin, relative), inwards(row.maximum, -1, margin, relative))
     return found
 
 
@@ -1167,13 +1200,24 @@ def _bias_entry(bias):
     return {key: _significant(getattr(bias, key)) for key in DEVICE_FIELDS}
 
 
-def _worst_row(row, values):
-    """The corner whose prediction comes nearest to failing the row, or goes furthest past it."""
+def least_margin(row, low, high):
+    """The least margin of a prediction to either limit of a row, negative past it, as (margin, side). low
+    is read against the minimum and high against the maximum, and a value that is not finite has none."""
+    found = []
+    if row.minimum is not None:
+        found.append((low - row.minimum if math.isfinite(low) else -math.inf, "low"))
     if row.maximum is not None:
-        corner = max(values, key=values.get)
-    else:
-        corner = min(values, key=values.get)
-    return corner, values[corner]
+        found.append((row.maximum - high if math.isfinite(high) else -math.inf, "high"))
+    return min(found, key=lambda entry: entry[0])
+
+
+def _worst_row(row, values):
+    """The corner whose prediction comes nearest to failing the row on either side, or goes furthest past
+    it, and that side. values holds each corner's {"low": ..., "high": ...}, the prediction at the bound
+    that the minimum reads and at the one that the maximum reads."""
+    judged = {corner: least_margin(row, found["low"], found["high"]) for corner, found in values.items()}
+    corner = min(judged, key=lambda name: judged[name][0])
+    return corner, judged[corner][1]
 
 
 def row_summary(rows, predicted, area):
@@ -1185,10 +1229,13 @@ def row_summary(rows, predicted, area):
             corner, value = "", area
         elif row.figure in BOUND_FIGURES:
             bounded = {corner: entry["bounds"][row.figure] for corner, entry in predicted.items()}
-            corner, value = _worst_row(row, {corner: entry["value"] for corner, entry in bounded.items()})
-            case = bounded[corner]["case"]
+            corner, side = _worst_row(row, {corner: {side: found[side]["value"] for side in SIDES}
+                                            for corner, found in bounded.items()})
+            value, case = bounded[corner][side]["value"], bounded[corner][side]["case"]
         else:
-            corner, value = _worst_row(row, {corner: entry["figures"][row.figure] for corner, entry in predicted.items()})
+            figures = {corner: entry["figures"][row.figure] for corner, entry in predicted.items()}
+            corner, _ = _worst_row(row, {corner: {side: value for side in SIDES} for corner, value in figures.items()})
+            value = figures[corner]
         held = bool(row.holds(value))
         summary[name] = {"figure": row.figure, "min": row.minimum, "max": row.maximum, "predicted": _significant(value, 4),
                          "corner": corner, "case": case, "met": held, "stretch": row.stretch}
@@ -1201,7 +1248,7 @@ def corner_entry(entry):
     """The figures, bounds and device values of one corner's prediction, rounded for the design point."""
     return {
         "figures": {key: _significant(value) for key, value in entry["figures"].items()},
-        "bounds": {key: {"value": _significant(bounded["value"], 5), "case": bounded["case"]}
+        "bounds": {key: {"value": _significant(bounded[RECORDED_SIDES[key]]["value"], 5), "case": bounded[RECORDED_SIDES[key]]["case"]}
                    for key, bounded in entry["bounds"].items()},
         "devices": {device: _bias_entry(bias) for device, bias in entry["devices"].items()},
     }

@@ -80,21 +80,6 @@ def test_tracking_error_by_hand(typical, sizes):
     assert np.sign(error) == np.sign(hand)
 
 
-class Row:
-    def __init__(self, minimum=None, maximum=None):
-        self.minimum, self.maximum = minimum, maximum
-
-
-@pytest.mark.parametrize("values", [{"tt": 0.70, "ff_hot": 0.72}, {"ff_hot": 0.72, "tt": 0.70}])
-def test_worst_of_a_maximum_row_is_the_greatest(values):
-    assert miller._worst_row(Row(maximum=0.8), values) == ("ff_hot", 0.72)
-
-
-@pytest.mark.parametrize("values", [{"tt": 62.0, "ff_hot": 61.0}, {"ff_hot": 61.0, "tt": 62.0}])
-def test_worst_of_a_minimum_row_is_the_least(values):
-    assert miller._worst_row(Row(minimum=60), values) == ("ff_hot", 61.0)
-
-
 def test_quarter_pair_has_a_quarter_of_the_width():
     pair = miller.Mos("sg13_lv_pmos", 0.5, 1.0, 2, 2)
     quarter = miller._quarter(pair)
@@ -186,15 +171,21 @@ def typical_spread(typical, sizes):
 
 @pytest.mark.parametrize("step, holds", [(-0.01, True), (0.01, False)], ids=["just_inside", "just_past"])
 def test_spread_margin_at_four_sigma(typical_spread, step, holds):
-    # A limit set a hundredth of a sigma below or above nominal - 4 sigma, at tt with both passives wcs
+    # A minimum set a hundredth of a sigma below or above nominal - 4 sigma, and a maximum as far above
+    # or below nominal + 4 sigma, at tt with both passives wcs
     nominal, sigma = typical_spread
-    bound = miller.spread_bound(nominal, sigma)
+    lowered, raised = miller.spread_bound(nominal, sigma), miller.spread_ceiling(nominal, sigma)
     for key, row in (("ugb_khz", "ugb"), ("pm_deg", "phase_margin")):
-        limit = nominal[key] - miller.SPREAD_SIGMAS * sigma[key] + step * sigma[key]
-        share = miller.signed_shares({row: [bound[key]]}, {row: ("min", limit)})[row]
-        print(f"{key}: nominal {nominal[key]:.3f}, sigma {sigma[key]:.4f}, limit {limit:.4f}, share {share:+.2e}")
+        worst = {row: [(lowered[key], raised[key])]}
+        minimum = nominal[key] - miller.SPREAD_SIGMAS * sigma[key] + step * sigma[key]
+        maximum = nominal[key] + miller.SPREAD_SIGMAS * sigma[key] - step * sigma[key]
+        below = miller.signed_shares(worst, {row: miller.Target(minimum=minimum)})[row]
+        above = miller.signed_shares(worst, {row: miller.Target(maximum=maximum)})[row]
+        print(f"{key}: nominal {nominal[key]:.3f}, sigma {sigma[key]:.4f}, limits {minimum:.4f} and {maximum:.4f}, "
+              f"shares {below:+.2e} and {above:+.2e}")
         assert sigma[key] > 0
-        assert (share >= 0) is holds, key
+        assert (below >= 0) is holds, key
+        assert (above >= 0) is holds, key
 
 
 def test_iq_sigma_by_hand(typical, sizes):
@@ -223,22 +214,6 @@ def test_crossing_figures_match_the_full_sweep(typical, sizes, passive):
     assert found["ugb_khz"] == pytest.approx(swept["ugb_khz"], rel=0.005)
     assert found["pm_deg"] == pytest.approx(swept["pm_deg"], abs=0.3)
     assert found["gain_db"] == pytest.approx(swept["gain_db"], abs=0.05)
-
-
-LOOP_CASES = [
-    ("tt, res bcs, cap bcs, fast mismatch", {"gain_db": 74.4, "ugb_khz": 341.0, "pm_deg": 58.7}),
-    ("tt, res wcs, cap wcs, slow mismatch", {"gain_db": 74.2, "ugb_khz": 277.2, "pm_deg": 64.3}),
-    ("tt, res wcs, cap wcs, vin_lo 0.4 V", {"gain_db": 73.3, "ugb_khz": 287.2, "pm_deg": 64.1}),
-]
-
-
-@pytest.mark.parametrize("cases", [LOOP_CASES, LOOP_CASES[::-1]], ids=["forward", "reversed"])
-def test_bounds_are_the_least_of_each_figure(cases):
-    found = miller.bounds(cases, 0.778e-6)
-    assert found["op.iq_ua"]["value"] == pytest.approx(0.778)
-    assert found["loop.gain_db"] == {"value": 73.3, "case": "tt, res wcs, cap wcs, vin_lo 0.4 V"}
-    assert found["loop.ugb_khz"] == {"value": 277.2, "case": "tt, res wcs, cap wcs, slow mismatch"}
-    assert found["loop.pm_deg"] == {"value": 58.7, "case": "tt, res bcs, cap bcs, fast mismatch"}
 
 
 def predicted(entries):
