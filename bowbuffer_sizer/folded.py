@@ -10,8 +10,9 @@ from . import simulate
 from .design import GRID_UM
 from .miller import (AREA_CAPACITOR_RING_UM, AREA_PER_DEVICE_UM2, AREA_PER_GATE, FREQUENCIES, INPUTS,
                      MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError, Target, _capacitor_side,
-                     _device_entry, _side_variances, _significant, bounds, closed_loop_noise, conditions_of,
-                     corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares, snap, targets)
+                     _device_entry, _side_variances, _significant, _weak_inversion_slope, bounds, closed_loop_noise,
+                     conditions_of, corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares,
+                     snap, targets)
 from .tables import TableError
 
 OUTPUTS = ("bare", "class_a")
@@ -886,8 +887,7 @@ def least_tail_current(conditions, rows):
     wanted = rows["ugb"].minimum * 1e3
     found = []
     for condition in conditions:
-        curve = condition.corner.pmos.curve(2.0, 0.3, 0.3, 1.0, 1)
-        slope = float(np.min(curve.values["id"] / curve.values["gm"]))
+        slope = _weak_inversion_slope(condition.corner)
         found.append(2 * slope * 2 * math.pi * wanted * condition.params["cload"])
     return max(found)
 

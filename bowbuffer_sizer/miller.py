@@ -1130,9 +1130,11 @@ def iq_bound(sizes, conditions, rows, predictions):
 
 
 def _weak_inversion_slope(corner):
-    """n UT of the PMOS pair device, from the peak of its gm/ID."""
+    """n UT of the PMOS pair device, from the peak of its gm/ID. At the cold corners the table's gm
+    changes sign below a few fA, where only leakage flows, so points without a positive gm are left out."""
     curve = corner.pmos.curve(2.0, 0.3, 0.3, 1.0, 1)
-    return float(np.min(curve.values["id"] / curve.values["gm"]))
+    rising = curve.values["gm"] > 0
+    return float(np.min(curve.values["id"][rising] / curve.values["gm"][rising]))
 
 
 # Noise
