@@ -18,6 +18,8 @@ The sizer works in gm/ID form. Every value it uses comes from the device tables 
 
 Every loop row is read at vcm, vin_lo and vin_hi, each at the corner's own passives and at the four corners of the square of res and cap (bcs and wcs). At each of those points the loop is also read with each independent mismatch moved 4σ up and 4σ down, and the σ of each figure is the sum in quadrature of the four central differences. The mismatches are mb, m5 and m7 of the bias mirror, each from its own threshold and current-factor spread, and the load mirror, whose error sets the share of the tail that m2 carries. The pair's mismatch moves the input and not the currents, so it leaves the loop as it is. The figure that a row is held to is the nominal minus 4σ. The iq row is read at the predicted iq plus 3σ of the bias mirror's mismatch.
 
+A row may also carry a maximum, or both a minimum and a maximum. A minimum is read at the low bound of its figure (the nominal minus 4σ, or iq minus 3σ) and a maximum at the high bound (the nominal plus 4σ, or iq plus 3σ). The margins of the table below move each limit inwards, a minimum up and a maximum down. A row with both limits is then judged on the side with the least margin, both in the search's shortfall, where each side counts as a share of its own target, and in the design point's row summary, which names the corner, the case and the value of that side. The design point records each bound on the side that the usual limit reads, the high bound for iq and the low bound for the loop rows. The folded-cascode sizer shares these rules. Neither locked specification has a row with both limits, so the committed design points did not change when these rules came in, and tests/test_row_limits.py holds them with made-up values on both sides of each limit, in both orders of the corners.
+
 The nulling resistor is rppd rather than rhigh because of temperature. The kit gives rppd a first-order coefficient of +170 ppm/K and rhigh one of −2300 ppm/K, while 1/gm6 rises with temperature. With Rz·gm6 held at or below 0.95 at the cold wcs corners, rhigh would leave about half the product of rppd at the hot bcs corners, where the phase margin is least.
 
 | Row | Target on the schematic prediction |
@@ -41,9 +43,29 @@ Finally the sizer writes iq_floor, halfway between the least predicted iq and th
 
 ## Predictions
 
-The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. In the search the crossing is found on a sweep of ten points a decade and refined by false position, which tests/test_miller.py compares with the full 1001-point sweep. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. The area is an estimate from gate area, device count and the capacitor.
+The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. In the search the crossing is found on a sweep of ten points a decade and refined by false position, which tests/test_miller.py compares with the full 1001-point sweep. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. It is compared with the schematic's noise bench below. The area is an estimate from gate area, device count and the capacitor.
 
 The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the σ of each loop figure at vcm with the corner's own passives, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
+
+With a tail of a·Cc and a second stage of b + c/Cc, the sizer takes the least over 400 values of Cc from 0.05 to 5 pF, and the closed form is ibias + b + 2√(ac) at Cc = √(c/a). tests/test_iq_bound.py works out the closed form at ff_hot, the corner that sets the design point's bound, from the design's own devices, and holds both the sizer's bound and the design point's figure to it within 1 %. The grid itself misses the minimum by about 4·10⁻⁵. At ff_hot both give 0.28621 µA, at Cc = 0.166 pF. The slope n·UT is the least ID/gm of the pair's table at gm above zero. At the cold corners the table's gm changes sign in the leakage below a few fA, where the unfiltered least was negative, and so was the bound at those corners. The design point was not affected, because it takes the greatest bound over the corners, which is at a hot corner. The test also holds n between 1 and 1.5 at every corner (1.17 to 1.21).
+
+### Noise against the bench
+
+tests/test_noise_bench.py runs the noise bench of the committed design point once, at the corner where the prediction stands furthest from the bench, and compares the sizer's prediction, worked out afresh from the tables, with it. The tolerance is ±18 % of the bench's figure. At ff_hot the prediction reads 12.9 % below the bench, and with the referred density doubled it would read 23.2 % above, so 18 % lies between the two and refuses either change. The table gives the noise bench on the schematic of cab6582 at every corner of specs/trim_2p.toml against the design point's prediction.
+
+| Corner | Predicted (µV) | Bench (µV) | Error |
+|---|---|---|---|
+| tt | 166.34 | 188.93 | −12.0 % |
+| ss_cold | 145.90 | 165.81 | −12.0 % |
+| ss_hot | 196.48 | 224.17 | −12.4 % |
+| ff_cold | 142.96 | 162.34 | −11.9 % |
+| ff_hot | 189.65 | 217.77 | −12.9 % |
+| sf_cold | 143.80 | 163.69 | −12.2 % |
+| sf_hot | 193.22 | 221.39 | −12.7 % |
+| fs_cold | 144.88 | 164.43 | −11.9 % |
+| fs_hot | 194.55 | 222.04 | −12.4 % |
+
+The prediction leaves out the second stage and the bias leg, and the error is nearly the same at every corner. The folded-cascode buffer has the same test at sf_cold, where its estimate stands furthest from the bench, and misses it ("The folded-cascode buffer").
 
 ## Prediction test
 
