@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -90,24 +91,34 @@ def size_design(args):
     return path
 
 
+REFUSALS = (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError)
+
+
+def compared(comparison):
+    """Run a comparison of predictions with ngspice: its status when it ran, or 2 when it could not size or
+    run. Only the comparison prints the failure line, so a refusal is never taken for a missed prediction."""
+    try:
+        return comparison()
+    except REFUSALS as error:
+        print(f"prediction test could not run: {error}", file=sys.stderr)
+        return 2
+    # A crash exits 2 as well, because Python's own exit code for it is the failure's 1.
+    except Exception as error:
+        traceback.print_exc()
+        print(f"prediction test could not run: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+
 def check_predictions(args):
-    return predictions.main(args.design, args.out, args.jobs)
+    return compared(lambda: predictions.main(args.design, args.out, args.jobs))
 
 
 def prediction_test(args):
-    """Size afresh from the specification and compare the new design point's predictions with ngspice.
-    A sizer that cannot size from its tables fails the test as a missed prediction would."""
+    """Size afresh from the specification and compare the new design point's predictions with ngspice."""
     out = Path(args.out)
     sizing = argparse.Namespace(specification=args.specification, topology=args.topology, out=out / "design",
                                 tables=args.tables, jobs=args.jobs)
-    try:
-        status = predictions.main(size_design(sizing), out / "runs", args.jobs)
-    except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError) as error:
-        print(f"prediction test failed: {error}")
-        return 1
-    if status != 0:
-        print("prediction test failed: a prediction is outside its tolerance")
-    return status
+    return compared(lambda: predictions.main(size_design(sizing), out / "runs", args.jobs))
 
 
 def divide_offset(args):

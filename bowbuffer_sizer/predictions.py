@@ -359,7 +359,8 @@ def summary(rows):
 
 
 def main(design_path, out_folder, jobs=None):
-    """Compare the design point's predictions with the schematic benches; 0 when every row holds, 1 otherwise."""
+    """Compare the design point's predictions with the schematic benches; 0 when every row holds, 1 otherwise.
+    A design point, specification or run that cannot be read raises instead."""
     design = load(design_path)
     corners = spec.corners(design.specification)
     monte_carlo_corner(design, corners)
@@ -383,5 +384,9 @@ def main(design_path, out_folder, jobs=None):
     print(f"{design.cell}: {runs} ngspice runs in {seconds:.1f} s of wall time on {jobs} workers")
     for line in summary(rows):
         print(line)
-    print(f"predictions: {len(missed)} of {len(rows)} comparisons missed; report in {out_folder / 'report.md'}")
-    return 1 if missed else 0
+    where = out_folder / "report.md"
+    if missed:
+        print(f"prediction test failed: {len(missed)} of {len(rows)} comparisons outside their tolerance; report in {where}")
+        return 1
+    print(f"prediction test passed: {len(rows)} of {len(rows)} comparisons inside their tolerance; report in {where}")
+    return 0
