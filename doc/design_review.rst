@@ -21,7 +21,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - In weak inversion a wrong width leaves gm and gds where they were and moves VGS by only n·UT·ln 2, so a swapped table was not proven to be caught.
      - high
      - Each device is compared by VGS at its own VSB within ±8 mV and by Cgg within ±20 %, and the tables are looked up by current density in weak inversion.
-     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm ("Device tables"). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The prediction test compares every device's VGS within ±8 mV and its Cgg, gm and gds within ±20 % at all nine corners, and tests/test_predictions.py shows that a value at twice or half the prediction fails. In the run of commit db506d8 the worst VGS error was 0.46 mV and the worst gds error 17.6 %, for the mirror diode at sf_hot. The swapped_tables fault in signoff/trim_2p_miller.toml runs the prediction test with the NMOS and PMOS tables exchanged. It is caught because the sizer can no longer bias the pair inside the tables, not by a comparison.
+     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm ("Device tables"). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The prediction test compares every device's VGS within ±8 mV and its Cgg, gm and gds within ±20 % at all nine corners, and tests/test_predictions.py shows that a value at twice or half the prediction fails. In the run of commit db506d8 the worst VGS error was 0.46 mV and the worst gds error 17.6 %, for the mirror diode at sf_hot. The swapped_tables fault in signoff/trim_2p_miller.toml runs the prediction test with each device's gm, gds, gmb, cgg and cgd read from the other polarity's table at its own bias. Sizing completes, and on the tree of commit 7b3ce48 239 of 415 comparisons missed (the section "Prediction test" of "The Miller sizer"). A prediction test that cannot size or run exits 2 with a line of its own, so a refusal is no catch.
    * - R3
      - A 0.15 mV floor on tracking hides a factor of 2 for every normal prediction, and a magnitude hides a swapped sign.
      - medium

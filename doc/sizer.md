@@ -60,7 +60,9 @@ The design point also carries, at every corner, the worst of each loop row over 
 | every MOS device | VGS at its own VSB | ±8 mV |
 | every MOS device | Cgg, gm and gds | ±20 % |
 
-The test fails when any comparison misses, and also when the sizer cannot size at all. The swapped_tables fault of signoff/trim_2p_miller.toml runs it with the NMOS and PMOS tables exchanged and must see it fail. Note that with the tables exchanged the sizer already stops at the first operating point, because the input pair's VSB at ff_hot falls outside the tables, so that fault is caught by the refusal and not by a comparison.
+The test exits 0 when every comparison holds. When any misses, it prints "prediction test failed: N of M comparisons outside their tolerance" and exits 1. A test that cannot size or run, for want of tables, of ngspice, of a readable specification or design point or of a printed figure, exits 2 with a line of its own, "prediction test could not run", and `predictions` does the same for a given design point. A refusal is therefore never counted as a missed prediction.
+
+The swapped_tables fault of signoff/trim_2p_miller.toml finds each device's bias in its own table and reads its gm, gds, gmb, cgg and cgd from the other polarity's table at the same current density, VDS and VSB. Sizing completes, and the fault expects the failure line. The fault's command was run with two workers on a patched and on a clean copy of the tree of commit 7b3ce48. With the patch, 239 of 415 comparisons missed. They were every gds, 64 of 90 cgg, 58 of 90 gm, the gain and the phase margin at all nine corners, 8 of 18 tracking errors and the offset. iq, ugb and VGS held, because the operating point is still found in the right tables. The clean copy held all 415. An exchange of the whole tables is not planted, because the sizer then stops at the first operating point, where the input pair's VSB at the four hot corners lies above the tables' 0.6 V.
 
 ## What the topology cannot reach
 
