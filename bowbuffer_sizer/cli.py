@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -10,11 +9,11 @@ from pathlib import Path
 
 from . import benches, extraction_loss, folded, miller, netlist, noise, offset_shares, passives, predictions, simulate, spec, tables
 from .design import DesignError, load
+from .layout import runner
 from .simulate import SimulationError
 from .spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATOR = Path(__file__).resolve().parent / "layout" / "generator.py"
 LAID_OUT = ("miller",)
 
 
@@ -30,19 +29,11 @@ def write_layout(design, folder):
     path = Path(folder) / f"{design.cell}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.unlink(missing_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    command = ["klayout", "-zz", "-r", str(GENERATOR), "-rd", f"design={design.path}", "-rd", f"out={path}"]
-
-    # The kit's PCell library writes fixed file names into the temporary folder while it loads,
-    # and KLayout still exits 0 when two loads collide, so each run gets a folder of its own.
-    with tempfile.TemporaryDirectory(prefix="bowbuffer-klayout-") as scratch:
-        environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit / "libs.tech/klayout"), TMPDIR=scratch)
-        try:
-            done = subprocess.run(command, env=environment, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise DesignError("klayout is not on PATH") from None
-    output = done.stdout + done.stderr
-    if done.returncode != 0 or not path.is_file() or re.search(r"(?m)^ERROR\b", output):
+    try:
+        status, output = runner.run("generator.py", {"design": design.path, "out": path})
+    except runner.KlayoutMissing as error:
+        raise DesignError(str(error)) from None
+    if status != 0 or not path.is_file() or re.search(r"(?m)^ERROR\b", output):
         raise DesignError(f"the layout generator failed for {design.path}:\n{output.strip()[-2000:]}")
     return [path]
 

@@ -8,8 +8,7 @@ import numpy as np
 
 from . import simulate
 from .design import GRID_UM
-from .miller import (AREA_CAPACITOR_RING_UM, AREA_PER_DEVICE_UM2, AREA_PER_GATE, FREQUENCIES, INPUTS,
-                     MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError, _capacitor_side, _device_entry,
+from .miller import (FREQUENCIES, INPUTS, MISMATCH_SIGMAS, NMOS, PMOS, SETTLED_V, Mos, Network, SizingError, _capacitor_side, _device_entry,
                      _side_variances, _significant, bounds, closed_loop_noise, conditions_of,
                      corner_entry, crossing_of, loop_figures, loop_response, row_summary, signed_shares, snap, targets)
 from .tables import TableError
@@ -902,7 +901,12 @@ def _try_candidate(sizes):
     return sizes, shortfalls(sizes, conditions, evaluations, loops, goals), shortfalls(sizes, conditions, evaluations, loops, limits)
 
 
-# Area, from the Miller layout's drawn area per gate area and per device
+# Area. The folded cascode has no layout, so its area is scaled from the first layout of the Miller buffer,
+# which drew a 2034 um2 bounding box for 59 um2 of gate and a 441 um2 capacitor.
+AREA_PER_GATE = 4.0
+AREA_PER_DEVICE_UM2 = 80.0
+AREA_CAPACITOR_RING_UM = 3.0
+
 
 def area_estimate(sizes):
     gates = sum(device.area for device in sizes.mos().values())

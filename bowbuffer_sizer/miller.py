@@ -9,6 +9,7 @@ from . import noise, passives, tables
 from .predictions import DEVICE_FIELDS
 from .spec import PARAMETERS
 from .design import GRID_UM
+from .layout import area as layout_area
 from .tables import TableError
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -1058,18 +1059,9 @@ def _try_candidate(task):
 
 # Area
 
-# Drawn area per um2 of gate area and per device, from the first layout of this topology: 2034 um2
-# bounding box for 59 um2 of gate and a 441 um2 capacitor.
-AREA_PER_GATE = 4.0
-AREA_PER_DEVICE_UM2 = 80.0
-AREA_CAPACITOR_RING_UM = 3.0
-
-
 def area_estimate(sizes):
-    gates = sum(device.area for device in sizes.mos().values())
-    devices = sum(device.units for device in sizes.mos().values())
-    capacitor = (sizes.cc_side + 2 * AREA_CAPACITOR_RING_UM) ** 2
-    return AREA_PER_GATE * gates + AREA_PER_DEVICE_UM2 * devices + capacitor
+    """The bounding box in um2 that the layout generator would draw for these sizes, from its placement."""
+    return layout_area.estimate_um2(device_entries(sizes))
 
 
 # Physical bound on current
@@ -1163,6 +1155,14 @@ def _device_entry(device):
     return {"model": device.model, "w": round(device.width, 2), "l": device.length, "fingers": device.fingers, "units": device.units}
 
 
+def device_entries(sizes):
+    return {
+        **{name: _device_entry(device) for name, device in sizes.mos().items()},
+        "cc": {"model": "cap_cmim", "w": sizes.cc_side, "l": sizes.cc_side},
+        "rz": {"model": passives.RESISTOR_MODEL, "w": RESISTOR_WIDTH_UM, "l": round(sizes.rz_length, 2)},
+    }
+
+
 def _bias_entry(bias):
     return {key: _significant(getattr(bias, key)) for key in DEVICE_FIELDS}
 
@@ -1246,11 +1246,7 @@ def design_point(specification, sizes, conditions, rows, tried):
         "specification": specification.path.as_posix(),
         "origin": (f"Sized by bowbuffer_sizer.miller from {specification.path.as_posix()} and the device tables, "
                    f"by hand equations in gm/ID form; {tried} candidate designs were predicted at every corner."),
-        "devices": {
-            **{name: _device_entry(device) for name, device in sizes.mos().items()},
-            "cc": {"model": "cap_cmim", "w": sizes.cc_side, "l": sizes.cc_side},
-            "rz": {"model": passives.RESISTOR_MODEL, "w": RESISTOR_WIDTH_UM, "l": round(sizes.rz_length, 2)},
-        },
+        "devices": device_entries(sizes),
         "currents_na": {"reference": _significant(iref * 1e9), "tail": _significant(iref * 1e9 * sizes.m5.fingers),
                         "second_stage": _significant(iref * 1e9 * sizes.m7.fingers)},
         "rows": summary,

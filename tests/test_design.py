@@ -93,12 +93,13 @@ def test_layout_run_that_prints_an_error_fails(tmp_path, monkeypatch):
     from types import SimpleNamespace
 
     from bowbuffer_sizer import cli
+    from bowbuffer_sizer.layout import runner
 
     def quiet_failure(command, **options):
         # KLayout exits 0 when the kit's PCell library fails to load, and writes no layout.
         return SimpleNamespace(returncode=0, stdout="ERROR: FileNotFoundError: bondpad_code_pre.py\n", stderr="")
 
-    monkeypatch.setattr(cli.subprocess, "run", quiet_failure)
+    monkeypatch.setattr(runner.subprocess, "run", quiet_failure)
     (tmp_path / "trim_2p_miller.gds").write_text("left over from an earlier run")
     with pytest.raises(design.DesignError, match="layout generator failed"):
         cli.write_layout(design.load(GOOD), tmp_path)

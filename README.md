@@ -45,7 +45,7 @@ A design point is a JSON file in designs/, written by the sizer, which "The Mill
 | Path | Content |
 |---|---|
 | bowbuffer_sizer/ | the Python package |
-| bowbuffer_sizer/layout/ | the KLayout generator |
+| bowbuffer_sizer/layout/ | the KLayout generator, the placement that it shares with the sizer's area estimate, and the closed forms of the kit's cells |
 | specs/ | locked buffer specifications |
 | designs/ | design points |
 | cells/, benches/ | generated netlists and bench decks, committed |
