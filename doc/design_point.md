@@ -31,7 +31,7 @@ Each loop row's worst predicted figure is read over the corner's own passives, t
 | phase_margin | at least 55° | 56.6° | 56.1° | ss_cold, res and cap bcs, vin_lo, 4σ |
 | offset_sigma | at most 4 mV | 3.08 mV | 2.88 mV | fs_hot |
 | tracking | at most 1 mV | 0.7 mV | 0.418 mV | ff_hot |
-| area (stretch) | at most 4000 µm² | | 2544 µm² | estimate from the earlier layout's density |
+| area (stretch) | at most 4000 µm² | | 4953 µm², missed | bounding box of the generator's placement |
 | noise (stretch) | at most 150 µV | | 196.5 µV | ss_hot |
 
 The crossing and the phase margin both fall short of their targets at 4σ, the crossing by 1.6 % and the phase margin by 0.9 %, and hold every limit there. The headroom rule refuses m4 at ff_hot and fs_hot. Its tightest case is ff_hot at vin_hi with the load mirror moved 4σ, where m4 sits 11.5 mV below its VDSsat, and at the nominal bias m4 sits 3.7 to 8.1 mV below it at ff_hot. "The Miller sizer" gives the analysis and three attempts.
@@ -107,4 +107,4 @@ The bias mirror is one row at the head of the PMOS region. mb, m5 and m7 share o
 
 m6 is drawn as one multi-finger device with a dummy of one of its fingers at each end. The load mirror stays dummy, m3, m4, dummy, for the reasons in the section above. The rppd resistor is drawn in series pieces beside the capacitor, and both stand in a ptap ring of their own, which a Metal1 bar along the floor ties to the NMOS ring. The gate straps of the tail source are drawn by a step of their own, so that the fault patch cuts exactly those straps.
 
-The block draws 4953 µm² in the sign-off above, over the 4000 µm² of the area stretch row and about twice the sizer's estimate of 2544 µm², which still follows the earlier layout's density (sizer:miller in signoff/pending). The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.
+The block draws 4953 µm² in the sign-off above, over the 4000 µm² of the area stretch row (sizer:miller in signoff/pending). The sizer's estimate is the outline of the generator's own placement and gives the same 4953 µm² in the design point of b6cae93 ("The Miller sizer", section Area). The bias row sets the width, at 9.3 µm a finger, and the passives' ring sets the height. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.

@@ -41,9 +41,25 @@ Finally the sizer writes iq_floor, halfway between the least predicted iq and th
 
 ## Predictions
 
-The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. In the search the crossing is found on a sweep of ten points a decade and refined by false position, which tests/test_miller.py compares with the full 1001-point sweep. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. The area is an estimate from gate area, device count and the capacitor.
+The operating point is found from the tables by fixed-point iteration on the bias diode, the tail voltage and the mirror diode. The tracking error at vin_lo and vin_hi is the signed input that makes the first stage balance, (V(first) − V(mirror)) divided by the first stage's gain, with gds taken as the mean at the two drain voltages. The loop gain T(f) is solved from a five-node small-signal model (tail, mirror, first, zero, out) with each device's gm, gmb, gds, Cgg and Cgd. gain_db, ugb_khz and pm_deg are read from it as the loop bench reads its probe. In the search the crossing is found on a sweep of ten points a decade and refined by false position, which tests/test_miller.py compares with the full 1001-point sweep. The offset σ is the Pelgrom sum of step 2. The noise is the pair's and the mirror's gate noise from the noise characterisation, shaped by T/(1 + T) and integrated from 1 Hz to 10 MHz. The area is the bounding box that the layout generator would draw, described below.
 
 The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the σ of each loop figure at vcm with the corner's own passives, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
+
+### Area
+
+The area estimate is the outline of the layout generator's own placement. bowbuffer_sizer/layout/placement.py places the rows and their dummies, the two regions with their channels and rings, the spines and the passives' block, and both the generator and the sizer call it. The generator gives it the geometry of the kit's PCells as KLayout draws them. The sizer gives it closed forms of the same PCells in plain Python (bowbuffer_sizer/layout/footprints.py), so no KLayout run takes place inside the search. The estimate is the box around the NWell and pSD of the three rings, which enclose everything else that is drawn.
+
+tests/test_layout_area.py holds both sides to each other. It compares the closed forms with the PCells that KLayout makes for 192 sizes of sg13_lv_nmos and sg13_lv_pmos, ten of rppd and four of cmim, box by box to the nm. It draws the design point and the four edited copies in tests/cases/layouts, reads each GDS's bounding box with KLayout, and compares it with the estimate of the same devices and, for the design point, with the predictions.area_um2 it carries. The tolerance is 1 %, stated once as AREA_TOLERANCE in bowbuffer_sizer/layout/area.py. In the test run of b6cae93 every estimate equalled its drawn box to the nm, and the design point's figure, rounded to four significant digits, was 0.002 % above it.
+
+| Layout | Estimate (µm²) | Drawn (µm²) |
+|---|---|---|
+| designs/trim_2p_miller.json | 4952.9 | 4952.9 |
+| tail_2_second_6_m6_1 | 3590.6 | 3590.6 |
+| tail_2_second_16_m6_2 | 5876.2 | 5876.2 |
+| tail_3_second_7_m6_9 | 4047.7 | 4047.7 |
+| tail_3_second_16_m6_12 | 6104.8 | 6104.8 |
+
+The earlier estimate scaled gate area, device count and the capacitor from the first layout, and gave 2544 µm² for the design point. The folded sizer keeps that scaling, because the folded cascode has no layout.
 
 ## Prediction test
 
