@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, with the reference-gain case of the plan's review as G7 and a case found while G2 was fixed as G8. Their figures come from the .ci/run of a3a6ad4 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - In weak inversion a wrong width leaves gm and gds where they were and moves VGS by only n·UT·ln 2, so a swapped table was not proven to be caught.
      - high
      - Each device is compared by VGS at its own VSB within ±8 mV and by Cgg within ±20 %, and the tables are looked up by current density in weak inversion.
-     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm ("Device tables"). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The prediction test compares every device's VGS within ±8 mV and its Cgg, gm and gds within ±20 % at all nine corners, and tests/test_predictions.py shows that a value at twice or half the prediction fails. In the run of commit db506d8 the worst VGS error was 0.46 mV and the worst gds error 17.6 %, for the mirror diode at sf_hot. The swapped_tables fault in signoff/trim_2p_miller.toml runs the prediction test with each device's gm, gds, gmb, cgg and cgd read from the other polarity's table at its own bias. Sizing completes, and on the tree of commit 7b3ce48 239 of 415 comparisons missed (the section "Prediction test" of "The Miller sizer"). A prediction test that cannot size or run exits 2 with a line of its own, so a refusal is no catch.
+     - The tables are built with a finger-width axis, because at equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm ("Device tables"). A gm/ID lookup above 90 % of the curve's peak is refused and must go by current density, which tests/test_tables.py checks at both ends. The prediction test compares every device's VGS within ±8 mV and its Cgg, gm and gds within ±20 % at all nine corners, and tests/test_predictions.py shows that a value at twice or half the prediction fails. In the .ci/run of a3a6ad4 the worst VGS error was −0.46 mV, for m6 at sf_cold, and the worst gds error −18.97 %, for mb at ff_hot, which is 0.95 of its tolerance. The swapped_tables fault in signoff/trim_2p_miller.toml runs the prediction test with each device's gm, gds, gmb, cgg and cgd read from the other polarity's table at its own bias. Sizing completes, and in the .ci/run of a3a6ad4 239 of 415 comparisons missed (the section "Prediction test" of "The Miller sizer"). A prediction test that cannot size or run exits 2 with a line of its own, so a refusal is no catch.
    * - R3
      - A 0.15 mV floor on tracking hides a factor of 2 for every normal prediction, and a magnitude hides a swapped sign.
      - medium
@@ -51,7 +51,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
      - high
      - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
-     - The iq_floor row is set by the sizer halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and tests/test_design.py checks that the configuration carries that number. The generator draws the tail-mirror gate strap as its own step. With the strap cut, open_tail_mirror_lvs is caught by lvs, open_tail_mirror_iq by iq_floor at 72 of 81 corners, and open_tail_mirror_iq_high by iq where the floating gate settles low and the tail opens (see D6).
+     - The iq_window row holds iq between the sizer's floor, halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and the specification's 0.8 µA, and tests/test_design.py checks that the configuration carries the floor. A current row catches the opened tail only where its gate starves or opens it, so the catch is the reference gain of G5 and G7. open_tail_mirror_lvs is caught by lvs.
    * - R9
      - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
      - medium
@@ -61,7 +61,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The area row's figure is printed by no bench, so the tool refused both locked specification files.
      - medium
      - Layout figures are accepted and predicted from the design point, and a test loads both locked files.
-     - The specification reader accepts bench and layout figures, and tests/test_spec.py loads both locked files and refuses 31 bad ones with the file, the row or corner and the key named. Sign-off measures $top.area_um2 on the drawn layout, 1948 µm² against the sizer's estimate of 1846 µm².
+     - The specification reader accepts bench and layout figures, and tests/test_spec.py loads both locked files and refuses 33 bad ones with the file, the row or corner and the key named. Sign-off measures $top.area_um2 on the drawn layout, 4953 µm² in the .ci/run of a3a6ad4, and the sizer's estimate from the generator's placement gives the same (G2).
    * - R11
      - One unmet row made the sizer exit non-zero, so make stopped before layout and sign-off.
      - medium
@@ -116,7 +116,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail mirror was caught at two of nine corners. At the other seven iq was 0.643 to 0.674 µA, at or above the floor of 0.643 µA.
      - high
      - iq_floor lies halfway between the predicted iq with and without the tail current.
-     - The faults open_tail_mirror_iq (iq_floor) and open_tail_mirror_iq_high (iq). The floating gate settles differently from run to run, and in the .ci/run of commit 6d05442 one fault run left tt with res at wcs at 0.796 µA, between the two rows, so a catch at every corner of every run is not reached (see "The trim_2p_miller design point").
+     - Replaced by the reference gain of G5, because the floating gate settles differently from run to run. In the .ci/run of commit 6d05442 one fault run left tt with res at wcs at 0.796 µA, between the two current rows of that time.
    * - D7
      - At ff_hot the least of 40 samples had a loop gain of 61.3 dB, with m4 at a drain voltage of 0.166 V.
      - medium
@@ -167,3 +167,43 @@ This table carries each finding of "Design review of the first plan" with the te
      - low
      - None, because the supply is fixed at 1.2 V by the specification. The supply ends are run as scores.
      - "Crossings" gives the scores at 1.08 and 1.32 V.
+   * - G1
+     - The swapped_tables fault was caught because the sizer refused to size, not by a comparison. A prediction test run with an empty tables folder or without ngspice printed the same "prediction test failed" line and exit code, and would also have counted as a catch.
+     - high
+     - A prediction test or predictions run that cannot size or run exits 2 with "prediction test could not run", and only comparisons outside their tolerance print "prediction test failed" with their count and exit 1. The fault entry expects that count. The planted bug now reads each device's gm, gds, gmb, cgg and cgd from the other polarity's table at its own bias, so sizing completes and the predictions reach ngspice.
+     - tests/test_prediction_command.py (an empty tables folder, ngspice off PATH, missing and garbled inputs, a comparison at 1.01 and 0.99 of its tolerance, and the patch applied to a copy). The swapped_tables fault: in the .ci/run of a3a6ad4 sizing completed, 239 of 415 comparisons missed (gds at all 90, dc_gain and phase_margin at all nine corners) and the command exited 1 with the count.
+   * - G2
+     - With the iq bound halved, the referred noise density doubled or the area constant doubled in a copy, every test still passed. The noise prediction read 12 % below the schematic's noise bench, and the area estimate 31 % below the drawn area, and neither figure had a second source.
+     - medium
+     - The noise prediction is held to the noise bench at its worst corner, the iq bound to its closed form, and the area estimate to the drawn layout. The area estimate is now made from the layout generator's own placement, which the generator and the sizer share.
+     - tests/test_noise_bench.py holds the Miller prediction within ±18 % of the bench at ff_hot (−12.9 %, where a doubled density reads +23.2 %). The folded buffer's estimate is −51 % of its bench at sf_cold, and its case stays in as an expected failure (sizer:folded). tests/test_iq_bound.py holds the bound to ibias + b + 2√(ac) within 1 % at ff_hot (0.28621 µA both). tests/test_layout_area.py compares the placement's closed-form footprints with 206 PCells and the estimate with the drawn box of the design point and four edited copies within 1 %, and all five were equal to the nm in the test run of b6cae93 (4952.9 µm² for the design point).
+   * - G3
+     - ``tables`` accepted 12 of 14 refused specification cases and wrote tables for kit nokit. A table with gds 0 loaded and a lookup divided by zero. A design point with cell "trim 2p" wrote a broken subcircuit, and "../escaped/trim" wrote outside the cells folder.
+     - medium
+     - Every command reads its specification through the specification reader, tables refuse an id, gds or cgg that is not positive, and a cell must be a letter followed by letters, digits and underscores.
+     - tests/test_spec.py runs ``tables`` on every refused case (33, each exit 2 with nothing written), tests/test_tables.py loads tables with gds 0, below 0 and at the least positive float, and tests/test_design.py refuses "trim 2p", "../escaped/trim" and "trim.2p" through ``netlist`` with nothing written.
+   * - G4
+     - For a row with both a minimum and a maximum the worst-corner pick read the maximum alone, so a row with min 0.70 and max 0.80 and values 0.65 at tt and 0.78 at ff_cold was marked met. The shortfall's maximum side was untested.
+     - medium
+     - A row with both limits is judged by the least margin on either side in the worst-corner pick, the targets and the shortfall of both sizers, each side read at its own bound of the predicted spread.
+     - tests/test_row_limits.py, with unequal values in both orders for each side, cases just past each limit on each side, and the shortfall's maximum side. The specifications have no such row yet, so the design points did not change.
+   * - G5
+     - The opened tail mirror was caught by a current row only where its floating gate happened to starve or open the tail. In two CI runs of an earlier layout the gate settled low at 3 corners and at 12, so the second fault entry was caught by chance.
+     - high
+     - The patch puts both m5 fingers on one gate net of their own. iq_window holds iq between the sizer's floor and the specification's maximum, in place of iq_floor. The reference bench solves the operating point at ibias and 1.1·ibias and prints Δiq/Δibias, and reference_gain holds it between bounds that the sizer writes (14.12 to 16.02, around 15 with the tail and 13 without it). The fault open_tail_mirror_gain is judged by that row.
+     - In the .ci/run of a3a6ad4 reference_gain read 15.03 to 15.08 on the extracted netlist, and under open_tail_mirror_gain 78 of 81 corners were outside its bounds. The 36 hot corners read 13.05 to 13.08. At the cold corners and tt the floating gate does not settle alike in the bench's two operating points, and the gain read from −138.7 to 156.5, with three ss_cold corners at 14.19, inside the bounds. An earlier run read 14.86 at three fs_cold corners. So the row catches the fault in every run at the hot corners, but not at every corner. tests/test_miller.py compares the bounds with a hand sum of the mirror ratios from the finger counts, tests/test_design.py checks that the configuration carries the design point's numbers, and tests/test_bench_checks.py compares the bench with two op runs and holds a tail gate at its own bias inside the iq window.
+   * - G6
+     - Figures in the documents named no run, and several came from older netlists (the drawn area, the iq_floor catch count, "Bench checks", the worst gds error and the fault rows).
+     - low
+     - Every figure in the documents is restated from the newest CI run or names the run that made it, or is dropped.
+     - The documents restate their figures from the .ci/run of a3a6ad4. Figures from runs outside CI (the offset shares, "Bench checks", the noise bench and the crossing scores) name their own runs.
+   * - G7
+     - In the plan's review, a floating gate that settles within n·UT·ln 2.8 of its bias (27 mV at −40 °C to 46 mV at 125 °C) leaves the tail near its current, and opening one tap of an m5 split around mb put iq on the floor itself (0.70596 against 0.706 µA). No current row can catch such a fault.
+     - high
+     - The reference gain, which loses the tail's ratio wherever its gate settles, as in G5.
+     - reference_gain and open_tail_mirror_gain, as in G5. A gate that settles near its bias leaves iq inside the window and the gain at 13.07, which tests/test_bench_checks.py holds outside the bounds.
+   * - G8
+     - The iq bound's weak-inversion slope was read from the least ID/gm of the pair's table, and at the cold corners gm changes sign in the leakage below a few fA, so the bound there was negative (−8.39 µA at ss_cold). The design point's bound, the greatest over the corners, was set at a hot corner and did not change.
+     - low
+     - The slope is read only where gm is positive, and the folded sizer shares the same function.
+     - tests/test_iq_bound.py holds n between 1 and 1.5 at every corner (1.17 to 1.21).
