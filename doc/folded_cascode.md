@@ -72,21 +72,21 @@ The reference is 50 nA, the tail 75 nA, each sink 100 nA, the output 100 nA, and
 
 ## Comparison at trim_2p
 
-Each margin is the worst figure's distance from its limit, as a share of the limit. The folded cascode's figures come from the .ci/run of commit f664dda, on its schematic at the 81 corners and in the sampled rows of its configuration. The Miller buffer's come from the same run, on its extracted netlist. The bare stage's come from `python3 -m bowbuffer_sizer bench designs/trim_2p_bare_folded.json BENCH` at the same commit, at the nine corners of the specification with the passives typical and the input at vcm, and its offset from the 40 samples at tt of `python3 -m bowbuffer_sizer predictions designs/trim_2p_bare_folded.json`. It was not run at the crossings or in the sampled rows, so its margins are wider than a sign-off run would find.
+Each margin is the worst figure's distance from its limit, as a share of the limit. Each figure is the worst over the rows of the configuration that read it, at the 81 corners, at the input ends and in the sampled rows. The folded cascode's figures come from the .ci/run of a3a6ad4, on its schematic. The Miller buffer's come from the same run, on its extracted netlist. The bare stage's come from `python3 -m bowbuffer_sizer bench designs/trim_2p_bare_folded.json BENCH` at commit f664dda, whose bare design point has the same devices as now, at the nine corners of the specification with the passives typical and the input at vcm, and its offset from the 40 samples at tt of `python3 -m bowbuffer_sizer predictions designs/trim_2p_bare_folded.json`. It was not run at the crossings or in the sampled rows, so its margins are wider than a sign-off run would find.
 
 | Figure | Bare folded cascode | Folded cascode, class-A output | Miller buffer |
 |---|---|---|---|
-| iq | 0.762 µA at ff_hot, 4.8 % | 0.563 µA at ff_hot, 29.6 % | 0.772 µA at ff_cold, 3.5 % |
-| dc_gain | 56.3 dB at ss_hot, missed by 6.2 % | 84.8 dB at ss_hot, 41 % | 61.4 dB at ff_hot, 2.3 % |
-| ugb | 229.8 kHz at ss_hot, 15 % | 211.3 kHz at ss_hot, 5.7 % | 205.2 kHz at ff_hot, 2.6 % |
-| phase_margin | 83.8° at sf_cold, 52 % | 79.4° at ss_cold, 44 % | 55.6° at ss_hot, 1.1 % |
-| offset_sigma | 2.56 mV at tt, 36 % | 3.18 mV at ff_hot, 21 % | 2.31 mV at ss_hot, 42 % |
+| iq | 0.762 µA at ff_hot, 4.8 % | 0.563 µA at ff_hot, 29.6 % | 0.775 µA at ff_cold, 3.2 % |
+| dc_gain | 56.3 dB at ss_hot, missed by 6.2 % | 84.8 dB at ss_hot, 41 % | 61.8 dB at ff_hot, 3.1 % |
+| ugb | 229.8 kHz at ss_hot, 15 % | 211.3 kHz at ss_hot, 5.7 % | 203.0 kHz at ff_hot, 1.5 % |
+| phase_margin | 83.8° at sf_cold, 52 % | 79.4° at ss_cold, 44 % | 55.4° at ss_hot, 0.8 % |
+| offset_sigma | 2.56 mV at tt, 36 % | 3.18 mV at ff_hot, 21 % | 3.05 mV at ss_hot, 24 % |
 | tracking | 0.452 mV at ff_hot, 55 % | 0.264 mV at ss_cold, 74 % | 0.410 mV at ff_hot, 59 % |
-| fine_load error | 2.96 mV at ff_hot, missed by 196 % | 0.270 mV at ss_cold, 73 % | 0.456 mV at ff_hot, 54 % |
-| area | 3462 µm², estimated | 3627 µm², estimated | 3675 µm², drawn |
-| noise (stretch) | not run | 682 µV, missed | 231 µV, missed |
+| fine_load error | 2.96 mV at ff_hot, missed by 196 % | 0.270 mV at ss_cold, 73 % | 0.457 mV at ff_hot, 54 % |
+| area | 3462 µm², estimated | 3627 µm², estimated | 4953 µm², drawn |
+| noise (stretch) | not run | 682 µV at ff_hot, missed | 231 µV at ss_hot, missed |
 
-The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row with more margin, but it has no layout yet, and its area is the sizer's estimate from the Miller layout's density. The Miller buffer is the one signed off on its extracted netlist.
+The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row with more margin, but it has no layout yet, and its area is the sizer's estimate, scaled from the first Miller layout. The Miller buffer is the one signed off on its extracted netlist.
 
 ## The bare stage
 
@@ -94,22 +94,22 @@ The bare folded cascode is sized by the same sizer with `--topology folded_bare`
 
 ## Prediction test
 
-`python3 -m bowbuffer_sizer prediction-test specs/trim_2p.toml --topology folded` sizes afresh and compares with ngspice at the nine corners, with the tolerances of the Miller buffer. In the .ci/run of commit f664dda all 775 comparisons held. The worst share of each tolerance is below.
+`python3 -m bowbuffer_sizer prediction-test specs/trim_2p.toml --topology folded` sizes afresh and compares with ngspice at the nine corners, with the tolerances of the Miller buffer. In the .ci/run of a3a6ad4 all 775 comparisons held. The worst share of each tolerance is below.
 
 | Quantity | Worst error | Tolerance | Where |
 |---|---|---|---|
 | iq | +0.38 % | ±15 % | sf_hot |
 | dc_gain | +1.1 dB | ±3 dB | ff_cold |
 | ugb | +1.81 % | ±25 % | ff_cold |
-| phase_margin | +19.8 % | ±30 % | sf_cold |
+| phase_margin | +19.76 % | ±30 % | sf_cold |
 | offset_sigma | +5.46 % | ±35 % | tt |
 | tracking | +0.0203 mV | ±0.0205 mV | fs_hot |
 | VGS | −1.18 mV | ±8 mV | fs_hot, m13 |
 | Cgg | −1.76 % | ±20 % | ff_hot, m23 |
 | gm | +2.23 % | ±20 % | ff_hot, m23 |
-| gds | −17.8 % | ±20 % | sf_hot, mb |
+| gds | −17.84 % | ±20 % | sf_hot, mb |
 
-Note that the tracking error at fs_hot uses 99 % of its tolerance. The hot corners are where the junctions leak, and the residual there is the part of the leakage that differs between the two sides of the top mirror, which the sizer does not model. The phase margin reads about 2.5° high at every corner, because the tables hold no junction capacitance. The bare stage's design point held all 703 of its comparisons in the run named above.
+Note that the tracking error at fs_hot uses 99 % of its tolerance. The hot corners are where the junctions leak, and the residual there is the part of the leakage that differs between the two sides of the top mirror, which the sizer does not model. The phase margin reads about 2.5° high at every corner, because the tables hold no junction capacitance. The bare stage's design point held all 703 of its comparisons in the .ci/run of f664dda.
 
 ## Planted faults
 
@@ -124,6 +124,6 @@ Faults in the layout, such as the Miller buffer's opened tail mirror, wait for t
 
 ## Open points
 
-- The noise stretch row is missed by far (562 to 682 µV on the schematic against 150 µV), and the sizer's estimate (362 µV) leaves out the cascodes, the output stage and the bias legs. On the schematic of cab6582 with the corners' own passives the estimate reads 46 to 51 % below the noise bench, most at sf_cold (283.41 against 580.86 µV). tests/test_noise_bench.py holds it to the Miller buffer's tolerance of ±18 % at sf_cold and fails, so that case is kept as an expected failure with this reason.
+- The noise stretch row is missed by far (562 to 682 µV on the schematic in the .ci/run of a3a6ad4, against 150 µV), and the sizer's estimate (362 µV in the same run's design point) leaves out the cascodes, the output stage and the bias legs. On the schematic of cab6582 with the corners' own passives the estimate reads 46 to 51 % below the noise bench, most at sf_cold (283.41 against 580.86 µV, the same in a run of that test on a3a6ad4). tests/test_noise_bench.py holds it to the Miller buffer's tolerance of ±18 % at sf_cold and fails, so that case is kept as an expected failure with this reason.
 - The DC sweeps of the track and fine_load benches run at abstol 1e-14. At 1e-15 the two-buffer sweep of this design failed to converge at single points, and ngspice's transient fallback returned first at vdd and an error of 315 mV.
 - The folded sizer still reads its mismatch cases at vcm alone and judges headroom by the table's VDSsat alone. The Miller sizer now reads 4σ of the predicted spread at every input and judges a device below threshold by its gds, and the folded sizer has not been moved to those rules.

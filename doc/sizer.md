@@ -51,11 +51,11 @@ The operating point is found from the tables by fixed-point iteration on the bia
 
 The design point also carries, at every corner, the worst of each loop row over the crossing and mismatch cases with the case that set it, the σ of each loop figure at vcm with the corner's own passives, the iq σ, Rz·gm6 at each res corner and the iq without the tail. It also carries the reference gain with the tail and without it at every corner. Over all corners it carries σ with a quarter-width pair, the phase margin with Cc halved, the iq floor, the bounds of the reference gain and the physical bound on iq. The bound is the reference plus the least tail and second-stage current that any Cc allows for the ugb row in weak inversion, with the second pole 1.7 times above the crossing and the first-stage node loaded by C1(1 + CL/Cc).
 
-With a tail of a·Cc and a second stage of b + c/Cc, the sizer takes the least over 400 values of Cc from 0.05 to 5 pF, and the closed form is ibias + b + 2√(ac) at Cc = √(c/a). tests/test_iq_bound.py works out the closed form at ff_hot, the corner that sets the design point's bound, from the design's own devices, and holds both the sizer's bound and the design point's figure to it within 1 %. The grid itself misses the minimum by about 4·10⁻⁵. At ff_hot both give 0.28621 µA, at Cc = 0.166 pF. The slope n·UT is the least ID/gm of the pair's table at gm above zero. At the cold corners the table's gm changes sign in the leakage below a few fA, where the unfiltered least was negative, and so was the bound at those corners. The design point was not affected, because it takes the greatest bound over the corners, which is at a hot corner. The test also holds n between 1 and 1.5 at every corner (1.17 to 1.21).
+With a tail of a·Cc and a second stage of b + c/Cc, the sizer takes the least over 400 values of Cc from 0.05 to 5 pF, and the closed form is ibias + b + 2√(ac) at Cc = √(c/a). tests/test_iq_bound.py works out the closed form at ff_hot, the corner that sets the design point's bound, from the design's own devices, and holds both the sizer's bound and the design point's figure to it within 1 %. The grid itself misses the minimum by about 4·10⁻⁵. In a run of the file on commit a3a6ad4, both gave 0.28621 µA at ff_hot, at Cc = 0.166 pF. The slope n·UT is the least ID/gm of the pair's table at gm above zero. At the cold corners the table's gm changes sign in the leakage below a few fA, where the unfiltered least was negative, and so was the bound at those corners. The design point was not affected, because it takes the greatest bound over the corners, which is at a hot corner. The test also holds n between 1 and 1.5 at every corner, and the same run read 1.17 to 1.21.
 
 ### Noise against the bench
 
-tests/test_noise_bench.py runs the noise bench of the committed design point once, at the corner where the prediction stands furthest from the bench, and compares the sizer's prediction, worked out afresh from the tables, with it. The tolerance is ±18 % of the bench's figure. At ff_hot the prediction reads 12.9 % below the bench, and with the referred density doubled it would read 23.2 % above, so 18 % lies between the two and refuses either change. The table gives the noise bench on the schematic of cab6582 at every corner of specs/trim_2p.toml against the design point's prediction.
+tests/test_noise_bench.py runs the noise bench of the committed design point once, at the corner where the prediction stands furthest from the bench, and compares the sizer's prediction, worked out afresh from the tables, with it. The tolerance is ±18 % of the bench's figure. In a run of the test on commit a3a6ad4 the prediction read 12.9 % below the bench at ff_hot, and with the referred density doubled it would read 23.2 % above, so 18 % lies between the two and refuses either change. The table gives `python3 -m bowbuffer_sizer bench designs/trim_2p_miller.json noise` on the schematic of a3a6ad4 at every corner of specs/trim_2p.toml against the design point's prediction.
 
 | Corner | Predicted (µV) | Bench (µV) | Error |
 |---|---|---|---|
@@ -85,7 +85,7 @@ tests/test_layout_area.py holds both sides to each other. It compares the closed
 | tail_3_second_7_m6_9 | 4047.7 | 4047.7 |
 | tail_3_second_16_m6_12 | 6104.8 | 6104.8 |
 
-The earlier estimate scaled gate area, device count and the capacitor from the first layout, and gave 2544 µm² for the design point. The folded sizer keeps that scaling, because the folded cascode has no layout.
+The earlier estimate scaled gate area, device count and the capacitor from the first layout, and gave 2544 µm² for the design point of cab6582. The folded sizer keeps that scaling, because the folded cascode has no layout.
 
 ## Prediction test
 
@@ -104,13 +104,13 @@ The earlier estimate scaled gate area, device count and the capacitor from the f
 
 The test exits 0 when every comparison holds. When any misses, it prints "prediction test failed: N of M comparisons outside their tolerance" and exits 1. A test that cannot size or run, for want of tables, of ngspice, of a readable specification or design point or of a printed figure, exits 2 with a line of its own, "prediction test could not run", and `predictions` does the same for a given design point. A refusal is therefore never counted as a missed prediction.
 
-The swapped_tables fault of signoff/trim_2p_miller.toml finds each device's bias in its own table and reads its gm, gds, gmb, cgg and cgd from the other polarity's table at the same current density, VDS and VSB. Sizing completes, and the fault expects the failure line. The fault's command was run with two workers on a patched and on a clean copy of the tree of commit 7b3ce48. With the patch, 239 of 415 comparisons missed. They were every gds, 64 of 90 cgg, 58 of 90 gm, the gain and the phase margin at all nine corners, 8 of 18 tracking errors and the offset. iq, ugb and VGS held, because the operating point is still found in the right tables. The clean copy held all 415. An exchange of the whole tables is not planted, because the sizer then stops at the first operating point, where the input pair's VSB at the four hot corners lies above the tables' 0.6 V.
+The swapped_tables fault of signoff/trim_2p_miller.toml finds each device's bias in its own table and reads its gm, gds, gmb, cgg and cgd from the other polarity's table at the same current density, VDS and VSB. Sizing completes, and the fault expects the failure line. The fault's command was run with two workers on a patched and on a clean copy of the tree of commit 7b3ce48. With the patch, 239 of 415 comparisons missed. They were every gds, 64 of 90 cgg, 58 of 90 gm, the gain and the phase margin at all nine corners, 8 of 18 tracking errors and the offset. iq, ugb and VGS held, because the operating point is still found in the right tables. The clean copy held all 415. In the .ci/run of a3a6ad4 the fault entry read 239 of 415 outside as well, and the prediction test of the clean tree held all 415. An exchange of the whole tables is not planted, because the sizer then stops at the first operating point, where the input pair's VSB at the four hot corners lies above the tables' 0.6 V.
 
 ## What the topology cannot reach
 
 For specs/trim_2p.toml the sizer finds no Miller design that holds every row at 4σ of its spread with the loss to extraction, and none that keeps m4 25 mV past its VDSsat at ff_hot. The design point carries "headroom" among its misses, and sizer:miller in signoff/pending says so. Both limits come from the load mirror.
 
-At ff_hot the kit's NMOS threshold is so low that the mirror diode m3 sits below its own knee at 50 nA, whatever its size. m4 has the diode's VDS when the first stage is balanced, so it sits there too. A single-device op deck of sg13_lv_nmos at mos_ff and 125 °C, a diode carrying 50 nA, gave VGS − vdss of −17, −5, +8 and +22 mV at 0.3 µm width and lengths of 10, 14, 20 and 28 µm, and −26 mV at 0.15 µm by 10 µm. A wider mirror sits lower still. The load mirror's mismatch also carries most of the spread of the crossing and the phase margin, because it sets the share of the tail that m2 carries (0.60° of 0.63° of phase-margin σ at ss_cold with res and cap bcs, in the design point of commit 9b4b95d).
+At ff_hot the kit's NMOS threshold is so low that the mirror diode m3 sits below its own knee at 50 nA, whatever its size. m4 has the diode's VDS when the first stage is balanced, so it sits there too. A single-device op deck of sg13_lv_nmos at mos_ff and 125 °C, a diode carrying 50 nA, run through the project's simulation header on commit a3a6ad4, gave VGS − vdss of −17, −5, +8 and +22 mV at 0.3 µm width and lengths of 10, 14, 20 and 28 µm, and −27 mV at 0.15 µm by 10 µm. A wider mirror sits lower still. The load mirror's mismatch also carries most of the spread of the crossing and the phase margin, because it sets the share of the tail that m2 carries (0.60° of 0.63° of phase-margin σ at ss_cold with res and cap bcs, in the design point of commit 9b4b95d).
 
 Three attempts were made with sizer runs on the working tree of this change, before the capacitor balance was added, each with one rule or range changed.
 
