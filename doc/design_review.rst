@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, with the reference-gain case of the plan's review as G7 and a case found while G2 was fixed as G8. Their figures come from the .ci/run of a3a6ad4 unless a row names another run.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, and a case found while G2 was fixed as G7. The findings of the section "Review of the plan for any specification and refinement" follow as P1 to P5. Their figures come from the .ci/run of a3a6ad4 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
      - high
      - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
-     - The iq_window row holds iq between the sizer's floor, halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and the specification's 0.8 µA, and tests/test_design.py checks that the configuration carries the floor. A current row catches the opened tail only where its gate starves or opens it, so the catch is the reference gain of G5 and G7. open_tail_mirror_lvs is caught by lvs.
+     - The iq_window row holds iq between the sizer's floor, halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and the specification's 0.8 µA, and tests/test_design.py checks that the configuration carries the floor. A current row catches the opened tail only where its gate starves or opens it, so the catch is the reference gain of G5 and P5. open_tail_mirror_lvs is caught by lvs.
    * - R9
      - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
      - medium
@@ -81,12 +81,12 @@ This table carries each finding of "Design review of the first plan" with the te
      - The residual bound grows with the codes that step I settled on, so a step I that cannot reduce the fine span (18.25 mV at Δ = +12 mV) still prints a passing residual ratio.
      - high
      - The ladder bench measures the fine-ladder span after step I and prints a failing residual_ratio whenever the span lies outside one to two coarse LSBs.
-     - Not built yet. The rule is part of the ladder bench's description in signoff/pending (trim_ladder:*).
+     - Not built yet. The rule is part of the ladder bench's description in signoff/pending (``trim_ladder:*``).
    * - C2
      - The fine ladder, a resistor between two buffer outputs, is not stated, and the benches load out only with cload, so a buffer with a high closed-loop output resistance passes every row and still misses tracking in the ladder.
      - high
      - The fine ladder's total resistance is stated as 1 MΩ, and every topology is held to the tracking limit with that load between two buffers two coarse steps apart.
-     - The fine_load bench and the fine_load_tracking row of signoff/trim_2p_miller.toml. The folded buffer is not built yet, and its configuration must carry the same row (trim_2p_folded:*).
+     - The fine_load bench and the fine_load_tracking row of signoff/trim_2p_miller.toml. The folded buffer is not built yet, and its configuration must carry the same row (``trim_2p_folded:*``).
    * - D1
      - At ff_hot with res and cap wcs the crossing was 199.75 kHz, and 22 of 40 mismatch samples fell below 200 kHz (least 190.8 kHz). The crossing had been set just above 200 kHz at typical Cc.
      - high
@@ -198,12 +198,32 @@ This table carries each finding of "Design review of the first plan" with the te
      - Every figure in the documents is restated from the newest CI run or names the run that made it, or is dropped.
      - The documents restate their figures from the .ci/run of a3a6ad4. Figures from runs outside CI (the offset shares, "Bench checks", the noise bench and the crossing scores) name their own runs.
    * - G7
-     - In the plan's review, a floating gate that settles within n·UT·ln 2.8 of its bias (27 mV at −40 °C to 46 mV at 125 °C) leaves the tail near its current, and opening one tap of an m5 split around mb put iq on the floor itself (0.70596 against 0.706 µA). No current row can catch such a fault.
-     - high
-     - The reference gain, which loses the tail's ratio wherever its gate settles, as in G5.
-     - reference_gain and open_tail_mirror_gain, as in G5. A gate that settles near its bias leaves iq inside the window and the gain at 13.07, which tests/test_bench_checks.py holds outside the bounds.
-   * - G8
      - The iq bound's weak-inversion slope was read from the least ID/gm of the pair's table, and at the cold corners gm changes sign in the leakage below a few fA, so the bound there was negative (−8.39 µA at ss_cold). The design point's bound, the greatest over the corners, was set at a hot corner and did not change.
      - low
      - The slope is read only where gm is positive, and the folded sizer shares the same function.
      - tests/test_iq_bound.py holds n between 1 and 1.5 at every corner (1.17 to 1.21).
+   * - P1
+     - Refinement that minimises iq alone, with Rz free, runs to Rz·gm6 = 2 (I6 from 600 to 400 nA at 59.6°), past the nulling rule, and a pair grown to twice its area lets a quarter-width pair pass (4.8 → 3.6 mV predicted).
+     - high
+     - Every trial is held to the sizer's rules (Rz·gm6, headroom, mirror share, least-area pair), with area the second objective and the full case list run before a trial is committed.
+     - Not built yet (sizer:refine).
+   * - P2
+     - Four designs with sampled loop and iq rows at three inputs need 3127 decks a Miller design, 12,508 in all, 46 minutes on two cores at today's deck times before tables and faults.
+     - high
+     - Passive crossings only where the cell holds the passive, the loop sampled at three inputs at the hot corners only, iq at vin_lo only, no search in CI, and deck counts with the mean deck time printed.
+     - .ci/run prints each configuration's deck count with its mean ngspice run time (tools/deck_times.py, tests/test_deck_times.py). The rest waits for the trim_5p designs (``trim_5p_miller:*``, ``trim_5p_folded:*``).
+   * - P3
+     - On trim_5p the gain and the phase margin trade, and each attempt's tie rule picks a different end, so a row met by one attempt fails CI in the next and neither row can be shown out of reach.
+     - high
+     - The row given up is named in advance (iq for the Miller buffer), and every attempt holds every other row and minimises iq.
+     - Not built yet (``trim_5p_miller:*``).
+   * - P4
+     - A refined design point written by the replay fails [[rebuilt]] on the first landing, or by a last-digit difference later.
+     - medium
+     - The hand design point stays what ``size`` writes, refined sizes come from a committed trial log and are rebuilt exactly from it, and the replay's figures are compared with the log within 0.1 %.
+     - Not built yet (sizer:refine).
+   * - P5
+     - A floating tail gate that settles within n·UT·ln 2.8 of its bias (27 mV at −40 °C to 46 mV at 125 °C) leaves iq inside a two-sided current row, and opening one tap of an m5 split around mb puts iq on the floor itself (0.70596 against 0.706 µA). No current row can catch such a fault.
+     - medium
+     - The reference gain, which loses the tail's ratio wherever its gate settles, as in G5.
+     - reference_gain and open_tail_mirror_gain, as in G5. A gate that settles near its bias leaves iq inside the window and the gain at 13.07, which tests/test_bench_checks.py holds outside the bounds.
