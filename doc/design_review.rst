@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, and a case found while G2 was fixed as G7. The findings of the section "Review of the plan for any specification and refinement" follow as P1 to P5. Their figures come from the .ci/run of a3a6ad4 unless a row names another run.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65, and the .ci/run of a3a6ad4 read the same sampled figures. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, and a case found while G2 was fixed as G7. The findings of the section "Review of the plan for any specification and refinement" follow as P1 to P5. Their figures come from the .ci/run of a3a6ad4 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - With Rz above 1/gm6 a left-half-plane zero can sit near p2, and a halved Cc still passes.
      - high
      - Rz·gm6 stays at or below 1 at every corner, and the margin with Cc halved is predicted.
-     - The sizer sets Rz·gm6 to 0.95 at the largest gm6 and the largest resistance over every corner, input and res corner. miller.nulling_product holds the product and its bound of 1, and tests/test_nulling_resistor.py tests it at 0.99 and 1.01 and measures gm6 and the resistance at all nine corners and res bcs, typ and wcs, through the same function (0.947 at most, at ff_cold with res wcs). The sizer predicts the margin with Cc halved, 45.5° at ss_hot, and the halved_miller_cap fault is caught by phase_margin at all 81 corners of the configuration.
+     - The sizer sets Rz·gm6 to 0.95 at the largest gm6 and the largest resistance over every corner, input and res corner. miller.nulling_product holds the product and its bound of 1, and tests/test_nulling_resistor.py tests it at 0.99 and 1.01 and measures gm6 and the resistance at all nine corners and res bcs, typ and wcs, through the same function (0.947 at most, at ff_cold with res wcs, in a pytest run on a91f658). The sizer predicts the margin with Cc halved, 45.4° at ss_hot, and the halved_miller_cap fault is caught by phase_margin at all 81 corners of the configuration.
    * - R7
      - Voltage injection alone reads T(1 + Zs/Zl) + Zs/Zl, which is about 2° off at the crossing with a wide pair.
      - medium
@@ -96,7 +96,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - At sf_hot with res and cap bcs the phase margin was 56.4°, and 55.6° in the least of 40 samples.
      - high
      - The sizer reads the phase margin at the smallest Cc and Rz with the tail current high against the second stage's by 3σ, the nulling resistor is rppd, whose resistance moves little with temperature, and the second stage has twelve units.
-     - The rows phase_margin, phase_margin_input_ends and phase_margin_sampled at the hot corners with both passives at bcs. This is the row with the least room in the design point, 0.6°.
+     - The rows phase_margin, phase_margin_input_ends and phase_margin_sampled at the hot corners with both passives at bcs. In the .ci/run of a3a6ad4 phase_margin_sampled has the least room of every row, 0.44° above 55° at ss_hot with both passives at bcs and the input at vin_lo.
    * - D3
      - At ff_cold with res wcs Rz·gm6 was 1.14, above the design's own bound of 1.
      - high
