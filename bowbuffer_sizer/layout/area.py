@@ -1,8 +1,7 @@
 import math
 import re
 
-from ..design import Device
-from ..topology import MILLER
+from ..design import parse
 from . import footprints, placement, runner
 
 # The estimate and the drawn bounding box agree to the nm on the design point and on the four layout
@@ -15,10 +14,9 @@ class AreaError(Exception):
 
 
 def miller_devices(entries):
-    """The Miller buffer's devices from a design point's "devices" entries, with their nets."""
-    return {role.name: Device(role.name, entries[role.name]["model"], role.nets, entries[role.name]["w"], entries[role.name]["l"],
-                              entries[role.name].get("fingers", 1), entries[role.name].get("units", 1))
-            for role in MILLER}
+    """The Miller buffer's devices from a design point's "devices" entries, read as design.load reads them."""
+    data = {"cell": "estimate", "topology": "miller", "specification": "", "origin": "", "devices": entries}
+    return {device.name: device for device in parse(data, "area estimate").devices}
 
 
 def estimate_um2(entries):
