@@ -51,14 +51,19 @@ IQ_MARGIN = 0.01
 OFFSET_MARGIN = 1.30
 MIRROR_VARIANCE_SHARE = 0.5
 TRACKING_MARGIN = 0.3
-RZ_GM6 = 0.95
 
 # The reference-gain row's bounds are written in hundredths.
 GAIN_STEPS = 100
 
-# Above Rz gm6 = 1 the nulling zero moves into the left half-plane and can sit on p2, where a halved Cc
-# would still pass.
-NULLING_BOUND = 1.0
+# Above Rz gm6 = 1 the nulling zero lies in the left half-plane. It must stay ZERO_RATIO times above the
+# crossing, and the pole of Rz with the first stage's node POLE_RATIO times above it, at every corner,
+# input, passive crossing and mismatch case. A zero nearer the crossing leaves a pole-zero doublet there,
+# and with it a slow tail on the trim reference after each code change (see "The Miller sizer").
+ZERO_RATIO = 3.0
+POLE_RATIO = 5.0
+
+# Bisection steps of Rz's length between Rz gm6 = 1 and the rule's bound
+RESISTOR_STEPS = 8
 
 # The loop crosses a little below gm1/Cc, and the second pole must sit near 1.7 times the crossing.
 CROSSING_SHARE = 0.9
@@ -243,19 +248,26 @@ def _first_stage(sizes, corner, vin, iref, tail_shift):
     raise SizingError(f"the tail voltage at {corner.name} does not settle")
 
 
-def operating_point(sizes, corner, vin, iref, shifts=(0.0, 0.0, 0.0)):
-    """Every device's bias in the buffer connection at input vin, and the signed error vout - vin.
-    shifts move the gate voltages of m5 and m7 against mb's, and of m4 against m3's."""
+# Mismatch moves of the operating point: the gate voltages of m5 and m7 against mb's, of m4 against
+# m3's and of m6 against the gate voltage that its current needs, and the output against the input.
+NO_SHIFT = (0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+def operating_point(sizes, corner, vin, iref, shifts=NO_SHIFT):
+    """Every device's bias in the buffer connection at input vin, and the signed error vout - vin that the
+    first stage's imbalance leaves, with the mismatch moves of NO_SHIFT's order. An output move stands for
+    the input offset of the pair or the load mirror, which the loop carries to out."""
+    tail_shift, second_shift, mirror_shift, m6_shift, output_shift = shifts
     vdd = corner.vdd
-    vout = vin
-    devices, vtail = first_stage(sizes, corner, vin, iref, shifts[0])
-    if shifts[2]:
-        devices, vtail = _split(sizes, corner, devices, vin, shifts[2])
+    vout = vin + output_shift
+    devices, vtail = first_stage(sizes, corner, vin, iref, tail_shift)
+    if mirror_shift:
+        devices, vtail = _split(sizes, corner, devices, vin, mirror_shift)
     m3 = devices["m3"]
-    m7 = corner.at_gate(sizes.m7, devices["mb"].vgs + shifts[1], vdd - vout)
+    m7 = corner.at_gate(sizes.m7, devices["mb"].vgs + second_shift, vdd - vout)
     m6 = corner.at_current(sizes.m6, m7.id, vout)
-    first = m6.vgs
-    m4 = corner.at_gate(sizes.m4, m3.vgs + shifts[2], first)
+    first = m6.vgs + m6_shift
+    m4 = corner.at_gate(sizes.m4, m3.vgs + mirror_shift, first)
     m2 = corner.at_current(sizes.m2, (devices["m5"].id - devices["m1"].id * sizes.m1.units) / sizes.m2.units,
                            vtail - first, vdd - vtail)
 
@@ -466,10 +478,10 @@ def offset_shares(sizes, devices):
     return pair_variance, load_variance
 
 
-def bias_spread(sizes, devices):
-    """Variance of ln I of mb, m5 and m7, each from its own threshold and current-factor mismatch."""
+def bias_spread(sizes, devices, names=("mb", "m5", "m7")):
+    """Variance of ln I of each device named, from its own threshold and current-factor mismatch."""
     spread = {}
-    for name in ("mb", "m5", "m7"):
+    for name in names:
         threshold, current = _side_variances(getattr(sizes, name), 1)
         bias = devices[name]
         spread[name] = (bias.gm / bias.id) ** 2 * threshold + current
@@ -487,18 +499,23 @@ def mirror_spread(sizes, devices):
 
 
 def mismatch_moves(sizes, devices):
-    """Gate-voltage moves (m5, m7, m4) of one sigma of each independent mismatch that moves the loop. mb's
-    error reaches m5 and m7 together through its gate, m5 and m7 carry their own, and the load mirror's
-    sets the share of the tail that m2 carries. The pair's mismatch moves the input and not the currents,
-    so it leaves the loop as it is."""
-    spread = bias_spread(sizes, devices)
-    slope = {name: devices[name].gm / devices[name].id for name in ("m5", "m7", "m4")}
+    """Moves of the operating point, in NO_SHIFT's order, of one sigma of each independent mismatch that
+    moves the loop. mb's error reaches m5 and m7 together through its gate, and m5 and m7 carry their own.
+    The load mirror's sets the share of the tail that m2 carries, and its input offset moves out the other
+    way. m6's sets its gate voltage, which is m4's drain voltage. The pair's mismatch leaves the currents as
+    they are, but its offset moves out, and with it the drain voltages of m6 and m7."""
+    spread = bias_spread(sizes, devices, ("mb", "m5", "m7", "m6"))
+    slope = {name: devices[name].gm / devices[name].id for name in ("m1", "m5", "m7", "m4", "m6")}
     reference = math.sqrt(spread["mb"])
+    mirror = math.sqrt(mirror_spread(sizes, devices))
+    pair_variance, _ = offset_shares(sizes, devices)
     return {
-        "mb": (-reference / slope["m5"], -reference / slope["m7"], 0.0),
-        "m5": (math.sqrt(spread["m5"]) / slope["m5"], 0.0, 0.0),
-        "m7": (0.0, math.sqrt(spread["m7"]) / slope["m7"], 0.0),
-        "mirror": (0.0, 0.0, math.sqrt(mirror_spread(sizes, devices)) / slope["m4"]),
+        "mb": (-reference / slope["m5"], -reference / slope["m7"], 0.0, 0.0, 0.0),
+        "m5": (math.sqrt(spread["m5"]) / slope["m5"], 0.0, 0.0, 0.0, 0.0),
+        "m7": (0.0, math.sqrt(spread["m7"]) / slope["m7"], 0.0, 0.0, 0.0),
+        "mirror": (0.0, 0.0, mirror / slope["m4"], 0.0, -mirror / slope["m1"]),
+        "m6": (0.0, 0.0, 0.0, math.sqrt(spread["m6"]) / slope["m6"], 0.0),
+        "pair": (0.0, 0.0, 0.0, 0.0, math.sqrt(pair_variance)),
     }
 
 
@@ -600,13 +617,137 @@ def refusal(found):
 # Nulling resistor
 
 def nulling_product(rz_ohms, gm6):
-    """Rz gm6, refused when it is not a positive number or lies above NULLING_BOUND."""
+    """Rz gm6, refused when it is not a positive number."""
     product = rz_ohms * gm6
     if not math.isfinite(product) or product <= 0:
         raise SizingError(f"Rz gm6 = {rz_ohms!r} ohm x {gm6!r} S is not a positive number")
-    if product > NULLING_BOUND:
-        raise SizingError(f"Rz gm6 = {rz_ohms:.4g} ohm x {gm6:.4g} S = {product:.3f} is above {NULLING_BOUND:g}")
     return product
+
+
+def first_node_capacitance(sizes, devices):
+    """C1 at first: m6's gate and the drains of m4 and m2."""
+    return devices["m6"].cgg + devices["m4"].cgd * sizes.m4.units + devices["m2"].cgd * sizes.m2.units
+
+
+def nulling_frequencies(rz_ohms, gm6, cc, first_node):
+    """The left-half-plane zero gm6 / (Cc (Rz gm6 - 1)) and the pole 1 / (Rz C1), in Hz. At or below Rz gm6
+    = 1 there is no left-half-plane zero, and the zero is given as inf, because the loop figures carry the
+    right-half-plane zero that is left."""
+    product = nulling_product(rz_ohms, gm6)
+    if not (math.isfinite(cc) and cc > 0 and math.isfinite(first_node) and first_node > 0):
+        raise SizingError(f"Cc {cc!r} F and C1 {first_node!r} F are not both positive")
+    zero = gm6 / (2 * math.pi * cc * (product - 1)) if product > 1 else math.inf
+    return zero, 1 / (2 * math.pi * rz_ohms * first_node)
+
+
+def nulling_margins(cases):
+    """The lowest zero and the lowest pole over [(case, zero_hz, pole_hz, crossing_hz)], each as a ratio to
+    the crossing of its own case, as {"zero": {"ratio", "case"}, "pole": {"ratio", "case"}}."""
+    if not cases:
+        raise SizingError("no case to judge the nulling rule")
+    found = {}
+    for key, index in (("zero", 1), ("pole", 2)):
+        ratios = []
+        for entry in cases:
+            crossing = entry[3]
+            if not (math.isfinite(crossing) and crossing > 0) or not entry[index] > 0:
+                raise SizingError(f"{entry[0]}: crossing {crossing!r} Hz and {key} {entry[index]!r} Hz are not both positive")
+            ratios.append((entry[index] / crossing, entry[0]))
+        ratio, case = min(ratios, key=lambda pair: pair[0])
+        found[key] = {"ratio": ratio, "case": case}
+    return found
+
+
+def nulling_refusal(found):
+    """The nulling rule's words on nulling_margins, or None where both ratios hold."""
+    words = []
+    for key, least in (("zero", ZERO_RATIO), ("pole", POLE_RATIO)):
+        if found[key]["ratio"] < least:
+            words.append(f"the {key} sits {found[key]['ratio']:.3g} times above the crossing at {found[key]['case']}, "
+                         f"where at least {least:g} is kept")
+    return "; ".join(words) or None
+
+
+def nulling_cases(sizes, condition, evaluation):
+    """[(case, zero_hz, pole_hz, crossing_hz)] of one corner at every input, passive crossing and mismatch
+    case of the loop rows."""
+    corner, params = condition.corner, condition.params
+    found = []
+    for (res, cap), part in corner.crossings.items():
+        cc, rz = part.capacitance(sizes.cc_side, sizes.cc_side), part.resistance(sizes.rz_length)
+        for side in INPUTS:
+            sets = {"nominal": evaluation.points[side][0]}
+            for name, pair in evaluation.moved[side].items():
+                sets.update({f"{name} {sign}{SPREAD_SIGMAS:g} sigma": devices for sign, devices in zip("+-", pair)})
+            for label, devices in sets.items():
+                crossing = crossing_figures(sizes, devices, corner, params["cload"], part)["ugb_khz"] * 1e3
+                zero, pole = nulling_frequencies(rz, devices["m6"].gm, cc, first_node_capacitance(sizes, devices))
+                found.append((f"{corner.name}, res {res}, cap {cap}, {side} {params[side]:g} V, {label}", zero, pole, crossing))
+    return found
+
+
+def nulling_everywhere(sizes, conditions, evaluations):
+    return nulling_margins([entry for condition in conditions
+                            for entry in nulling_cases(sizes, condition, evaluations[condition.corner.name])])
+
+
+def nulling_length(sizes, conditions, evaluations):
+    """The longest Rz on the layout grid that keeps the nulling rule, by bisection between Rz gm6 = 1 at the
+    largest gm6 and resistance, where no left-half-plane zero exists, and the rule's bound read at the
+    crossings of that length. A longer Rz raises the crossing a little, so each length is judged at its own
+    crossings."""
+    def holds(length):
+        return nulling_refusal(nulling_everywhere(replace(sizes, rz_length=length), conditions, evaluations)) is None
+
+    low = resistor_length(sizes, conditions, evaluations, 1.0)
+    if not holds(low):
+        return low
+    high = _on_grid(_rule_length(replace(sizes, rz_length=low), conditions, evaluations))
+    if high <= low or holds(high):
+        return max(low, high)
+    for _ in range(RESISTOR_STEPS):
+        middle = _on_grid((low + high) / 2)
+        if middle in (low, high):
+            break
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def _rule_length(sizes, conditions, evaluations):
+    """The least length over every case that the zero and the pole allow at the crossings of `sizes`."""
+    lengths = []
+    for condition in conditions:
+        corner, evaluation = condition.corner, evaluations[condition.corner.name]
+        for (res, cap), part in corner.crossings.items():
+            cc = part.capacitance(sizes.cc_side, sizes.cc_side)
+            for side in INPUTS:
+                sets = [evaluation.points[side][0]] + [devices for pair in evaluation.moved[side].values() for devices in pair]
+                for devices in sets:
+                    crossing = crossing_figures(sizes, devices, corner, condition.params["cload"], part)["ugb_khz"] * 1e3
+                    zero_bound = 1 / devices["m6"].gm + 1 / (2 * math.pi * cc * ZERO_RATIO * crossing)
+                    pole_bound = 1 / (2 * math.pi * first_node_capacitance(sizes, devices) * POLE_RATIO * crossing)
+                    lengths.append(part.length_for(min(zero_bound, pole_bound)))
+    return min(lengths)
+
+
+def resistor_length(sizes, conditions, evaluations, product):
+    """The longest Rz on the layout grid with Rz gm6 at or below product at the largest gm6 and the largest
+    resistance over every corner, input, res corner and mismatch case."""
+    lengths = []
+    for condition in conditions:
+        evaluation = evaluations[condition.corner.name]
+        for side in INPUTS:
+            sets = [evaluation.points[side][0]] + [devices for pair in evaluation.moved[side].values() for devices in pair]
+            lengths += [part.length_for(product / devices["m6"].gm)
+                        for part in condition.corner.passives.values() for devices in sets]
+    return _on_grid(min(lengths))
+
+
+def _on_grid(length):
+    return max(1.0, round(math.floor(length / GRID_UM + 1e-9) * GRID_UM, 2))
 
 
 # Predictions at one corner
@@ -679,6 +820,7 @@ def predict_corner(sizes, condition):
         "pm_halved_cc_deg": halved["pm_deg"],
         "rz_gm6": nulling_product(corner.parts.resistance(sizes.rz_length), devices["m6"].gm),
         "rz_gm6_res": nulling,
+        "nulling": nulling_margins(nulling_cases(sizes, condition, evaluation)),
         "loop_sigma": loop_spread(sizes, condition, evaluation, "vcm", corner.parts)[1],
         "headroom": drains,
         "tightest": evaluation.tightest,
@@ -948,9 +1090,9 @@ def loop_everywhere(sizes, conditions, evaluations, crossing_only=False):
 
 
 def assemble(conditions, goals, tail_units, second_units, pair, mirror, length):
-    """A whole design from its unit counts, pair, mirror and second-stage length: m6 by the
-    balance rule, Cc from the slowest crossing, balanced against the phase margin, and Rz from the largest
-    gm6 and the largest resistance."""
+    """A whole design from its unit counts, pair, mirror and second-stage length: m6 by the balance rule,
+    Cc from the slowest crossing, Rz as long as the nulling rule allows, and Cc balanced against the phase
+    margin."""
     typical = next(condition for condition in conditions if condition.corner.corner.process == "tt")
     sizes = Sizes(mb=_bias_device(1), m5=_bias_device(tail_units), m7=_bias_device(second_units),
                   m1=pair, m2=pair, m3=mirror, m4=mirror, m6=Mos(NMOS, mirror.finger, length, 1),
@@ -969,19 +1111,31 @@ def assemble(conditions, goals, tail_units, second_units, pair, mirror, length):
                                / (2 * math.pi * wanted))
                for condition in conditions for part in condition.corner.crossings.values())
 
-    # Rz from the largest gm6 and the largest resistance, so that Rz gm6 stays at or below RZ_GM6 everywhere.
-    length_rz = min(part.length_for(RZ_GM6 / evaluations[condition.corner.name].points[side_name][0]["m6"].gm)
-                    for condition in conditions for part in condition.corner.passives.values() for side_name in INPUTS)
-    sizes = replace(sizes, cc_side=snap(side), rz_length=max(1.0, math.floor(length_rz / GRID_UM) * GRID_UM))
+    # Rz starts at Rz gm6 = 1 at the largest gm6 and resistance, where the zero is at infinity.
+    sizes = replace(sizes, cc_side=snap(side))
+    sizes = replace(sizes, rz_length=resistor_length(sizes, conditions, evaluations, 1.0))
+    sizes = corrected_capacitor(sizes, conditions, evaluations, wanted)
 
-    # Cc corrected from the predicted slowest crossing, which the second pole pulls below gm1/Cc.
+    # Rz as long as the nulling rule allows, and Cc corrected again for the crossing that it raises
+    sizes = replace(sizes, rz_length=nulling_length(sizes, conditions, evaluations))
+    sizes = corrected_capacitor(sizes, conditions, evaluations, wanted)
+    sizes = balanced_capacitor(sizes, conditions, evaluations, goals)
+
+    # A larger Cc brings the crossing nearer gm1 / Cc, and the zero nearer the crossing.
+    if nulling_refusal(nulling_everywhere(sizes, conditions, evaluations)):
+        sizes = replace(sizes, rz_length=nulling_length(sizes, conditions, evaluations))
+    return sizes, evaluations, loop_everywhere(sizes, conditions, evaluations)
+
+
+def corrected_capacitor(sizes, conditions, evaluations, wanted):
+    """Cc corrected CAPACITOR_STEPS times from the predicted slowest crossing, which the second pole pulls
+    below gm1 / Cc."""
     for _ in range(CAPACITOR_STEPS):
         loops = loop_everywhere(sizes, conditions, evaluations, crossing_only=True)
         slowest = min(figures["ugb_khz"] for cases in loops.values() for _, figures, _ in cases) * 1e3
         side = sizes.cc_side * math.sqrt(slowest / wanted)
         sizes = replace(sizes, cc_side=round(math.floor(side / GRID_UM) * GRID_UM, 2))
-    sizes = balanced_capacitor(sizes, conditions, evaluations, goals)
-    return sizes, evaluations, loop_everywhere(sizes, conditions, evaluations)
+    return sizes
 
 
 def shortfalls(conditions, evaluations, loops, limits):
@@ -1285,6 +1439,12 @@ def design_point(specification, sizes, conditions, rows, tried):
     refused = {name: refusal(entry["tightest"]) for name, entry in predicted.items() if refusal(entry["tightest"])}
     if refused:
         misses.append("headroom")
+    nulling = {key: min(({**entry["nulling"][key], "corner": name} for name, entry in predicted.items()),
+                        key=lambda found: found["ratio"])
+               for key in ("zero", "pole")}
+    nulling_refused = nulling_refusal(nulling)
+    if nulling_refused:
+        misses.append("nulling")
     corners = {}
     for name, entry in predicted.items():
         corners[name] = {
@@ -1300,6 +1460,7 @@ def design_point(specification, sizes, conditions, rows, tried):
             "offset_load_mv": _significant(entry["offset_load_mv"], 4),
             "rz_gm6": _significant(entry["rz_gm6"], 4),
             "rz_gm6_res": {res: _significant(value, 4) for res, value in entry["rz_gm6_res"].items()},
+            "nulling": _nulling_entry(entry["nulling"]),
         }
 
     def worst_of(key, greatest):
@@ -1324,6 +1485,8 @@ def design_point(specification, sizes, conditions, rows, tried):
             "offset_sigma_quarter_pair_mv": worst_of("offset_quarter_pair_mv", True),
             "phase_margin_halved_cc_deg": worst_of("pm_halved_cc_deg", False),
             "rz_gm6": worst_of("rz_gm6", True),
+            "nulling": {**_nulling_entry(nulling), "zero_ratio": ZERO_RATIO, "pole_ratio": POLE_RATIO,
+                        "refused": nulling_refused},
             "headroom_margin_mv": HEADROOM_V * 1e3,
             "knee_gds_ratio": KNEE_GDS_RATIO,
             "tightest_headroom": {**_tightest_entry(least), "corner": least["corner"]},
@@ -1335,6 +1498,10 @@ def design_point(specification, sizes, conditions, rows, tried):
             "iq_to_bound": _significant(worst_iq / (bound * 1e6), 4),
         },
     }
+
+
+def _nulling_entry(found):
+    return {key: {**entry, "ratio": _significant(entry["ratio"], 4)} for key, entry in found.items()}
 
 
 def _tightest_entry(found):
