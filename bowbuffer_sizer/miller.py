@@ -353,9 +353,10 @@ class Network:
         return self.conductance, self.capacitance, self.index[out]
 
 
-def loop_matrices(sizes, devices, corner, cload, cc=None, rz=None):
-    """Conductance and capacitance matrices of the buffer loop broken at the inn gate, and the index of out."""
-    part = corner.parts
+def loop_matrices(sizes, devices, corner, cload, cc=None, rz=None, part=None):
+    """Conductance and capacitance matrices of the buffer loop broken at the inn gate, and the index of out,
+    with the passives of `part` or of the corner."""
+    part = corner.parts if part is None else part
     cc = part.capacitance(sizes.cc_side, sizes.cc_side) if cc is None else cc
     rz = part.resistance(sizes.rz_length) if rz is None else rz
     network = Network(NODES)
@@ -367,6 +368,9 @@ def loop_matrices(sizes, devices, corner, cload, cc=None, rz=None):
     network.mos(devices["m6"], "out", "first", None, None)
     network.mos(devices["m7"], "out", None, None, None)
     network.resistor("first", "zero", rz)
+    bulk = part.resistor_capacitance(sizes.rz_length)
+    network.capacitor("first", None, bulk / 2)
+    network.capacitor("zero", None, bulk / 2)
     network.capacitor("zero", "out", cc)
     network.capacitor("out", None, cload + devices["m1"].cgg * sizes.m1.units)
     return network.matrices()
@@ -411,8 +415,7 @@ def crossing_figures(sizes, devices, corner, cload, part=None):
     coarse sweep and refined by false position in log f. The search reads the loop this way because a full
     sweep at every crossing corner would take most of its time."""
     part = corner.parts if part is None else part
-    return crossing_of(loop_matrices(sizes, devices, corner, cload, part.capacitance(sizes.cc_side, sizes.cc_side),
-                                     part.resistance(sizes.rz_length)))
+    return crossing_of(loop_matrices(sizes, devices, corner, cload, part=part))
 
 
 def crossing_of(matrices):
@@ -624,9 +627,10 @@ def nulling_product(rz_ohms, gm6):
     return product
 
 
-def first_node_capacitance(sizes, devices):
-    """C1 at first: m6's gate and the drains of m4 and m2."""
-    return devices["m6"].cgg + devices["m4"].cgd * sizes.m4.units + devices["m2"].cgd * sizes.m2.units
+def first_node_capacitance(sizes, devices, part):
+    """C1 at first: m6's gate, the drains of m4 and m2 and Rz's end."""
+    return (devices["m6"].cgg + devices["m4"].cgd * sizes.m4.units + devices["m2"].cgd * sizes.m2.units
+            + part.resistor_capacitance(sizes.rz_length) / 2)
 
 
 def nulling_frequencies(rz_ohms, gm6, cc, first_node):
@@ -681,7 +685,7 @@ def nulling_cases(sizes, condition, evaluation):
                 sets.update({f"{name} {sign}{SPREAD_SIGMAS:g} sigma": devices for sign, devices in zip("+-", pair)})
             for label, devices in sets.items():
                 crossing = crossing_figures(sizes, devices, corner, params["cload"], part)["ugb_khz"] * 1e3
-                zero, pole = nulling_frequencies(rz, devices["m6"].gm, cc, first_node_capacitance(sizes, devices))
+                zero, pole = nulling_frequencies(rz, devices["m6"].gm, cc, first_node_capacitance(sizes, devices, part))
                 found.append((f"{corner.name}, res {res}, cap {cap}, {side} {params[side]:g} V, {label}", zero, pole, crossing))
     return found
 
@@ -728,7 +732,7 @@ def _rule_length(sizes, conditions, evaluations):
                 for devices in sets:
                     crossing = crossing_figures(sizes, devices, corner, condition.params["cload"], part)["ugb_khz"] * 1e3
                     zero_bound = 1 / devices["m6"].gm + 1 / (2 * math.pi * cc * ZERO_RATIO * crossing)
-                    pole_bound = 1 / (2 * math.pi * first_node_capacitance(sizes, devices) * POLE_RATIO * crossing)
+                    pole_bound = 1 / (2 * math.pi * first_node_capacitance(sizes, devices, part) * POLE_RATIO * crossing)
                     lengths.append(part.length_for(min(zero_bound, pole_bound)))
     return min(lengths)
 

@@ -15,17 +15,24 @@ CAPACITOR_SIDES = (10.0, 40.0)
 
 @dataclass(frozen=True)
 class Passives:
-    """The nulling resistor's model at width RESISTOR_WIDTH as a line in its length, and cap_cmim as area plus edge."""
+    """The nulling resistor's model at width RESISTOR_WIDTH as a line in its length, its capacitance to the
+    bulk in the same form, and cap_cmim as area plus edge."""
     ohms_per_um: float
     ohms_ends: float
     farads_per_um2: float
     farads_per_um: float
+    resistor_farads_per_um: float = 0.0
+    resistor_farads_ends: float = 0.0
 
     def resistance(self, length):
         return self.ohms_per_um * length + self.ohms_ends
 
     def length_for(self, ohms):
         return (ohms - self.ohms_ends) / self.ohms_per_um
+
+    def resistor_capacitance(self, length):
+        """Both ends' capacitance to the bulk. The kit's model puts half at each end."""
+        return self.resistor_farads_per_um * length + self.resistor_farads_ends
 
     def capacitance(self, width, length):
         return self.farads_per_um2 * width * length + self.farads_per_um * 2 * (width + length)
@@ -70,12 +77,15 @@ def _deck(res, cap, temp):
     ]
     for index, length in enumerate(RESISTOR_LENGTHS):
         lines += [f"xr{index} r{index} 0 0 {RESISTOR_MODEL} w={RESISTOR_WIDTH}u l={length}u", f"ir{index} 0 r{index} 1u"]
+    for index, length in enumerate(RESISTOR_LENGTHS):
+        lines += [f"xq{index} q{index} q{index} 0 {RESISTOR_MODEL} w={RESISTOR_WIDTH}u l={length}u", f"vq{index} q{index} 0 dc 0 ac 1"]
     for index, side in enumerate(CAPACITOR_SIDES):
         lines += [f"xc{index} c{index} 0 cap_cmim w={side}u l={side}u", f"vc{index} c{index} 0 dc 0 ac 1"]
     lines += [".control", "op"]
     lines += [f"let ohms{index} = v(r{index}) / 1e-6\nprint ohms{index}" for index in range(len(RESISTOR_LENGTHS))]
     lines += ["ac lin 1 1k 1k"]
     lines += [f"let farads{index} = -imag(i(vc{index})) / (2 * pi * 1000)\nprint farads{index}" for index in range(len(CAPACITOR_SIDES))]
+    lines += [f"let bulk{index} = -imag(i(vq{index})) / (2 * pi * 1000)\nprint bulk{index}" for index in range(len(RESISTOR_LENGTHS))]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -87,6 +97,7 @@ def _measure(job):
     values = simulate.printed_values(simulate.ngspice(folder))
     ohms = [simulate.figure(values, f"ohms{index}") for index in range(len(RESISTOR_LENGTHS))]
     farads = [simulate.figure(values, f"farads{index}") for index in range(len(CAPACITOR_SIDES))]
+    bulk = [simulate.figure(values, f"bulk{index}") for index in range(len(RESISTOR_LENGTHS))]
 
     per_um = (ohms[1] - ohms[0]) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
     ends = ohms[0] - per_um * RESISTOR_LENGTHS[0]
@@ -94,8 +105,10 @@ def _measure(job):
     # Area and edge from two squares: C = a s^2 + 4 e s.
     edge = (farads[0] * large ** 2 - farads[1] * small ** 2) / (4 * small * large * (large - small))
     area = (farads[0] - 4 * edge * small) / small ** 2
-    found = Passives(per_um, ends, area, edge)
-    if not all(math.isfinite(value) for value in (per_um, ends, area, edge)) or per_um <= 0 or area <= 0:
+    bulk_per_um = (bulk[1] - bulk[0]) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
+    bulk_ends = bulk[0] - bulk_per_um * RESISTOR_LENGTHS[0]
+    found = Passives(per_um, ends, area, edge, bulk_per_um, bulk_ends)
+    if not all(math.isfinite(value) for value in found.__dict__.values()) or min(per_um, area, bulk_per_um) <= 0:
         raise simulate.SimulationError(f"{folder}: passives out of reason: {found}")
     return found
 

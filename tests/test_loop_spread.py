@@ -12,14 +12,14 @@ from bowbuffer_sizer import benches, design, miller, simulate
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs/trim_2p_miller.json"
 NETLIST = ROOT / "cells/trim_2p_miller.spice"
-SEEDS = tuple(range(1, 41))
 
-# A sigma from 40 samples has about 11 % standard error: 0.70 to 1.40 is three of them either way, and a factor of 2 fails.
-SIGMA_RATIO = (0.70, 1.40)
+# A sigma from 40 samples has about 11 % standard error: 0.70 to 1.40 is three of them either way, and a
+# factor of 2 fails. From 200 samples the error is about 5 %, and 0.85 to 1.15 is three of them.
+SIGMA_RATIO = {40: (0.70, 1.40), 200: (0.85, 1.15)}
 
 # The mean of the draws against the sizer's nominal. The mismatch moves the mean by little, so this
 # mostly reads the sizer's own error from the tables to the schematic.
-MEAN_TOLERANCE = {"ugb_khz": {"rel": 0.05}, "pm_deg": {"abs": 1.0}}
+MEAN_TOLERANCE = {"ugb_khz": {"rel": 0.05}, "pm_deg": {"abs": 1.0}, "gain_db": {"abs": 1.0}}
 
 # One ngspice run per core that this process may use, never more than os.cpu_count()
 WORKERS = len(os.sched_getaffinity(0))
@@ -32,12 +32,20 @@ class Case:
     res: str
     cap: str
     side: str
+    samples: int
+
+    @property
+    def seeds(self):
+        return range(1, self.samples + 1)
 
     def __str__(self):
         return f"{self.figure} at {self.corner}, res {self.res}, cap {self.cap}, {self.side}"
 
 
-CASES = (Case("ugb_khz", "ff_hot", "wcs", "wcs", "vin_hi"), Case("pm_deg", "ss_hot", "bcs", "bcs", "vin_lo"))
+# The gain's spread is widest at ff_hot, where m4's drain voltage is m6's gate voltage and sits near
+# m4's knee, so its mismatch and m6's move the gain most there.
+CASES = (Case("ugb_khz", "ff_hot", "wcs", "wcs", "vin_hi", 40), Case("pm_deg", "ss_hot", "bcs", "bcs", "vin_lo", 40),
+         Case("gain_db", "ff_hot", "wcs", "wcs", "vin_lo", 200))
 
 
 def predicted(case, sizes, folder):
@@ -55,7 +63,7 @@ def predicted(case, sizes, folder):
 
 @pytest.fixture(scope="module")
 def spreads(tmp_path_factory):
-    """{case: (nominal, sigma, sampled figures)}, all 80 mismatch runs in one pool."""
+    """{case: (nominal, sigma, sampled figures)}, all 280 mismatch runs in one pool."""
     folder = tmp_path_factory.mktemp("loop_spread")
     point = design.load(DESIGN)
     sizes = miller.sizes_of(point)
@@ -68,7 +76,7 @@ def spreads(tmp_path_factory):
         values = simulate.run(deck, bench, folder / f"{case.corner}_{case.side}_seed{seed:02d}", [NETLIST], mismatch_seed=seed)
         return simulate.figure(values, case.figure)
 
-    jobs = [(case, seed) for case in CASES for seed in SEEDS]
+    jobs = [(case, seed) for case in CASES for seed in case.seeds]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         values = list(pool.map(sample, jobs))
 
@@ -84,7 +92,8 @@ def test_sampled_sigma_meets_the_prediction(spreads, case):
     sampled = statistics.stdev(samples)
     ratio = sampled / sigma[case.figure]
     print(f"{case}: predicted sigma {sigma[case.figure]:.4g}, sampled {sampled:.4g} over {len(samples)} seeds, ratio {ratio:.3f}")
-    assert SIGMA_RATIO[0] <= ratio <= SIGMA_RATIO[1]
+    low, high = SIGMA_RATIO[case.samples]
+    assert low <= ratio <= high
 
 
 @pytest.mark.parametrize("case", CASES, ids=lambda case: case.figure)

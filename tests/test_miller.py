@@ -128,6 +128,15 @@ def ln_current_variance(device, bias):
     return (bias.gm / bias.id) ** 2 * threshold + factor
 
 
+def pair_offset_variance(device, bias):
+    # Both sides of `units` instances, each side's ln I variance taken to the gate through ID/gm
+    spread = miller.MISMATCH[device.model]
+    area = device.width * device.length
+    threshold = spread["threshold"] ** 2 / area
+    factor = spread["mobility"] ** 2 / area + (spread["width"] / device.width) ** 2 + (spread["length"] / device.length) ** 2
+    return 2 * (threshold + (bias.id / bias.gm) ** 2 * factor) / device.units
+
+
 def bias_mirror(typical, sizes):
     corner, params = typical.corner, typical.params
     devices = miller.operating_point(sizes, corner, params["vcm"], params["ibias"])[0]
@@ -137,16 +146,20 @@ def bias_mirror(typical, sizes):
 
 def test_mismatch_moves_by_hand(typical, sizes):
     # One sigma of each device's ln I, taken to a gate voltage through its own gm/ID. mb's error reaches
-    # m5 and m7 together, and the load mirror's is the sum of both sides.
+    # m5 and m7 together, and the load mirror's is the sum of both sides. The load mirror's and the pair's
+    # input offsets move out, the mirror's the other way from m4's gate.
     corner, params = typical.corner, typical.params
     devices, variances = bias_mirror(typical, sizes)
-    slopes = {name: devices[name].gm / devices[name].id for name in ("m5", "m7", "m4")}
+    slopes = {name: devices[name].gm / devices[name].id for name in ("m1", "m4", "m5", "m6", "m7")}
     mirror = sum(ln_current_variance(getattr(sizes, name), devices[name]) for name in ("m3", "m4"))
+    pair = math.sqrt(pair_offset_variance(sizes.m1, devices["m1"]))
     hand = {
-        "mb": (-math.sqrt(variances[0]) / slopes["m5"], -math.sqrt(variances[0]) / slopes["m7"], 0.0),
-        "m5": (math.sqrt(variances[1]) / slopes["m5"], 0.0, 0.0),
-        "m7": (0.0, math.sqrt(variances[2]) / slopes["m7"], 0.0),
-        "mirror": (0.0, 0.0, math.sqrt(mirror) / slopes["m4"]),
+        "mb": (-math.sqrt(variances[0]) / slopes["m5"], -math.sqrt(variances[0]) / slopes["m7"], 0.0, 0.0, 0.0),
+        "m5": (math.sqrt(variances[1]) / slopes["m5"], 0.0, 0.0, 0.0, 0.0),
+        "m7": (0.0, math.sqrt(variances[2]) / slopes["m7"], 0.0, 0.0, 0.0),
+        "mirror": (0.0, 0.0, math.sqrt(mirror) / slopes["m4"], 0.0, -math.sqrt(mirror) / slopes["m1"]),
+        "m6": (0.0, 0.0, 0.0, math.sqrt(ln_current_variance(sizes.m6, devices["m6"])) / slopes["m6"], 0.0),
+        "pair": (0.0, 0.0, 0.0, 0.0, pair),
     }
     found = miller.mismatch_moves(sizes, devices)
     for name in hand:
@@ -161,6 +174,15 @@ def test_mismatch_moves_by_hand(typical, sizes):
     print(f"m2 over m1 {ratio:.5f}, ln {math.log(ratio):.5f} against one sigma {math.sqrt(mirror):.5f}")
     assert math.log(ratio) == pytest.approx(math.sqrt(mirror), rel=0.15)
     assert split["m5"].id == pytest.approx(devices["m5"].id, rel=1e-3)
+
+    # m6's move lifts first, m4's drain, by the move itself, and the pair's moves out and m6's drain.
+    _, nominal_nodes, _ = miller.operating_point(sizes, corner, params["vcm"], params["ibias"])
+    gated, gated_nodes, _ = miller.operating_point(sizes, corner, params["vcm"], params["ibias"], found["m6"])
+    assert gated_nodes["first"] - nominal_nodes["first"] == pytest.approx(found["m6"][3], rel=1e-9)
+    assert gated["m4"].vds == pytest.approx(gated_nodes["first"], rel=1e-12)
+    offset = miller.operating_point(sizes, corner, params["vcm"], params["ibias"], found["pair"])[0]
+    assert offset["m6"].vds - params["vcm"] == pytest.approx(pair, rel=0.01)
+    assert offset["m7"].vds == pytest.approx(corner.vdd - params["vcm"] - pair, rel=1e-9)
 
 
 @pytest.fixture(scope="module")

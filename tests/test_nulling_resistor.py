@@ -4,6 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from conftest import corner_condition
 
 from bowbuffer_sizer import benches, design, miller, simulate, spec
 
@@ -79,26 +80,88 @@ def block(path, start, end):
     return found[1]
 
 
-# Bound
+# Rule
+
+CROSSING_HZ = 200e3
+ORDERS = pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["lower_first", "lower_last"])
+
+
+def refused(zero_ratio, pole_ratio):
+    case = [("made up", zero_ratio * CROSSING_HZ, pole_ratio * CROSSING_HZ, CROSSING_HZ)]
+    return miller.nulling_refusal(miller.nulling_margins(case))
+
+
+@pytest.mark.parametrize("ratio, holds", [(2.9, False), (3.1, True)], ids=["zero_2.9", "zero_3.1"])
+def test_zero_against_the_crossing(ratio, holds):
+    words = refused(ratio, 10.0)
+    assert (words is None) is holds
+    if not holds:
+        assert "the zero sits 2.9 times" in words
+
+
+@pytest.mark.parametrize("ratio, holds", [(4.9, False), (5.1, True)], ids=["pole_4.9", "pole_5.1"])
+def test_pole_against_the_crossing(ratio, holds):
+    words = refused(10.0, ratio)
+    assert (words is None) is holds
+    if not holds:
+        assert "the pole sits 4.9 times" in words
+
+
+def test_no_left_half_plane_zero_holds():
+    assert refused(math.inf, 10.0) is None
+
+
+@ORDERS
+def test_lowest_zero_and_pole_are_picked(order):
+    # Each case has its own crossing, so the lowest ratio is not the lowest frequency.
+    cases = [("slow", 700e3, 1.6e6, 200e3), ("fast", 960e3, 2.2e6, 300e3)]
+    found = miller.nulling_margins([cases[index] for index in order])
+    assert found["zero"] == {"ratio": pytest.approx(3.2), "case": "fast"}
+    assert found["pole"] == {"ratio": pytest.approx(7.3333333), "case": "fast"}
+    assert miller.nulling_refusal(found) is None
+
+    cases = [("slow", 580e3, 2.0e6, 200e3), ("fast", 960e3, 1.2e6, 300e3)]
+    found = miller.nulling_margins([cases[index] for index in order])
+    assert found["zero"]["case"] == "slow" and found["zero"]["ratio"] == pytest.approx(2.9)
+    assert found["pole"]["case"] == "fast" and found["pole"]["ratio"] == pytest.approx(4.0)
+    words = miller.nulling_refusal(found)
+    assert "zero sits 2.9 times above the crossing at slow" in words
+    assert "pole sits 4 times above the crossing at fast" in words
+
+
+@pytest.mark.parametrize("crossing", [0.0, -1.0, math.nan], ids=["zero", "negative", "nan"])
+def test_crossing_that_is_not_positive_is_refused(crossing):
+    with pytest.raises(miller.SizingError, match="not both positive"):
+        miller.nulling_margins([("made up", 3e6, 5e6, crossing)])
+
+
+def test_no_case_is_refused():
+    with pytest.raises(miller.SizingError, match="no case"):
+        miller.nulling_margins([])
+
 
 @pytest.mark.parametrize("res", RESISTOR_CORNERS)
-def test_bound_accepts_just_below_one(res, tmp_path):
+def test_zero_and_pole_by_hand(res, tmp_path):
+    # Rz gm6 = 2 with a 1 pF Cc and a 20 fF C1 puts the zero at gm6 / (2 pi Cc) and the pole at 1 / (2 pi Rz C1).
     rz = lone_resistance(crossed("tt", res), tmp_path)
-    assert miller.nulling_product(rz, 0.99 / rz) == pytest.approx(0.99)
-
-
-@pytest.mark.parametrize("res", RESISTOR_CORNERS)
-def test_bound_refuses_just_above_one(res, tmp_path):
-    rz = lone_resistance(crossed("tt", res), tmp_path)
-    with pytest.raises(miller.SizingError, match="above"):
-        miller.nulling_product(rz, 1.01 / rz)
+    gm6 = 2 / rz
+    zero, pole = miller.nulling_frequencies(rz, gm6, 1e-12, 20e-15)
+    assert zero == pytest.approx(gm6 / (2 * math.pi * 1e-12), rel=1e-12)
+    assert pole == pytest.approx(1 / (2 * math.pi * rz * 20e-15), rel=1e-12)
+    assert miller.nulling_frequencies(rz, 0.99 / rz, 1e-12, 20e-15)[0] == math.inf
 
 
 @pytest.mark.parametrize("gm6", [0.0, -1e-5, math.nan], ids=["zero", "negative", "nan"])
-def test_bound_refuses_non_positive(gm6, tmp_path):
+def test_product_refuses_non_positive(gm6, tmp_path):
     rz = lone_resistance(crossed("tt", "typ"), tmp_path)
     with pytest.raises(miller.SizingError, match="not a positive number"):
         miller.nulling_product(rz, gm6)
+
+
+@pytest.mark.parametrize("cc, first", [(0.0, 20e-15), (1e-12, math.nan)], ids=["cc_zero", "c1_nan"])
+def test_capacitance_that_is_not_positive_is_refused(cc, first):
+    with pytest.raises(miller.SizingError, match="not both positive"):
+        miller.nulling_frequencies(1e5, 2e-5, cc, first)
 
 
 # Simulated product at every corner
@@ -180,3 +243,50 @@ def test_rz_against_sheet_resistance(tmp_path):
     print(f"tt res typ: {rz.model} Rz {hand:.5g} ohm by hand ({sheet_names[0]} {sheet:g} ohm/sq, {rz.l:g} um / "
           f"{width_um:g} um, ends {ends:g} ohm), {simulated:.5g} ohm simulated")
     assert hand == pytest.approx(simulated, rel=0.10)
+
+
+# Zero against a second simulation
+
+def lone_capacitance(corner, folder):
+    """Cc from the current of a lone copy of the design's cap_cmim at 1 kHz."""
+    cc = design.load(DESIGN).device("cc")
+    deck = f"""* lone Miller capacitor
+xcc a 0 cap_cmim w={cc.w}u l={cc.l}u
+vdrive a 0 dc 0 ac 1
+.control
+ac lin 1 1k 1k
+let cc_farads = -imag(i(vdrive)) / (2 * pi * 1000)
+print cc_farads
+.endc
+.end
+"""
+    return simulate.figure(simulate.run(deck, corner, folder), "cc_farads")
+
+
+def test_lowest_zero_against_simulation(tmp_path):
+    # At the case where the design point's zero sits lowest, with nominal devices, the zero is worked out
+    # from gm6 on the op bench, Rz and Cc from lone copies and the crossing from the loop bench.
+    nulling = design.load(DESIGN).raw["predictions"]["nulling"]["zero"]
+    corner_name = nulling["corner"]
+    found = re.match(rf"{corner_name}, res (\w+), cap (\w+), (\w+) ", nulling["case"])
+    assert found, f"the lowest zero's case {nulling['case']!r} names no res, cap and input"
+    res, cap, side = found.groups()
+    base = spec.corner(SPECIFICATION, corner_name)
+    corner = replace(base, res=res, cap=cap, params={**base.params, "vcm": base.params[side]})
+
+    gm6 = simulate.figure(run_op(corner, tmp_path / "op"), "gm6")
+    rz, cc = lone_resistance(corner, tmp_path / "rz"), lone_capacitance(corner, tmp_path / "cc")
+    crossing = simulate.figure(simulate.run(benches.deck("loop", design.load(DESIGN)), corner, tmp_path / "loop", [NETLIST]),
+                               "ugb_khz") * 1e3
+    zero = miller.nulling_frequencies(rz, gm6, cc, 1e-15)[0]
+    simulated = zero / crossing
+
+    condition = corner_condition(corner_name, tmp_path / "passives")
+    sizes = miller.sizes_of(design.load(DESIGN))
+    cases = miller.nulling_cases(sizes, condition, miller.evaluate_corner(sizes, condition))
+    label = f"{corner_name}, res {res}, cap {cap}, {side} {base.params[side]:g} V, nominal"
+    predicted = [zero_hz / crossing_hz for case, zero_hz, _, crossing_hz in cases if case == label]
+    assert len(predicted) == 1, f"the sizer has {len(predicted)} cases named {label!r}"
+    print(f"{label}: Rz gm6 {rz * gm6:.4f}, zero {zero / 1e3:.1f} kHz, crossing {crossing / 1e3:.2f} kHz, "
+          f"zero over crossing {simulated:.4f} simulated, {predicted[0]:.4f} predicted")
+    assert predicted[0] == pytest.approx(simulated, rel=0.10)
