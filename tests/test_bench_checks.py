@@ -323,7 +323,11 @@ def test_tail_gate_held_at_its_bias_is_caught_by_the_gain_alone(tmp_path, record
     record_property("gain", gain)
     assert window["min"] <= iq <= window["max"]
     assert gain < bounds["min"]
-    assert gain == pytest.approx(13, rel=0.02)
+
+    # Without the tail's ratio the gain is mb's own 1 and m7's ratio to mb.
+    point = load(DESIGN)
+    others = 1 + point.device("m7").fingers / point.device("mb").fingers
+    assert gain == pytest.approx(others, rel=0.02)
 
 
 def test_reference_bench_without_a_reference_current_fails(tmp_path):

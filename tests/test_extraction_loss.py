@@ -97,7 +97,7 @@ def test_extracted_loss_is_inside_the_sizer_targets(capsys, monkeypatch):
     status, found, _ = run(capsys, monkeypatch, EXTRACTED)
     assert status == 0
     assert found["ugb"]["points"] == 12 and found["phase_margin"]["points"] == 12
-    assert found["ugb"]["most"] == (0.0227, "ss_hot_res_bcs_cap_bcs vcm=0.6")
-    assert found["phase_margin"]["most"] == (1.5647, "ss_cold_res_wcs_cap_bcs vcm=0.4")
+    assert found["ugb"]["most"] == (0.0183, "ss_hot_res_bcs_cap_bcs vcm=0.6")
+    assert found["phase_margin"]["most"] == (1.1122, "ss_cold_res_wcs_cap_bcs vcm=0.4")
     assert 0 < found["ugb"]["least"][0] <= found["ugb"]["most"][0] <= miller.UGB_LOSS
     assert 0 < found["phase_margin"]["least"][0] <= found["phase_margin"]["most"][0] <= miller.PHASE_MARGIN_LOSS_DEG

@@ -8,19 +8,19 @@ A specification is a signoff limits file, read by bowbuffer_sizer/spec.py. Bench
 
 ## Method
 
-The sizer works in gm/ID form. Every value it uses comes from the device tables at the device's own VDS and VSB, and from one ngspice run per passive condition that measures the nulling resistor's model and cap_cmim at every res and cap corner of the kit and every temperature of the specification (bowbuffer_sizer/passives.py).
+The sizer works in gm/ID form. Every value it uses comes from the device tables at the device's own VDS and VSB, and from one ngspice run per passive condition that measures the nulling resistor's model and cap_cmim at every res and cap corner of the kit and every temperature of the specification (bowbuffer_sizer/passives.py). The run reads the resistor's capacitance to the bulk as well as its resistance, because a long rppd carries tens of fF, which the kit's model puts half at each end. The loop model places it so.
 
 1. The bias leg is fixed. mb is one PMOS finger of 2 µm by 8 µm that sinks the 50 nA reference, and the tail m5 and the second-stage source m7 are whole numbers of the same finger. The finger is large because the supply current and the tail's share of it follow the mismatch of mb against m5 and m7.
 2. The first stage is sized for the offset row. The kit's Pelgrom coefficients give the input-referred variance of the pair and of the load mirror, with threshold, mobility, width and length mismatch. Every mirror candidate that can stay below half the target variance is kept, each with the pair of least area whose σ meets the limit divided by 1.3 at every corner and whose mirror share is at most half of the total. The mirror is not chosen at this step, because its gate voltage sets both m4's drain voltage, and so the gain at ff_hot, and the inversion of m6, and so the phase margin.
 3. m6 starts at the mirror diode's gate voltage at the typical corner, which is the zero systematic offset condition, in fingers of the mirror's width. Its finger count is then chosen by golden-section search so that the worst tracking error over the corners is least.
-4. Cc comes from GBW = gm1/Cc at the slowest corner, with the crossing at 0.9 of GBW and with the largest cap_cmim of the crossings. It is then corrected three times from the least crossing of the cases below, spread included. Rz is rppd of 0.5 µm width, as long as Rz·gm6 = 0.95 allows at the largest gm6 and the largest resistance over every corner, input and res corner.
+4. Cc comes from GBW = gm1/Cc at the slowest corner, with the crossing at 0.9 of GBW and with the largest cap_cmim of the crossings. It is then corrected three times from the least crossing of the cases below, spread included. Rz is rppd of 0.5 µm width. It starts at Rz·gm6 = 1 at the largest gm6 and resistance of every case and is then made as long as the nulling rule below allows, found by bisection on the layout grid. Cc is corrected again for the crossing that the longer Rz raises, and balanced against the phase margin as described below.
 5. Unit counts are tried in order of nominal current, each with every mirror of step 2 and four second-stage lengths. At the first count where some design holds every row with the targets below, the designs that also keep the headroom margin come first, then the one of most headroom, then the one of least area. If no design holds every target at any count, the design that holds every limit with the least shortfall is written with its misses marked, and the command still exits 0.
 
-Every loop row is read at vcm, vin_lo and vin_hi, each at the corner's own passives and at the four corners of the square of res and cap (bcs and wcs). At each of those points the loop is also read with each independent mismatch moved 4σ up and 4σ down, and the σ of each figure is the sum in quadrature of the four central differences. The mismatches are mb, m5 and m7 of the bias mirror, each from its own threshold and current-factor spread, and the load mirror, whose error sets the share of the tail that m2 carries. The pair's mismatch moves the input and not the currents, so it leaves the loop as it is. The figure that a row is held to is the nominal minus 4σ. The iq row is read at the predicted iq plus 3σ of the bias mirror's mismatch.
+Every loop row is read at vcm, vin_lo and vin_hi, each at the corner's own passives and at the four corners of the square of res and cap (bcs and wcs). At each of those points the loop is also read with each independent mismatch moved 4σ up and 4σ down, and the σ of each figure is the sum in quadrature of the six central differences. The mismatches are mb, m5 and m7 of the bias mirror, each from its own threshold and current-factor spread, the load mirror, m6 and the pair. The load mirror's error sets the share of the tail that m2 carries, and its input offset moves out the other way. m6's error moves its gate voltage, which is m4's drain voltage, and so moves the gain most at ff_hot, where m4 sits near its knee. The pair's error leaves the currents as they are, but its offset moves out and with it the drain voltages of m6 and m7. Before m6 and the pair came in, the sizer predicted a gain σ of 0.242 dB at ff_hot where 200 samples on the extracted netlist gave 0.67 to 0.75 dB. The figure that a row is held to is the nominal minus 4σ. The iq row is read at the predicted iq plus 3σ of the bias mirror's mismatch.
 
 A row may also carry a maximum, or both a minimum and a maximum. A minimum is read at the low bound of its figure (the nominal minus 4σ, or iq minus 3σ) and a maximum at the high bound (the nominal plus 4σ, or iq plus 3σ). The margins of the table below move each limit inwards, a minimum up and a maximum down. A row with both limits is then judged on the side with the least margin, both in the search's shortfall, where each side counts as a share of its own target, and in the design point's row summary, which names the corner, the case and the value of that side. The design point records each bound on the side that the usual limit reads, the high bound for iq and the low bound for the loop rows. The folded-cascode sizer shares these rules. Neither locked specification has a row with both limits, so the committed design points did not change when these rules came in, and tests/test_row_limits.py holds them with made-up values on both sides of each limit, in both orders of the corners.
 
-The nulling resistor is rppd rather than rhigh because of temperature. The kit gives rppd a first-order coefficient of +170 ppm/K and rhigh one of −2300 ppm/K, while 1/gm6 rises with temperature. With Rz·gm6 held at or below 0.95 at the cold wcs corners, rhigh would leave about half the product of rppd at the hot bcs corners, where the phase margin is least.
+The nulling resistor is rppd rather than rhigh because of temperature. The kit gives rppd a first-order coefficient of +170 ppm/K and rhigh one of −2300 ppm/K, while 1/gm6 rises with temperature. With the length set where the zero binds, at the cold wcs corners, rhigh would leave about half the product of rppd at the hot bcs corners, where the phase margin is least.
 
 | Row | Target on the schematic prediction |
 |---|---|
