@@ -25,7 +25,8 @@ ROWS = ("iq", "dc_gain", "ugb", "phase_margin", "offset_sigma", "tracking", "are
 ROW_KEYS = ("name", "figure", "min", "max", "unit", "about", "stretch", "samples", "statistic", "corners", "reason")
 BENCH_UNITS = {
     "iq_ua": "uA", "gain_db": "dB", "ugb_khz": "kHz", "pm_deg": "deg", "vos_mv": "mV",
-    "err_mv": "mV", "err_lo_mv": "mV", "err_hi_mv": "mV", "vn_uv": "uV", "gain": "A/A",
+    "err_mv": "mV", "err_lo_mv": "mV", "err_hi_mv": "mV", "vn_uv": "uV", "gain": "A/A", "settle_us": "us",
+    "overshoot_pct": "%",
 }
 LAYOUT_UNITS = {"area_um2": "um2", "width_um": "um", "height_um": "um"}
 STATISTICS = ("worst", "mean", "sigma", "sigma/mean", "3sigma")
