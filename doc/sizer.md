@@ -35,6 +35,21 @@ The ugb and phase-margin targets are the loss from the sizer's nominal predictio
 
 When no design holds every target, Cc is grown from the least that meets the ugb target until the crossing and the phase margin hold the same count of σ above their targets (`balanced_capacitor`). That way the miss is shared between the two rows rather than left on the phase margin alone.
 
+### Nulling rule
+
+The sizer lets Rz·gm6 rise above 1. There the nulling zero moves into the left half-plane, at gm6/(2π·Cc·(Rz·gm6 − 1)), where its phase lead helps the loop. A zero near the crossing would leave a pole-zero doublet there, though, and with it a slow tail on the trim reference after each code change. The sizer therefore takes the longest Rz whose zero stays at least 3 times above the crossing and whose pole with the first stage's node, 1/(2π·Rz·C1), stays at least 5 times above it, at every corner, input, passive crossing and mismatch case. For the committed design point the zero sits lowest at ff_cold with res and cap wcs and the input at vin_lo.
+
+The step bench shows that the zero leaves no slow tail. It raises inp by 10 mV from vcm in the buffer connection and reads the last time that the output leaves a band of 10 µV around its mean over the last quarter of the run, from the step's edge. A run whose output moves by more than a tenth of the band over that quarter is refused. tests/test_nulling_step.py runs it with nominal devices at the lowest zero's corner and at ss_hot with res and cap bcs, where the phase margin is least, both with the input at vin_lo. Each run of the design point is compared with one of a copy whose rz is shortened to Rz·gm6 = 1 at the same corner and input, with gm6 read from the op bench and the length from the passives' model of rppd. The table gives a run of `PYTHONPATH=. .venv/bin/python -m pytest -s tests/test_nulling_step.py` on commit 1f3ff50.
+
+| Corner, input at vin_lo | rz length (µm) | Rz·gm6 | Settling time (µs) | Overshoot |
+|---|---|---|---|---|
+| ff_cold, res wcs, cap wcs | 497.56 | 2.869 | 2.636 | 0.36 % |
+| ff_cold, res wcs, cap wcs | 173.25 | 1.000 | 2.876 | 6.83 % |
+| ss_hot, res bcs, cap bcs | 497.56 | 1.474 | 4.351 | 7.83 % |
+| ss_hot, res bcs, cap bcs | 337.59 | 1.000 | 5.342 | 10.4 % |
+
+The design settles sooner and with less overshoot than Rz·gm6 = 1 at both corners. In tests/test_step_bench.py on the same commit, a run to 80 µs left the settling time at ff_cold as it was and 2 ns steps moved it by 0.003 %. There is no limit on settling, so the step bench carries no row of the sign-off configuration.
+
 ### Headroom
 
 Every device meant to be saturated (m1, m2, m4, m5, m6 and m7) must keep VDS at least 25 mV above the VDSsat of its table at every corner, input and mismatch case. Below its threshold the table's VDSsat is not the knee ("Device tables"), so there a device is judged by its gds instead, which may be at most 1.5 times its gds 100 mV further up. The knee's part of gds falls e-fold every UT, so at that ratio the knee adds at most about half again to the saturated gds. The design point lists VDS and VDSsat of every device at each input and corner, the tightest device with its case, and each corner where the rule refuses a device. Such a design point carries "headroom" among its misses.
