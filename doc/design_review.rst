@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65, and the .ci/run of a3a6ad4 read the same sampled figures. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, and a case found while G2 was fixed as G7. The findings of the section "Review of the plan for any specification and refinement" follow as P1 to P5. Their figures come from the .ci/run of a3a6ad4 unless a row names another run.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65, and the .ci/run of a3a6ad4 read the same sampled figures. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, and a case found while G2 was fixed as G7. The findings of the section "Review of the plan for any specification and refinement" follow as P1 to P5. Their figures come from the .ci/run of a3a6ad4 unless a row names another run. The cases of a review that ran the loop benches of trim_2p_miller on the extracted netlist of a55b42d with two fresh seeds, where each loop row binds, follow as M1 to M3. The design point was sized again for them, and the rows that name the present design point take their figures from ``signoff run signoff/trim_2p_miller.toml`` on commit 0d2c7de.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ This table carries each finding of "Design review of the first plan" with the te
    * - R6
      - With Rz above 1/gm6 a left-half-plane zero can sit near p2, and a halved Cc still passes.
      - high
-     - Rz·gm6 stays at or below 1 at every corner, and the margin with Cc halved is predicted.
-     - The sizer sets Rz·gm6 to 0.95 at the largest gm6 and the largest resistance over every corner, input and res corner. miller.nulling_product holds the product and its bound of 1, and tests/test_nulling_resistor.py tests it at 0.99 and 1.01 and measures gm6 and the resistance at all nine corners and res bcs, typ and wcs, through the same function (0.947 at most, at ff_cold with res wcs, in a pytest run on a91f658). The sizer predicts the margin with Cc halved, 45.4° at ss_hot, and the halved_miller_cap fault is caught by phase_margin at all 81 corners of the configuration.
+     - Rz·gm6 stayed at or below 1 at every corner. This rule was made for the fault's sake and is replaced by the nulling rule of M3, which places the zero and the pole. The margin with Cc halved is still predicted.
+     - The nulling rule and its tests (M3). The sizer predicts 47.4° with Cc halved at ss_hot, and the halved_miller_cap fault is caught by phase_margin (HALVED_CATCH).
    * - R7
      - Voltage injection alone reads T(1 + Zs/Zl) + Zs/Zl, which is about 2° off at the crossing with a wide pair.
      - medium
@@ -51,7 +51,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail-mirror gate floats towards vdd, the tail starves and iq falls to a value that a maximum-only row passes.
      - high
      - The configuration adds iq_floor, at least 85 % of the predicted iq, and the fault is planted against whichever current row its side reaches.
-     - The iq_window row holds iq between the sizer's floor, halfway between the least predicted iq and the most that an opened tail can leave (0.706 µA), and the specification's 0.8 µA, and tests/test_design.py checks that the configuration carries the floor. A current row catches the opened tail only where its gate starves or opens it, so the catch is the reference gain of G5 and P5. open_tail_mirror_lvs is caught by lvs.
+     - The iq_window row holds iq between the sizer's floor, halfway between the least predicted iq and the most that an opened tail can leave (0.656 µA for the present design point), and the specification's 0.8 µA, and tests/test_design.py checks that the configuration carries the floor. A current row catches the opened tail only where its gate starves or opens it, so the catch is the reference gain of G5 and P5. open_tail_mirror_lvs is caught by lvs.
    * - R9
      - The coarse-range figure was measured from a level inside the range by construction, so it could never go negative.
      - medium
@@ -61,7 +61,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The area row's figure is printed by no bench, so the tool refused both locked specification files.
      - medium
      - Layout figures are accepted and predicted from the design point, and a test loads both locked files.
-     - The specification reader accepts bench and layout figures, and tests/test_spec.py loads both locked files and refuses 33 bad ones with the file, the row or corner and the key named. Sign-off measures $top.area_um2 on the drawn layout, 4953 µm² in the .ci/run of a3a6ad4, and the sizer's estimate from the generator's placement gives the same (G2).
+     - The specification reader accepts bench and layout figures, and tests/test_spec.py loads both locked files and refuses 33 bad ones with the file, the row or corner and the key named. Sign-off measures $top.area_um2 on the drawn layout, 5297 µm² for the present design point, and the sizer's estimate from the generator's placement gives the same (G2).
    * - R11
      - One unmet row made the sizer exit non-zero, so make stopped before layout and sign-off.
      - medium
@@ -95,13 +95,13 @@ This table carries each finding of "Design review of the first plan" with the te
    * - D2
      - At sf_hot with res and cap bcs the phase margin was 56.4°, and 55.6° in the least of 40 samples.
      - high
-     - The sizer reads the phase margin at the smallest Cc and Rz with the tail current high against the second stage's by 3σ, the nulling resistor is rppd, whose resistance moves little with temperature, and the second stage has twelve units.
-     - The rows phase_margin, phase_margin_input_ends and phase_margin_sampled at the hot corners with both passives at bcs. In the .ci/run of a3a6ad4 phase_margin_sampled has the least room of every row, 0.44° above 55° at ss_hot with both passives at bcs and the input at vin_lo.
+     - The sizer reads the phase margin at the smallest Cc and Rz with the tail current high against the second stage's by 3σ, and the nulling resistor is rppd, whose resistance moves little with temperature.
+     - The rows phase_margin, phase_margin_input_ends and phase_margin_sampled at the hot corners with both passives at bcs, and phase_margin_sampled_deep (M1). The least phase margin of any row is 59.48°, in phase_margin_sampled_deep at ss_hot with both passives at bcs and the input at vin_lo.
    * - D3
      - At ff_cold with res wcs Rz·gm6 was 1.14, above the design's own bound of 1.
      - high
      - Rz is set from the largest resistance of the res corners as well as the largest gm6.
-     - tests/test_nulling_resistor.py at all nine corners and res bcs, typ and wcs (see R6).
+     - The nulling rule reads every res corner (M3). tests/test_nulling_resistor.py measures gm6 and the resistance at all nine corners and res bcs, typ and wcs and holds the simulated Rz·gm6 within 10 % of the design point's, whose greatest is 2.88, at ff_cold with res wcs.
    * - D4
      - At ff_cold, 200 samples gave an iq σ of 18 nA and a greatest iq of 0.8002 µA, because the single bias diode mb is mirrored twelve times over.
      - medium
@@ -145,23 +145,23 @@ This table carries each finding of "Design review of the first plan" with the te
    * - E1
      - At ff_hot with res and cap wcs and the input at 0.6 V, one of 200 mismatch samples crossed at 198.85 kHz. The sizer's 3σ "slow" case had been read at vcm alone, where the crossing is 1.1 kHz higher.
      - high
-     - The sizer reads every loop row at every input and passive crossing with each mismatch of the bias mirror and the load mirror moved 4σ either way, and holds nominal − 4σ of the predicted spread above the limit plus the measured loss to extraction. The sampled loop rows run at the three inputs, and ugb_sampled_deep holds 200 samples at that corner and input.
-     - ugb_sampled (least 203.61 kHz in 960 samples) and ugb_sampled_deep (least 203.01 kHz in 200, mean 3.09σ above the limit). tests/test_loop_spread.py compares the predicted σ of ugb at that corner and input with 40 samples of ngspice (3.17 against 3.44 kHz), and tests/test_miller.py holds a case just inside and one just past the 4σ target.
+     - The sizer reads every loop row at every input and passive crossing with each mismatch that moves the loop moved 4σ either way (M2), and holds nominal − 4σ of the predicted spread above the limit plus the measured loss to extraction. The sampled loop rows run at the three inputs, and ugb_sampled_deep holds 200 samples at that corner and input.
+     - ugb_sampled (least 207.79 kHz in 960 samples) and ugb_sampled_deep (least 205.04 kHz in 200, mean 4.71σ above the limit). tests/test_loop_spread.py compares the predicted σ of ugb at that corner and input with 40 samples of ngspice (UGB_SIGMA), and tests/test_miller.py holds a case just inside and one just past the 4σ target.
    * - E2
      - At ss_hot with res and cap bcs the phase margin sat only 3.3σ of its sampled spread above 55° (least 55.24°, mean 56.51°, σ 0.46° in 80 samples).
      - high
      - The same spread rule. Where no design holds both loop rows at 4σ, Cc is grown until the crossing and the phase margin hold the same count of σ.
-     - phase_margin_sampled at the three inputs (least 55.44°; at vin_lo the mean sits 2.65σ above the limit, with σ 0.58° in 40 samples). The 4σ target is out of reach for this topology within the iq row, with three attempts recorded in "The Miller sizer", and stays listed in sizer:miller.
+     - phase_margin_sampled at the three inputs (least 59.71° in 960 samples) and phase_margin_sampled_deep (least 59.48° in 400, mean 14.9σ above the limit at ss_hot). The 4σ target was out of reach while Rz·gm6 was held at 1, and is met under the nulling rule of M3.
    * - E3
      - At ff_hot m4 had VDS 0.178 to 0.180 V against PSP's vdss of 0.186 V, and its gds was three times its gds at 0.30 V, so the gain spread there was 0.70 dB.
      - high
      - A headroom rule in the Miller sizer: every saturated device keeps VDS 25 mV above its table VDSsat at every corner, input and mismatch case, and a device below threshold keeps its gds within 1.5 times its gds 100 mV higher. The design point lists VDS and VDSsat of every device and marks "headroom" among its misses.
-     - tests/test_headroom.py, with cases 10 mV either side of the margin, ratios either side of the bound, the tightest device and case in both orders, and m4's VDS − VDSsat against ngspice at ff_hot. m4 stays 3.7 to 8.1 mV below its knee at ff_hot, because the mirror diode itself is below its knee there at any size; this stays listed in sizer:miller.
+     - tests/test_headroom.py, with cases 10 mV either side of the margin, ratios either side of the bound, the tightest device and case in both orders, and m4's VDS − VDSsat against ngspice at ff_hot. With nominal devices m4 stays 1.0 to 5.2 mV below its knee at ff_hot in ngspice (a run of the file on 0d2c7de), because the mirror diode itself is below its knee there at any size; this stays listed in sizer:miller.
    * - E4
      - In the layout mb was one finger at the open end of its row with no dummy, 13.5 µm from m5, m7 was a 12-finger row with bare ends, m6 had no dummies, and rppd and cap_cmim sat outside both guard rings.
      - medium
      - The bias mirror is one row of single fingers with mb in the middle, m5 either side of it and m7 outside, between dummies. m6 has a dummy at each end, and the passives stand in a ptap ring of their own.
-     - drc and lvs of signoff/trim_2p_miller.toml, tests/test_bias_row.py for the finger order and tests/test_layout.py, which draws the design point and four copies at the ends of the sizer's range. The load mirror is still one device a side between dummies. The row makes the block 4953 µm², over the area stretch row, listed in sizer:miller. No layout check of rings and dummies exists yet (layout:ring_and_dummy_check).
+     - drc and lvs of signoff/trim_2p_miller.toml, tests/test_bias_row.py for the finger order and tests/test_layout.py, which draws the design point and four copies at the ends of the sizer's range. The load mirror is still one device a side between dummies. The row and the longer Rz make the block 5297 µm², over the area stretch row, listed in sizer:miller. No layout check of rings and dummies exists yet (layout:ring_and_dummy_check).
    * - E5
      - At ss_cold with vdd 1.08 V and the input at 0.6 V, outside the 1.2 V of the specification, the tail m5 had VDS 0.072 V against vdss 0.098 V and its current was 7 % low.
      - low
@@ -190,7 +190,7 @@ This table carries each finding of "Design review of the first plan" with the te
    * - G5
      - The opened tail mirror was caught by a current row only where its floating gate happened to starve or open the tail. In two CI runs of an earlier layout the gate settled low at 3 corners and at 12, so the second fault entry was caught by chance.
      - high
-     - The patch puts both m5 fingers on one gate net of their own. iq_window holds iq between the sizer's floor and the specification's maximum, in place of iq_floor. The reference bench solves the operating point at ibias and 1.1·ibias and prints Δiq/Δibias, and reference_gain holds it between bounds that the sizer writes (14.12 to 16.02, around 15 with the tail and 13 without it). The fault open_tail_mirror_gain is judged by that row.
+     - The patch puts both m5 fingers on one gate net of their own. iq_window holds iq between the sizer's floor and the specification's maximum, in place of iq_floor. The reference bench solves the operating point at ibias and 1.1·ibias and prints Δiq/Δibias, and reference_gain holds it between bounds that the sizer writes (13.11 to 15.02 for the present design point, around 14 with the tail and 12 without it). The fault open_tail_mirror_gain is judged by that row.
      - In the .ci/run of a3a6ad4 reference_gain read 15.03 to 15.08 on the extracted netlist, and under open_tail_mirror_gain 78 of 81 corners were outside its bounds. The 36 hot corners read 13.05 to 13.08. At the cold corners and tt the floating gate does not settle alike in the bench's two operating points, and the gain read from −138.7 to 156.5, with three ss_cold corners at 14.19, inside the bounds. An earlier run read 14.86 at three fs_cold corners. So the row catches the fault in every run at the hot corners, but not at every corner. tests/test_miller.py compares the bounds with a hand sum of the mirror ratios from the finger counts, tests/test_design.py checks that the configuration carries the design point's numbers, and tests/test_bench_checks.py compares the bench with two op runs and holds a tail gate at its own bias inside the iq window.
    * - G6
      - Figures in the documents named no run, and several came from older netlists (the drawn area, the iq_floor catch count, "Bench checks", the worst gds error and the fault rows).
@@ -203,9 +203,9 @@ This table carries each finding of "Design review of the first plan" with the te
      - The slope is read only where gm is positive, and the folded sizer shares the same function.
      - tests/test_iq_bound.py holds n between 1 and 1.5 at every corner (1.17 to 1.21).
    * - P1
-     - Refinement that minimises iq alone, with Rz free, runs to Rz·gm6 = 2 (I6 from 600 to 400 nA at 59.6°), past the nulling rule, and a pair grown to twice its area lets a quarter-width pair pass (4.8 → 3.6 mV predicted).
+     - Refinement that minimises iq alone, with Rz free, runs to Rz·gm6 = 2 (I6 from 600 to 400 nA at 59.6°), past the nulling rule of that time, and a pair grown to twice its area lets a quarter-width pair pass (4.8 → 3.6 mV predicted).
      - high
-     - Every trial is held to the sizer's rules (Rz·gm6, headroom, mirror share, least-area pair), with area the second objective and the full case list run before a trial is committed.
+     - Every trial is held to the sizer's rules (the nulling rule, headroom, mirror share, least-area pair), with area the second objective and the full case list run before a trial is committed.
      - Not built yet (sizer:refine).
    * - P2
      - Four designs with sampled loop and iq rows at three inputs need 3127 decks a Miller design, 12,508 in all, 46 minutes on two cores at today's deck times before tables and faults.
@@ -226,4 +226,19 @@ This table carries each finding of "Design review of the first plan" with the te
      - A floating tail gate that settles within n·UT·ln 2.8 of its bias (27 mV at −40 °C to 46 mV at 125 °C) leaves iq inside a two-sided current row, and opening one tap of an m5 split around mb puts iq on the floor itself (0.70596 against 0.706 µA). No current row can catch such a fault.
      - medium
      - The reference gain, which loses the tail's ratio wherever its gate settles, as in G5.
-     - reference_gain and open_tail_mirror_gain, as in G5. A gate that settles near its bias leaves iq inside the window and the gain at 13.07, which tests/test_bench_checks.py holds outside the bounds.
+     - reference_gain and open_tail_mirror_gain, as in G5. A gate that settles near its bias leaves iq inside the window and the gain near 1 plus m7's ratio (12.06 for the present design point), which tests/test_bench_checks.py holds outside the bounds.
+   * - M1
+     - At ss_hot and at ss_cold with res and cap bcs and the input at vin_lo, one of 200 fresh samples fell below 55° with each of two seeds at ss_hot (54.90° and 54.91°, mean 56.4°, σ 0.5°), and one with one seed at ss_cold (54.90°). The same die failed at both corners.
+     - high
+     - The nulling rule of M3 lets Rz grow, which lifts the phase margin, and phase_margin_sampled_deep holds 200 samples at both places.
+     - phase_margin_sampled_deep (least 59.48° in 400 samples, at ss_hot with sample 181). With seeds 777001 and 777002, which no configuration uses, FRESH_SEEDS.
+   * - M2
+     - The sizer's spread left out m6, whose gate voltage is m4's drain voltage, so it predicted a gain σ of 0.242 dB at ff_hot with res and cap wcs where 100 samples of each of two seeds gave 0.75 and 0.67 dB.
+     - medium
+     - Every device whose mismatch moves a loop figure is in the spread. m6 moves its own gate voltage, the pair's offset moves out, and the load mirror's offset moves out as well as the tail's split.
+     - tests/test_loop_spread.py compares the predicted gain σ at ff_hot with res and cap wcs and the input at vin_lo with 200 samples of the schematic within 0.85 to 1.15 (GAIN_SIGMA). tests/test_miller.py works out each device's move by hand. dc_gain_sampled's mean sits 6.43σ above the limit where it binds.
+   * - M3
+     - The sizer held Rz·gm6 at or below 1 so that a halved Cc would not pass. The phase margin at ss_hot with res and cap bcs was 57.43° with rz at 147 µm and 60.91° at 294 µm on the schematic.
+     - high
+     - A nulling rule on where the zero and the pole sit. Above Rz·gm6 = 1 the left-half-plane zero must stay 3 times above the crossing and the pole of Rz with C1 5 times above it, at every corner, input, res and cap corner and mismatch case. Rz is the longest that keeps the rule. The loop model carries the resistor's own capacitance to the bulk, which a 0.5 µm rppd of 499 µm puts at about 47 fF. The halved_miller_cap fault stays and is judged as before.
+     - tests/test_nulling_resistor.py, with zeros at 2.9 and 3.1 times the crossing, poles at 4.9 and 5.1 times, the lowest of each in both orders, refused inputs, and the lowest zero of the design point worked out from ngspice (ZERO_CHECK). tests/test_nulling_step.py steps the input by 10 mV at the lowest zero's corner and at ss_hot with res and cap bcs, and the design settles to 0.1 % sooner than a copy with Rz·gm6 = 1 at both (the section "Nulling rule" of "The Miller sizer").

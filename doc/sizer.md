@@ -39,16 +39,16 @@ When no design holds every target, Cc is grown from the least that meets the ugb
 
 The sizer lets Rz·gm6 rise above 1. There the nulling zero moves into the left half-plane, at gm6/(2π·Cc·(Rz·gm6 − 1)), where its phase lead helps the loop. A zero near the crossing would leave a pole-zero doublet there, though, and with it a slow tail on the trim reference after each code change. The sizer therefore takes the longest Rz whose zero stays at least 3 times above the crossing and whose pole with the first stage's node, 1/(2π·Rz·C1), stays at least 5 times above it, at every corner, input, passive crossing and mismatch case. For the committed design point the zero sits lowest at ff_cold with res and cap wcs and the input at vin_lo.
 
-The step bench shows that the zero leaves no slow tail. It raises inp by 10 mV from vcm in the buffer connection and reads the last time that the output leaves a band of 10 µV around its mean over the last quarter of the run, from the step's edge. A run whose output moves by more than a tenth of the band over that quarter is refused. tests/test_nulling_step.py runs it with nominal devices at the lowest zero's corner and at ss_hot with res and cap bcs, where the phase margin is least, both with the input at vin_lo. Each run of the design point is compared with one of a copy whose rz is shortened to Rz·gm6 = 1 at the same corner and input, with gm6 read from the op bench and the length from the passives' model of rppd. The table gives a run of `PYTHONPATH=. .venv/bin/python -m pytest -s tests/test_nulling_step.py` on commit 1f3ff50.
+The step bench shows that the zero leaves no slow tail. It raises inp by 10 mV from vcm in the buffer connection and reads the last time that the output leaves a band of 10 µV around its mean over the last quarter of the run, from the step's edge. A run whose output moves by more than a tenth of the band over that quarter is refused. tests/test_nulling_step.py runs it with nominal devices at the lowest zero's corner and at ss_hot with res and cap bcs, where the phase margin is least, both with the input at vin_lo. Each run of the design point is compared with one of a copy whose rz is shortened to Rz·gm6 = 1 at the same corner and input, with gm6 read from the op bench and the length from the passives' model of rppd. The table gives a run of `PYTHONPATH=. .venv/bin/python -m pytest -s tests/test_nulling_step.py` on commit 0d2c7de.
 
 | Corner, input at vin_lo | rz length (µm) | Rz·gm6 | Settling time (µs) | Overshoot |
 |---|---|---|---|---|
-| ff_cold, res wcs, cap wcs | 497.56 | 2.869 | 2.636 | 0.36 % |
-| ff_cold, res wcs, cap wcs | 173.25 | 1.000 | 2.876 | 6.83 % |
-| ss_hot, res bcs, cap bcs | 497.56 | 1.474 | 4.351 | 7.83 % |
-| ss_hot, res bcs, cap bcs | 337.59 | 1.000 | 5.342 | 10.4 % |
+| ff_cold, res wcs, cap wcs | 499.16 | 2.878 | 2.620 | 0.40 % |
+| ff_cold, res wcs, cap wcs | 173.25 | 1.000 | 2.864 | 7.03 % |
+| ss_hot, res bcs, cap bcs | 499.16 | 1.478 | 4.329 | 8.02 % |
+| ss_hot, res bcs, cap bcs | 337.59 | 1.000 | 5.346 | 10.6 % |
 
-The design settles sooner and with less overshoot than Rz·gm6 = 1 at both corners. In tests/test_step_bench.py on the same commit, a run to 80 µs left the settling time at ff_cold as it was and 2 ns steps moved it by 0.003 %. There is no limit on settling, so the step bench carries no row of the sign-off configuration.
+The design settles sooner and with less overshoot than Rz·gm6 = 1 at both corners. In a run of tests/test_step_bench.py on the same commit, a run to 80 µs left the settling time at ff_cold as it was and 2 ns steps moved it by 0.004 %. There is no limit on settling, so the step bench carries no row of the sign-off configuration.
 
 ### Headroom
 
@@ -123,11 +123,11 @@ The swapped_tables fault of signoff/trim_2p_miller.toml finds each device's bias
 
 ## What the topology cannot reach
 
-For specs/trim_2p.toml the sizer finds no Miller design that holds every row at 4σ of its spread with the loss to extraction, and none that keeps m4 25 mV past its VDSsat at ff_hot. The design point carries "headroom" among its misses, and sizer:miller in signoff/pending says so. Both limits come from the load mirror.
+For specs/trim_2p.toml the sizer finds no Miller design that keeps m4 25 mV past its VDSsat at ff_hot. The design point carries "headroom" among its misses, and sizer:miller in signoff/pending says so. The limit comes from the load mirror. The loop rows no longer bind. Since the nulling rule lets Rz·gm6 rise above 1, the design point holds every row at 4σ of its spread with the loss to extraction, with one second-stage unit fewer than the design point before it.
 
-At ff_hot the kit's NMOS threshold is so low that the mirror diode m3 sits below its own knee at 50 nA, whatever its size. m4 has the diode's VDS when the first stage is balanced, so it sits there too. A single-device op deck of sg13_lv_nmos at mos_ff and 125 °C, a diode carrying 50 nA, run through the project's simulation header on commit a3a6ad4, gave VGS − vdss of −17, −5, +8 and +22 mV at 0.3 µm width and lengths of 10, 14, 20 and 28 µm, and −27 mV at 0.15 µm by 10 µm. A wider mirror sits lower still. The load mirror's mismatch also carries most of the spread of the crossing and the phase margin, because it sets the share of the tail that m2 carries (0.60° of 0.63° of phase-margin σ at ss_cold with res and cap bcs, in the design point of commit 9b4b95d).
+At ff_hot the kit's NMOS threshold is so low that the mirror diode m3 sits below its own knee at 50 nA, whatever its size. m4 has the diode's VDS when the first stage is balanced, so it sits there too, and m6's mismatch moves m4's drain voltage by its own gate voltage. A single-device op deck of sg13_lv_nmos at mos_ff and 125 °C, a diode carrying 50 nA, run through the project's simulation header on commit a3a6ad4, gave VGS − vdss of −17, −5, +8 and +22 mV at 0.3 µm width and lengths of 10, 14, 20 and 28 µm, and −27 mV at 0.15 µm by 10 µm. A wider mirror sits lower still.
 
-Three attempts were made with sizer runs on the working tree of this change, before the capacitor balance was added, each with one rule or range changed.
+Three attempts were made with sizer runs before the capacitor balance of commit b8e2057 and the nulling rule came in, each with one rule or range changed. Their figures are those of the design point of that time.
 
 | Attempt | What was changed | Best figure | Why it was not kept |
 |---|---|---|---|
@@ -135,4 +135,4 @@ Three attempts were made with sizer runs on the working tree of this change, bef
 | 2 | the device tables run to 14 and 20 µm, and the mirror may be that long | phase margin at 4σ short by 3 % (14 µm) and 13 to 16 % (20 µm) of its target | the mirror's pole falls with its gate area, and the phase margin with it |
 | 3 | m6 is made longer, in 0.1 µm steps, while the tracking error stays within its target | m4 at −1.2 mV instead of −11.5 mV past VDSsat in its worst mismatch case at ff_hot | the phase margin at 4σ falls by a further 1.1°, and the tracking error rises from 0.42 to 0.68 mV |
 
-A second stage with one more unit would lift the phase margin, but its nominal iq of 0.80 µA meets the iq row with no room for the bias mirror's spread. The mirror would need a topology of its own, such as a cascoded or level-shifted load, to keep m4 saturated at ff_hot and to take the mirror's share out of the loop's spread.
+The mirror would need a topology of its own, such as a cascoded or level-shifted load, to keep m4 saturated at ff_hot.
