@@ -146,7 +146,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - At ff_hot with res and cap wcs and the input at 0.6 V, one of 200 mismatch samples crossed at 198.85 kHz. The sizer's 3σ "slow" case had been read at vcm alone, where the crossing is 1.1 kHz higher.
      - high
      - The sizer reads every loop row at every input and passive crossing with each mismatch that moves the loop moved 4σ either way (M2), and holds nominal − 4σ of the predicted spread above the limit plus the measured loss to extraction. The sampled loop rows run at the three inputs, and ugb_sampled_deep holds 200 samples at that corner and input.
-     - ugb_sampled (least 207.79 kHz in 960 samples) and ugb_sampled_deep (least 205.04 kHz in 200, mean 4.71σ above the limit). tests/test_loop_spread.py compares the predicted σ of ugb at that corner and input with 40 samples of ngspice (UGB_SIGMA), and tests/test_miller.py holds a case just inside and one just past the 4σ target.
+     - ugb_sampled (least 207.79 kHz in 960 samples) and ugb_sampled_deep (least 205.04 kHz in 200, mean 4.71σ above the limit). tests/test_loop_spread.py compares the predicted σ of ugb at that corner and input with 40 samples of ngspice (3.26 against 3.46 kHz in a run of the file on 0d2c7de), and tests/test_miller.py holds a case just inside and one just past the 4σ target.
    * - E2
      - At ss_hot with res and cap bcs the phase margin sat only 3.3σ of its sampled spread above 55° (least 55.24°, mean 56.51°, σ 0.46° in 80 samples).
      - high
@@ -236,9 +236,9 @@ This table carries each finding of "Design review of the first plan" with the te
      - The sizer's spread left out m6, whose gate voltage is m4's drain voltage, so it predicted a gain σ of 0.242 dB at ff_hot with res and cap wcs where 100 samples of each of two seeds gave 0.75 and 0.67 dB.
      - medium
      - Every device whose mismatch moves a loop figure is in the spread. m6 moves its own gate voltage, the pair's offset moves out, and the load mirror's offset moves out as well as the tail's split.
-     - tests/test_loop_spread.py compares the predicted gain σ at ff_hot with res and cap wcs and the input at vin_lo with 200 samples of the schematic within 0.85 to 1.15 (GAIN_SIGMA). tests/test_miller.py works out each device's move by hand. dc_gain_sampled's mean sits 6.43σ above the limit where it binds.
+     - tests/test_loop_spread.py compares the predicted gain σ at ff_hot with res and cap wcs and the input at vin_lo with 200 samples of the schematic within 0.85 to 1.15 (0.609 dB predicted against 0.610 dB sampled, in a run of the file on 0d2c7de). tests/test_miller.py works out each device's move by hand. dc_gain_sampled's mean sits 6.43σ above the limit where it binds.
    * - M3
      - The sizer held Rz·gm6 at or below 1 so that a halved Cc would not pass. The phase margin at ss_hot with res and cap bcs was 57.43° with rz at 147 µm and 60.91° at 294 µm on the schematic.
      - high
      - A nulling rule on where the zero and the pole sit. Above Rz·gm6 = 1 the left-half-plane zero must stay 3 times above the crossing and the pole of Rz with C1 5 times above it, at every corner, input, res and cap corner and mismatch case. Rz is the longest that keeps the rule. The loop model carries the resistor's own capacitance to the bulk, which a 0.5 µm rppd of 499 µm puts at about 47 fF. The halved_miller_cap fault stays and is judged as before.
-     - tests/test_nulling_resistor.py, with zeros at 2.9 and 3.1 times the crossing, poles at 4.9 and 5.1 times, the lowest of each in both orders, refused inputs, and the lowest zero of the design point worked out from ngspice (ZERO_CHECK). tests/test_nulling_step.py steps the input by 10 mV at the lowest zero's corner and at ss_hot with res and cap bcs, and the design settles to 0.1 % sooner than a copy with Rz·gm6 = 1 at both (the section "Nulling rule" of "The Miller sizer").
+     - tests/test_nulling_resistor.py, with zeros at 2.9 and 3.1 times the crossing, poles at 4.9 and 5.1 times, the lowest of each in both orders, refused inputs, and the lowest zero of the design point worked out from ngspice (3.23 predicted against 3.24 from ngspice, at ff_cold with res and cap wcs and the input at vin_lo, in a run on 0d2c7de). tests/test_nulling_step.py steps the input by 10 mV at the lowest zero's corner and at ss_hot with res and cap bcs, and the design settles to 0.1 % sooner than a copy with Rz·gm6 = 1 at both (the section "Nulling rule" of "The Miller sizer").

@@ -290,3 +290,23 @@ def test_lowest_zero_against_simulation(tmp_path):
     print(f"{label}: Rz gm6 {rz * gm6:.4f}, zero {zero / 1e3:.1f} kHz, crossing {crossing / 1e3:.2f} kHz, "
           f"zero over crossing {simulated:.4f} simulated, {predicted[0]:.4f} predicted")
     assert predicted[0] == pytest.approx(simulated, rel=0.10)
+
+
+# Length of the design point's Rz
+
+@pytest.fixture(scope="module")
+def every_corner(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nulling_corners")
+    sizes = miller.sizes_of(design.load(DESIGN))
+    conditions = [corner_condition(name, folder / name) for name in CORNERS]
+    return sizes, conditions, miller.evaluate(sizes, conditions)
+
+
+@pytest.mark.parametrize("scale, holds", [(1.0, True), (1.02, False)], ids=["as_sized", "two_percent_longer"])
+def test_rz_is_the_longest_that_keeps_the_rule(every_corner, scale, holds):
+    sizes, conditions, evaluations = every_corner
+    longer = replace(sizes, rz_length=sizes.rz_length * scale)
+    found = miller.nulling_everywhere(longer, conditions, evaluations)
+    print(f"rz {longer.rz_length:.2f} um: zero {found['zero']['ratio']:.4f} times the crossing at {found['zero']['case']}, "
+          f"pole {found['pole']['ratio']:.4g} times at {found['pole']['case']}")
+    assert (miller.nulling_refusal(found) is None) is holds
