@@ -41,7 +41,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - With Rz above 1/gm6 a left-half-plane zero can sit near p2, and a halved Cc still passes.
      - high
      - Rz·gm6 stayed at or below 1 at every corner. This rule was made for the fault's sake and is replaced by the nulling rule of M3, which places the zero and the pole. The margin with Cc halved is still predicted.
-     - The nulling rule and its tests (M3). The sizer predicts 47.4° with Cc halved at ss_hot, and the halved_miller_cap fault is caught by phase_margin (HALVED_CATCH).
+     - The nulling rule and its tests (M3). The sizer predicts 47.4° with Cc halved at ss_hot, and the halved_miller_cap fault is caught by phase_margin (42.2° at ss_hot with res and cap bcs, 77 of 81 corners outside, in the sign-off run of 0d2c7de).
    * - R7
      - Voltage injection alone reads T(1 + Zs/Zl) + Zs/Zl, which is about 2° off at the crossing with a wide pair.
      - medium
@@ -191,7 +191,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail mirror was caught by a current row only where its floating gate happened to starve or open the tail. In two CI runs of an earlier layout the gate settled low at 3 corners and at 12, so the second fault entry was caught by chance.
      - high
      - The patch puts both m5 fingers on one gate net of their own. iq_window holds iq between the sizer's floor and the specification's maximum, in place of iq_floor. The reference bench solves the operating point at ibias and 1.1·ibias and prints Δiq/Δibias, and reference_gain holds it between bounds that the sizer writes (13.11 to 15.02 for the present design point, around 14 with the tail and 12 without it). The fault open_tail_mirror_gain is judged by that row.
-     - In the .ci/run of a3a6ad4 reference_gain read 15.03 to 15.08 on the extracted netlist, and under open_tail_mirror_gain 78 of 81 corners were outside its bounds. The 36 hot corners read 13.05 to 13.08. At the cold corners and tt the floating gate does not settle alike in the bench's two operating points, and the gain read from −138.7 to 156.5, with three ss_cold corners at 14.19, inside the bounds. An earlier run read 14.86 at three fs_cold corners. So the row catches the fault in every run at the hot corners, but not at every corner. tests/test_miller.py compares the bounds with a hand sum of the mirror ratios from the finger counts, tests/test_design.py checks that the configuration carries the design point's numbers, and tests/test_bench_checks.py compares the bench with two op runs and holds a tail gate at its own bias inside the iq window.
+     - In the .ci/run of a3a6ad4 reference_gain read 15.03 to 15.08 on the extracted netlist, and under open_tail_mirror_gain 78 of 81 corners were outside its bounds. The 36 hot corners read 13.05 to 13.08. At the cold corners and tt the floating gate does not settle alike in the bench's two operating points, and the gain read from −138.7 to 156.5, with three ss_cold corners at 14.19, inside the bounds. An earlier run read 14.86 at three fs_cold corners. So the row catches the fault in every run at the hot corners, but not at every corner. For the present design point the row read 14.03 to 14.08 in the sign-off run of 0d2c7de, and under the fault all 81 corners were outside, from −264.6 to 159.4. tests/test_miller.py compares the bounds with a hand sum of the mirror ratios from the finger counts, tests/test_design.py checks that the configuration carries the design point's numbers, and tests/test_bench_checks.py compares the bench with two op runs and holds a tail gate at its own bias inside the iq window.
    * - G6
      - Figures in the documents named no run, and several came from older netlists (the drawn area, the iq_floor catch count, "Bench checks", the worst gds error and the fault rows).
      - low
