@@ -231,7 +231,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - At ss_hot and at ss_cold with res and cap bcs and the input at vin_lo, one of 200 fresh samples fell below 55° with each of two seeds at ss_hot (54.90° and 54.91°, mean 56.4°, σ 0.5°), and one with one seed at ss_cold (54.90°). The same die failed at both corners.
      - high
      - The nulling rule of M3 lets Rz grow, which lifts the phase margin, and phase_margin_sampled_deep holds 200 samples at both places.
-     - phase_margin_sampled_deep (least 59.48° in 400 samples, at ss_hot with sample 181). With seeds 777001 and 777002, which no configuration uses, FRESH_SEEDS.
+     - phase_margin_sampled_deep (least 59.48° in 400 samples, at ss_hot with sample 181). With seeds 777001 and 777002, which no configuration uses, the least of 200 samples was 59.02° and 59.51° at ss_hot and 64.09° and 64.69° at ss_cold, none below 55°, and the means sat 13.1σ to 22.9σ above the limit (``signoff sim signoff/trim_2p_miller.toml loop --corner ss_hot_res_bcs_cap_bcs,ss_cold_res_bcs_cap_bcs --at vcm=0.4 --samples 200 --seed S`` on 0d2c7de).
    * - M2
      - The sizer's spread left out m6, whose gate voltage is m4's drain voltage, so it predicted a gain σ of 0.242 dB at ff_hot with res and cap wcs where 100 samples of each of two seeds gave 0.75 and 0.67 dB.
      - medium
