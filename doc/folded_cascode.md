@@ -72,19 +72,19 @@ The reference is 50 nA, the tail 75 nA, each sink 100 nA, the output 100 nA, and
 
 ## Comparison at trim_2p
 
-Each margin is the worst figure's distance from its limit, as a share of the limit. Each figure is the worst over the rows of the configuration that read it, at the 81 corners, at the input ends and in the sampled rows. The folded cascode's figures come from the .ci/run of a3a6ad4, on its schematic. The Miller buffer's come from the same run, on its extracted netlist. The bare stage's come from `python3 -m bowbuffer_sizer bench designs/trim_2p_bare_folded.json BENCH` at commit f664dda, whose bare design point has the same devices as now, at the nine corners of the specification with the passives typical and the input at vcm, and its offset from the 40 samples at tt of `python3 -m bowbuffer_sizer predictions designs/trim_2p_bare_folded.json`. It was not run at the crossings or in the sampled rows, so its margins are wider than a sign-off run would find.
+Each margin is the worst figure's distance from its limit, as a share of the limit. Each figure is the worst over the rows of the configuration that read it, at the 81 corners, at the input ends and in the sampled rows. The folded cascode's figures come from the .ci/run of a3a6ad4, on its schematic. The Miller buffer's come from `signoff run signoff/trim_2p_miller.toml` on commit 0d2c7de, on its extracted netlist. The bare stage's come from `python3 -m bowbuffer_sizer bench designs/trim_2p_bare_folded.json BENCH` at commit f664dda, whose bare design point has the same devices as now, at the nine corners of the specification with the passives typical and the input at vcm, and its offset from the 40 samples at tt of `python3 -m bowbuffer_sizer predictions designs/trim_2p_bare_folded.json`. It was not run at the crossings or in the sampled rows, so its margins are wider than a sign-off run would find.
 
 | Figure | Bare folded cascode | Folded cascode, class-A output | Miller buffer |
 |---|---|---|---|
-| iq | 0.762 µA at ff_hot, 4.8 % | 0.563 µA at ff_hot, 29.6 % | 0.775 µA at ff_cold, 3.2 % |
-| dc_gain | 56.3 dB at ss_hot, missed by 6.2 % | 84.8 dB at ss_hot, 41 % | 61.8 dB at ff_hot, 3.1 % |
-| ugb | 229.8 kHz at ss_hot, 15 % | 211.3 kHz at ss_hot, 5.7 % | 203.0 kHz at ff_hot, 1.5 % |
-| phase_margin | 83.8° at sf_cold, 52 % | 79.4° at ss_cold, 44 % | 55.4° at ss_hot, 0.8 % |
-| offset_sigma | 2.56 mV at tt, 36 % | 3.18 mV at ff_hot, 21 % | 3.05 mV at ss_hot, 24 % |
-| tracking | 0.452 mV at ff_hot, 55 % | 0.264 mV at ss_cold, 74 % | 0.410 mV at ff_hot, 59 % |
-| fine_load error | 2.96 mV at ff_hot, missed by 196 % | 0.270 mV at ss_cold, 73 % | 0.457 mV at ff_hot, 54 % |
-| area | 3462 µm², estimated | 3627 µm², estimated | 4953 µm², drawn |
-| noise (stretch) | not run | 682 µV at ff_hot, missed | 231 µV at ss_hot, missed |
+| iq | 0.762 µA at ff_hot, 4.8 % | 0.563 µA at ff_hot, 29.6 % | 0.731 µA at ff_cold, 8.6 % |
+| dc_gain | 56.3 dB at ss_hot, missed by 6.2 % | 84.8 dB at ss_hot, 41 % | 62.6 dB at ff_hot, 4.4 % |
+| ugb | 229.8 kHz at ss_hot, 15 % | 211.3 kHz at ss_hot, 5.7 % | 205.0 kHz at ff_hot, 2.5 % |
+| phase_margin | 83.8° at sf_cold, 52 % | 79.4° at ss_cold, 44 % | 59.5° at ss_hot, 8.1 % |
+| offset_sigma | 2.56 mV at tt, 36 % | 3.18 mV at ff_hot, 21 % | 2.52 mV at ss_hot, 37 % |
+| tracking | 0.452 mV at ff_hot, 55 % | 0.264 mV at ss_cold, 74 % | 0.484 mV at ff_hot, 52 % |
+| fine_load error | 2.96 mV at ff_hot, missed by 196 % | 0.270 mV at ss_cold, 73 % | 0.531 mV at ff_hot, 47 % |
+| area | 3462 µm², estimated | 3627 µm², estimated | 5297 µm², drawn |
+| noise (stretch) | not run | 682 µV at ff_hot, missed | 227 µV at ss_hot, missed |
 
 The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row with more margin, but it has no layout yet, and its area is the sizer's estimate, scaled from the first Miller layout. The Miller buffer is the one signed off on its extracted netlist.
 
