@@ -86,7 +86,7 @@ Each margin is the worst figure's distance from its limit, as a share of the lim
 | area | 3462 µm², estimated | 3627 µm², estimated | 5297 µm², drawn |
 | noise (stretch) | not run | 682 µV at ff_hot, missed | 227 µV at ss_hot, missed |
 
-The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row with more margin, but it has no layout yet, and its area is the sizer's estimate, scaled from the first Miller layout. The Miller buffer is the one signed off on its extracted netlist.
+The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row but the offset with more margin, but it has no layout yet, and its area is the sizer's estimate, scaled from the first Miller layout. The Miller buffer is the one signed off on its extracted netlist.
 
 ## The bare stage
 
