@@ -71,11 +71,11 @@ Every row holds at both ends. At 1.08 V the tail is the first device to leave sa
 
 ## Deck budget
 
-The .ci/run of a3a6ad4 printed these counts for the spec check.
+`python3 tools/deck_times.py` printed these counts for the spec check, for the Miller buffer from the sign-off run of 0d2c7de and for the folded cascode from the .ci/run of a3a6ad4. The Miller buffer's count holds the 400 decks of phase_margin_sampled_deep.
 
 | Configuration | Spec decks | Spec wall time | Cores | Mean ngspice run | Core-seconds a deck |
 |---|---|---|---|---|---|
-| signoff/trim_2p_miller.toml | 2488 | 168.2 s | 8 | 0.50 s | 0.54 |
+| signoff/trim_2p_miller.toml | 2848 | 228.2 s | 8 | 0.60 s | 0.64 |
 | signoff/trim_2p_folded.toml | 1607 | 66.5 s | 8 | 0.30 s | 0.33 |
 
 The faults ran 522 more decks for the Miller buffer and 162 for the folded cascode. .ci/run prints the same count and mean for every configuration it signs off, so that the time on two cores can be estimated from any run.
