@@ -90,11 +90,11 @@ The prediction leaves out the second stage and the bias leg, and the error is ne
 
 The area estimate is the outline of the layout generator's own placement. bowbuffer_sizer/layout/placement.py places the rows and their dummies, the two regions with their channels and rings, the spines and the passives' block, and both the generator and the sizer call it. The generator gives it the geometry of the kit's PCells as KLayout draws them. The sizer gives it closed forms of the same PCells in plain Python (bowbuffer_sizer/layout/footprints.py), so no KLayout run takes place inside the search. The estimate is the box around the NWell and pSD of the three rings, which enclose everything else that is drawn.
 
-tests/test_layout_area.py holds both sides to each other. It compares the closed forms with the PCells that KLayout makes for 192 sizes of sg13_lv_nmos and sg13_lv_pmos, ten of rppd and four of cmim, box by box to the nm. It draws the design point and the four edited copies in tests/cases/layouts, reads each GDS's bounding box with KLayout, and compares it with the estimate of the same devices and, for the design point, with the predictions.area_um2 it carries. The tolerance is 1 %, stated once as AREA_TOLERANCE in bowbuffer_sizer/layout/area.py. In the test run of b6cae93 every estimate equalled its drawn box to the nm, and the design point's figure, rounded to four significant digits, was 0.002 % above it.
+tests/test_layout_area.py holds both sides to each other. It compares the closed forms with the PCells that KLayout makes for 192 sizes of sg13_lv_nmos and sg13_lv_pmos, ten of rppd and four of cmim, box by box to the nm. It draws the design point and the four edited copies in tests/cases/layouts, reads each GDS's bounding box with KLayout, and compares it with the estimate of the same devices and, for the design point, with the predictions.area_um2 it carries. The tolerance is 1 %, stated once as AREA_TOLERANCE in bowbuffer_sizer/layout/area.py. In a run of `pytest -s tests/test_layout_area.py` on 276435e all 23 tests passed. The test prints no areas, so the table below was read on the same tree by a short script that makes the test's own calls, area.estimate_um2 on each file's devices and area.drawn_um2 on the GDS that cli.write_layout draws. Every estimate equalled its drawn box to the nm, and the design point's figure, rounded to four significant digits, was 0.003 % below it.
 
 | Layout | Estimate (µm²) | Drawn (µm²) |
 |---|---|---|
-| designs/trim_2p_miller.json | 4952.9 | 4952.9 |
+| designs/trim_2p_miller.json | 5297.2 | 5297.2 |
 | tail_2_second_6_m6_1 | 3590.6 | 3590.6 |
 | tail_2_second_16_m6_2 | 5876.2 | 5876.2 |
 | tail_3_second_7_m6_9 | 4047.7 | 4047.7 |
