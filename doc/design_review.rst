@@ -176,7 +176,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - With the iq bound halved, the referred noise density doubled or the area constant doubled in a copy, every test still passed. The noise prediction read 12 % below the schematic's noise bench, and the area estimate 31 % below the drawn area, and neither figure had a second source.
      - medium
      - The noise prediction is held to the noise bench at its worst corner, the iq bound to its closed form, and the area estimate to the drawn layout. The area estimate is now made from the layout generator's own placement, which the generator and the sizer share.
-     - tests/test_noise_bench.py holds the Miller prediction within ±18 % of the bench at ff_hot (−12.9 %, where a doubled density reads +23.2 %). The folded buffer's estimate is −51 % of its bench at sf_cold, and its case stays in as an expected failure (sizer:folded). tests/test_iq_bound.py holds the bound to ibias + b + 2√(ac) within 1 % at ff_hot (0.28621 µA both). tests/test_layout_area.py compares the placement's closed-form footprints with 206 PCells and the estimate with the drawn box of the design point and four edited copies within 1 %, and all five were equal to the nm in the test run of b6cae93 (4952.9 µm² for the design point).
+     - tests/test_noise_bench.py holds the Miller prediction within ±18 % of the bench at ff_hot (−15.7 % for the present design point, where a doubled density reads +19.2 %; −12.9 % and +23.2 % for the one before). The folded buffer's estimate is −51 % of its bench at sf_cold, and its case stays in as an expected failure (sizer:folded). tests/test_iq_bound.py holds the bound to ibias + b + 2√(ac) within 1 % at ff_hot (0.28621 µA both). tests/test_layout_area.py compares the placement's closed-form footprints with 206 PCells and the estimate with the drawn box of the design point and four edited copies within 1 %, and all five were equal to the nm in the test run of 276435e (5297.2 µm² for the design point).
    * - G3
      - ``tables`` accepted 12 of 14 refused specification cases and wrote tables for kit nokit. A table with gds 0 loaded and a lookup divided by zero. A design point with cell "trim 2p" wrote a broken subcircuit, and "../escaped/trim" wrote outside the cells folder.
      - medium

@@ -19,8 +19,8 @@ DESIGNS = {
     "folded": ("designs/trim_2p_folded.json", "sf_cold"),
 }
 
-# The Miller prediction reads 12.9 % below the bench at ff_hot, and a doubled referred density would
-# read 23.2 % above it there. 18 % lies midway, so that either change to the density is refused.
+# The Miller prediction reads 15.7 % below the bench at ff_hot, and a doubled referred density would
+# read 19.2 % above it there. 18 % lies between the two, so that either change to the density is refused.
 TOLERANCE = 0.18
 
 

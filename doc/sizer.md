@@ -70,21 +70,21 @@ With a tail of a·Cc and a second stage of b + c/Cc, the sizer takes the least o
 
 ### Noise against the bench
 
-tests/test_noise_bench.py runs the noise bench of the committed design point once, at the corner where the prediction stands furthest from the bench, and compares the sizer's prediction, worked out afresh from the tables, with it. The tolerance is ±18 % of the bench's figure. In a run of the test on commit a3a6ad4 the prediction read 12.9 % below the bench at ff_hot, and with the referred density doubled it would read 23.2 % above, so 18 % lies between the two and refuses either change. The table gives `python3 -m bowbuffer_sizer bench designs/trim_2p_miller.json noise` on the schematic of a3a6ad4 at every corner of specs/trim_2p.toml against the design point's prediction.
+tests/test_noise_bench.py runs the noise bench of the committed design point once, at the corner where the prediction stands furthest from the bench, and compares the sizer's prediction, worked out afresh from the tables, with it. The tolerance is ±18 % of the bench's figure. In a run of the test on commit d26c195 the prediction read 15.7 % below the bench at ff_hot, and with the referred density doubled it would read 19.2 % above, so 18 % lies between the two and refuses either change. The room is less than it was for the design point before this one, whose prediction read 12.9 % below and 23.2 % above in the .ci/run of a3a6ad4. The table gives `python3 -m bowbuffer_sizer bench designs/trim_2p_miller.json noise` on the schematic of d26c195 at every corner of specs/trim_2p.toml against the design point's prediction.
 
 | Corner | Predicted (µV) | Bench (µV) | Error |
 |---|---|---|---|
-| tt | 166.34 | 188.93 | −12.0 % |
-| ss_cold | 145.90 | 165.81 | −12.0 % |
-| ss_hot | 196.48 | 224.17 | −12.4 % |
-| ff_cold | 142.96 | 162.34 | −11.9 % |
-| ff_hot | 189.65 | 217.77 | −12.9 % |
-| sf_cold | 143.80 | 163.69 | −12.2 % |
-| sf_hot | 193.22 | 221.39 | −12.7 % |
-| fs_cold | 144.88 | 164.43 | −11.9 % |
-| fs_hot | 194.55 | 222.04 | −12.4 % |
+| tt | 158.63 | 186.56 | −15.0 % |
+| ss_cold | 139.48 | 164.07 | −15.0 % |
+| ss_hot | 187.54 | 220.69 | −15.0 % |
+| ff_cold | 136.94 | 161.42 | −15.2 % |
+| ff_hot | 181.39 | 215.29 | −15.7 % |
+| sf_cold | 137.44 | 162.20 | −15.3 % |
+| sf_hot | 184.26 | 217.99 | −15.5 % |
+| fs_cold | 138.76 | 163.24 | −15.0 % |
+| fs_hot | 185.85 | 218.99 | −15.1 % |
 
-The prediction leaves out the second stage and the bias leg, and the error is nearly the same at every corner. The folded-cascode buffer has the same test at sf_cold, where its estimate stands furthest from the bench, and misses it ("The folded-cascode buffer").
+The prediction leaves out the second stage, the bias leg and the nulling resistor, and the error is nearly the same at every corner. The longer Rz does not explain the larger error, because the bench read 222.66 µV at ff_hot with rz shortened to 173.25 µm, more than with the design's 499.16 µm. Which part of the circuit the prediction misses more now was not measured. The folded-cascode buffer has the same test at sf_cold, where its estimate stands furthest from the bench, and misses it ("The folded-cascode buffer").
 
 ### Area
 
