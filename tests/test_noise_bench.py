@@ -91,9 +91,9 @@ def test_comparison_at_its_edges(factor, inside):
 
 
 def test_doubled_density_is_refused():
-    # 189.65 uV predicted and 217.77 uV on the bench at ff_hot, the prediction with its density doubled
-    assert held(189.65, 217.77)
-    assert not held(189.65 * 2 ** 0.5, 217.77)
+    # 181.39 uV predicted and 215.29 uV on the bench at ff_hot, the prediction with its density doubled
+    assert held(181.39, 215.29)
+    assert not held(181.39 * 2 ** 0.5, 215.29)
 
 
 BROKEN = {
