@@ -672,6 +672,14 @@ def nulling_refusal(found):
     return "; ".join(words) or None
 
 
+def device_sets(evaluation, side):
+    """{case: devices} at one input, nominal and with each mismatch moved SPREAD_SIGMAS either way."""
+    sets = {"nominal": evaluation.points[side][0]}
+    for name, pair in evaluation.moved[side].items():
+        sets.update({f"{name} {sign}{SPREAD_SIGMAS:g} sigma": devices for sign, devices in zip("+-", pair)})
+    return sets
+
+
 def nulling_cases(sizes, condition, evaluation):
     """[(case, zero_hz, pole_hz, crossing_hz)] of one corner at every input, passive crossing and mismatch
     case of the loop rows."""
@@ -680,10 +688,7 @@ def nulling_cases(sizes, condition, evaluation):
     for (res, cap), part in corner.crossings.items():
         cc, rz = part.capacitance(sizes.cc_side, sizes.cc_side), part.resistance(sizes.rz_length)
         for side in INPUTS:
-            sets = {"nominal": evaluation.points[side][0]}
-            for name, pair in evaluation.moved[side].items():
-                sets.update({f"{name} {sign}{SPREAD_SIGMAS:g} sigma": devices for sign, devices in zip("+-", pair)})
-            for label, devices in sets.items():
+            for label, devices in device_sets(evaluation, side).items():
                 crossing = crossing_figures(sizes, devices, corner, params["cload"], part)["ugb_khz"] * 1e3
                 zero, pole = nulling_frequencies(rz, devices["m6"].gm, cc, first_node_capacitance(sizes, devices, part))
                 found.append((f"{corner.name}, res {res}, cap {cap}, {side} {params[side]:g} V, {label}", zero, pole, crossing))
@@ -728,8 +733,7 @@ def _rule_length(sizes, conditions, evaluations):
         for (res, cap), part in corner.crossings.items():
             cc = part.capacitance(sizes.cc_side, sizes.cc_side)
             for side in INPUTS:
-                sets = [evaluation.points[side][0]] + [devices for pair in evaluation.moved[side].values() for devices in pair]
-                for devices in sets:
+                for devices in device_sets(evaluation, side).values():
                     crossing = crossing_figures(sizes, devices, corner, condition.params["cload"], part)["ugb_khz"] * 1e3
                     zero_bound = 1 / devices["m6"].gm + 1 / (2 * math.pi * cc * ZERO_RATIO * crossing)
                     pole_bound = 1 / (2 * math.pi * first_node_capacitance(sizes, devices, part) * POLE_RATIO * crossing)
@@ -744,9 +748,8 @@ def resistor_length(sizes, conditions, evaluations, product):
     for condition in conditions:
         evaluation = evaluations[condition.corner.name]
         for side in INPUTS:
-            sets = [evaluation.points[side][0]] + [devices for pair in evaluation.moved[side].values() for devices in pair]
             lengths += [part.length_for(product / devices["m6"].gm)
-                        for part in condition.corner.passives.values() for devices in sets]
+                        for part in condition.corner.passives.values() for devices in device_sets(evaluation, side).values()]
     return _on_grid(min(lengths))
 
 
