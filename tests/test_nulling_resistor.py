@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from conftest import corner_condition
 
-from bowbuffer_sizer import benches, design, miller, simulate, spec
+from bowbuffer_sizer import benches, design, miller, passives, simulate, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIFICATION = ROOT / "specs/trim_2p.toml"
@@ -310,3 +310,24 @@ def test_rz_is_the_longest_that_keeps_the_rule(every_corner, scale, holds):
     print(f"rz {longer.rz_length:.2f} um: zero {found['zero']['ratio']:.4f} times the crossing at {found['zero']['case']}, "
           f"pole {found['pole']['ratio']:.4g} times at {found['pole']['case']}")
     assert (miller.nulling_refusal(found) is None) is holds
+
+
+# Capacitance of Rz to the bulk against a hand calculation
+
+@pytest.mark.parametrize("length", [10.0, 499.16])
+def test_resistor_bulk_capacitance_by_hand(length, tmp_path):
+    # The kit's rppd gives each end the area a = (l + lhead) w / 2 at cax and the perimeter
+    # p = l + lhead + w at cpx, with postsim at 0. ngspice's figure follows cax per um2 and cpx per um,
+    # so the hand sum is taken in um.
+    rz = design.load(DESIGN).device("rz")
+    models = simulate.kit_root() / "libs.tech/ngspice/models"
+    resistor = block(models / "resistors_mod.lib", rf"\.subckt {re.escape(rz.model)} 1 2 bn", rf"\.ends {re.escape(rz.model)}")
+    area_farads, edge_farads = kit_value(resistor, "cax"), kit_value(resistor, "cpx")
+    head, width = kit_value(resistor, "lhead") * 1e6, passives.RESISTOR_WIDTH
+    hand = 2 * (area_farads * (length + head) * width / 2 + edge_farads * (length + head + width))
+
+    corner = crossed("tt", "typ")
+    part = passives.measure([corner], tmp_path)[passives.condition(corner)]
+    print(f"rppd {passives.RESISTOR_WIDTH:g} x {length:g} um: {part.resistor_capacitance(length) * 1e15:.4f} fF measured, "
+          f"{hand * 1e15:.4f} fF by hand")
+    assert part.resistor_capacitance(length) == pytest.approx(hand, rel=0.02, abs=0)
