@@ -8,7 +8,7 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, extraction_loss, folded, miller, netlist, noise, offset_shares, passives, predictions, simulate, spec, tables
+from . import attempts, benches, extraction_loss, folded, miller, netlist, noise, offset_shares, passives, predictions, simulate, spec, tables
 from .design import CELL_NAME, CELL_RULE, DesignError, load
 from .layout import runner
 from .simulate import SimulationError
@@ -196,6 +196,13 @@ def build_views(args):
     return 0
 
 
+def knee_lengths(text):
+    try:
+        return [float(part) for part in text.split(",")]
+    except ValueError:
+        raise attempts.AttemptError(f"--lengths {text!r} is not a list of numbers separated by commas") from None
+
+
 def sizing_arguments(command, out, about):
     command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
     command.add_argument("--topology", choices=("miller", "folded", "folded_bare"), required=True)
@@ -236,6 +243,19 @@ def main(argv=None):
     command.add_argument("--corner", default=None, help="one corner of the specification (default every corner)")
     command.add_argument("--out", default="build/bench", help="folder of the runs (default build/bench)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    command = commands.add_parser("attempt", help="search the Miller buffer with one range widened, over every count within the iq row")
+    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
+    command.add_argument("attempt", choices=tuple(attempts.ATTEMPTS), help="which range is widened")
+    command.add_argument("--out", default="build/attempts", help="folder of the attempt's JSON (default build/attempts)")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables (default build/tables)")
+    command.add_argument("--jobs", type=int, default=None, help="candidates at once (default: the cores this process may use)")
+    command = commands.add_parser("knee", help="VGS - VDSsat of a diode-connected sg13_lv_nmos at several lengths")
+    command.add_argument("specification", help="specification file, such as specs/trim_2p.toml")
+    command.add_argument("--corner", required=True, help="corner of the specification, such as ff_hot")
+    command.add_argument("--width", type=float, default=0.3, help="finger width in um (default 0.3)")
+    command.add_argument("--lengths", required=True, help="lengths in um, separated by commas")
+    command.add_argument("--current", type=float, default=50e-9, help="diode current in A (default 50e-9)")
+    command.add_argument("--out", default="build/knee", help="folder of the run (default build/knee)")
     command = commands.add_parser("extraction-loss", help="compare the sign-off's loop crossing and phase margin with the Miller sizer's prediction")
     command.add_argument("design", help="Miller design point the values were signed off on, such as designs/trim_2p_miller.json")
     command.add_argument("values", help="values.csv that signoff left, with rows ugb and phase_margin")
@@ -270,8 +290,14 @@ def main(argv=None):
             return run_bench(args)
         if args.command == "extraction-loss":
             return extraction_loss_of(args)
+        if args.command == "attempt":
+            jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
+            return attempts.main(args.specification, args.attempt, args.tables, args.out, jobs)
+        if args.command == "knee":
+            return attempts.knee_main(args.specification, args.corner, args.width, knee_lengths(args.lengths), args.current, args.out)
         return build_views(args)
-    except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError, extraction_loss.LossError) as error:
+    except (DesignError, SpecError, SimulationError, tables.TableError, miller.SizingError, extraction_loss.LossError,
+            attempts.AttemptError) as error:
         print(f"bowbuffer-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -40,6 +40,20 @@ MIRROR_UNITS = 1
 SECOND_STAGE_LENGTH_UM = (2.0, 2.4, 2.8, 3.6)
 RESISTOR_WIDTH_UM = passives.RESISTOR_WIDTH
 
+
+@dataclass(frozen=True)
+class Ranges:
+    """The unit counts and geometries that the search tries."""
+    tail_units: tuple = TAIL_UNITS
+    second_stage_units: tuple = SECOND_STAGE_UNITS
+    mirror_finger_um: tuple = MIRROR_FINGER_UM
+    mirror_length_um: tuple = MIRROR_LENGTH_UM
+    mirror_fingers: tuple = MIRROR_FINGERS
+    second_stage_length_um: tuple = SECOND_STAGE_LENGTH_UM
+
+
+RANGES = Ranges()
+
 # The ugb and phase-margin targets sit above the limit by the loss from the sizer's nominal prediction to
 # the extracted netlist, the most found at the 243 points of the loop rows at the three inputs (see "The
 # Miller sizer"). The mismatch is allowed for apart, through SPREAD_SIGMAS. The other rows keep fixed
@@ -144,6 +158,11 @@ class Sizes:
 
     def mos(self):
         return {name: getattr(self, name) for name in ("mb", "m5", "m7", "m1", "m2", "m3", "m4", "m6")}
+
+    @property
+    def bias_units(self):
+        """Bias fingers that draw from the supply, in the reference leg, the tail and the second stage."""
+        return self.mb.fingers + self.m5.fingers + self.m7.fingers
 
 
 @dataclass(frozen=True)
@@ -867,15 +886,15 @@ def _bias_device(fingers):
     return Mos(PMOS, BIAS_FINGER_UM, BIAS_LENGTH_UM, fingers)
 
 
-def _candidates_first_stage():
+def _candidates_first_stage(ranges=RANGES):
     pairs = [Mos(PMOS, finger, length, fingers, PAIR_UNITS)
              for finger in PAIR_FINGER_UM for length in PAIR_LENGTH_UM for fingers in PAIR_FINGERS]
     mirrors = [Mos(NMOS, finger, length, fingers, MIRROR_UNITS)
-               for finger in MIRROR_FINGER_UM for length in MIRROR_LENGTH_UM for fingers in MIRROR_FINGERS]
+               for finger in ranges.mirror_finger_um for length in ranges.mirror_length_um for fingers in ranges.mirror_fingers]
     return sorted(pairs, key=lambda device: (device.area, -device.length)), sorted(mirrors, key=lambda device: (device.area, -device.length))
 
 
-def first_stages(conditions, tail_units, offset_target):
+def first_stages(conditions, tail_units, offset_target, ranges=RANGES):
     """Every mirror whose offset share can meet the rule, each with the pair of least area that meets the
     offset target with it. The mirror is not chosen here, because its gate voltage sets both m4's drain
     voltage, and so the gain at the fast hot corner, and the inversion of m6, and so the phase margin.
@@ -883,7 +902,7 @@ def first_stages(conditions, tail_units, offset_target):
     The pair and the mirror are
     looked up apart, at the tail current and tail voltage of a reference pair, because each moves the
     other's bias by little."""
-    pairs, mirrors = _candidates_first_stage()
+    pairs, mirrors = _candidates_first_stage(ranges)
     reference = Sizes(mb=_bias_device(1), m5=_bias_device(tail_units), m7=_bias_device(1),
                       m1=Mos(PMOS, 1.0, 2.0, 1, PAIR_UNITS), m2=Mos(PMOS, 1.0, 2.0, 1, PAIR_UNITS),
                       m3=mirrors[0], m4=mirrors[0], m6=mirrors[0], cc_side=1.0, rz_length=1.0)
@@ -1208,28 +1227,32 @@ def targets(rows, margins=True, ugb_share=UGB_LOSS, phase_deg=PHASE_MARGIN_LOSS_
     return found
 
 
-def search(conditions, rows, jobs=1):
+def search(conditions, rows, jobs=1, ranges=RANGES, every_level=False):
     """Every tail and second-stage unit count whose nominal current fits the iq row, with every mirror
     that meets the offset rule and at every second-stage length. Counts are tried in order of nominal
     current, and the first count at which some design holds every row with margin gives the design there.
     Of those, the designs that keep the headroom margin come first, or else the one of most headroom, and
     then the one of least area. With none at any count, the designs that hold every limit come first, and
-    among them the one whose worst shortfall is least."""
+    among them the one whose worst shortfall is least. With every_level, the counts above the first that
+    holds are tried too, and the choice is made over all of them.
+
+    Returns the chosen sizes and every candidate that stayed inside the tables, as (sizes, shares with
+    margin, shares at the limits, tightest headroom case)."""
     goals, limits = targets(rows), targets(rows, margins=False)
     offset_target = rows["offset_sigma"].maximum * 1e-3 / OFFSET_MARGIN
     reference = conditions[0].params["ibias"] * 1e6
-    counts = [(tail_units, second_units) for tail_units in TAIL_UNITS for second_units in SECOND_STAGE_UNITS]
+    counts = [(tail_units, second_units) for tail_units in ranges.tail_units for second_units in ranges.second_stage_units]
     nominal = {count: (1 + sum(count)) * reference for count in counts}
     within = [count for count in counts if nominal[count] <= rows["iq"].maximum]
     if not within:
         least = min(nominal.values())
         within = [count for count in counts if nominal[count] == least]
-    firsts = {tail_units: first_stages(conditions, tail_units, offset_target) for tail_units in TAIL_UNITS}
+    firsts = {tail_units: first_stages(conditions, tail_units, offset_target, ranges) for tail_units in ranges.tail_units}
     levels = {}
     for tail_units, second_units in within:
         levels.setdefault(1 + tail_units + second_units, []).extend(
             (tail_units, second_units, pair, mirror, length)
-            for pair, mirror in firsts[tail_units] for length in SECOND_STAGE_LENGTH_UM)
+            for pair, mirror in firsts[tail_units] for length in ranges.second_stage_length_um)
 
     global _SEARCH
     _SEARCH = (conditions, goals, limits)
@@ -1238,17 +1261,27 @@ def search(conditions, rows, jobs=1):
     try:
         for count in sorted(levels):
             found = list(pool.map(_try_candidate, levels[count])) if pool else [_try_candidate(task) for task in levels[count]]
-            found = [entry for entry in found if entry is not None]
-            tried += found
-            passing = [entry for entry in found if min(entry[1].values()) >= 0]
-            if passing:
-                return min(passing, key=lambda entry: (-min(entry[3], 0.0), area_estimate(entry[0])))[0], len(tried)
+            tried += [entry for entry in found if entry is not None]
+            if not every_level and any(min(entry[1].values()) >= 0 for entry in tried):
+                break
     finally:
         if pool:
             pool.shutdown()
     if not tried:
         raise SizingError("no candidate design stays inside the device tables at every corner")
-    return max(tried, key=lambda entry: (min(entry[2].values()) >= 0, min(entry[1].values())))[0], len(tried)
+    return chosen(tried), tried
+
+
+def chosen(tried):
+    """The search's choice over its candidates: at the least current that holds every row with margin, the
+    one that keeps the headroom margin or else has most headroom, then least area; with none, the one that
+    holds every limit and has the least worst shortfall."""
+    passing = [entry for entry in tried if min(entry[1].values()) >= 0]
+    if passing:
+        least = min(entry[0].bias_units for entry in passing)
+        passing = [entry for entry in passing if entry[0].bias_units == least]
+        return min(passing, key=lambda entry: (-min(entry[3]["share"], 0.0), area_estimate(entry[0])))[0]
+    return max(tried, key=lambda entry: (min(entry[2].values()) >= 0, min(entry[1].values())))[0]
 
 
 # Set by search before its workers fork, so that the tables are not pickled for every candidate.
@@ -1264,8 +1297,9 @@ def _try_candidate(task):
         return None
     with_margin = shortfalls(conditions, evaluations, loops, goals)
     bare = shortfalls(conditions, evaluations, loops, limits)
-    headroom = min(evaluation.tightest["share"] for evaluation in evaluations.values())
-    return sizes, with_margin, bare, headroom
+    corner, tightest = min(((name, evaluation.tightest) for name, evaluation in evaluations.items()),
+                           key=lambda entry: entry[1]["share"])
+    return sizes, with_margin, bare, {**tightest, "corner": corner}
 
 
 # Area
@@ -1346,7 +1380,7 @@ def size(specification, tables_folder, scratch, jobs=1):
             raise SizingError(f"{specification.path}: the Miller sizer needs the row {needed!r}")
     conditions = conditions_of(specification, tables_folder, scratch, jobs)
     sizes, tried = search(conditions, rows, jobs)
-    return design_point(specification, sizes, conditions, rows, tried)
+    return design_point(specification, sizes, conditions, rows, len(tried))
 
 
 def conditions_of(specification, tables_folder, scratch, jobs=1):

@@ -21,7 +21,7 @@ PROCESSES = spec.PROCESSES
 # PMOS tables hold magnitudes: VGS is VSG, VDS is VSD, VSB is VBS and ID flows from source to
 # drain, which is also how PSP reports a PMOS device's operating point.
 FINGER_WIDTHS = (0.15, 0.3, 0.5, 1.0, 2.0, 5.0)
-LENGTHS = (0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0)
+LENGTHS = (0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0, 14.0, 20.0, 28.0)
 SOURCE_BULK = (0.0, 0.15, 0.3, 0.45, 0.6)
 DRAIN_SOURCE = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
 GATE_STEP = 0.01

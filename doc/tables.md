@@ -11,7 +11,7 @@ Each ngspice run holds one single-finger device for every finger width and lengt
 | Axis | Values |
 |---|---|
 | finger width (µm) | 0.15, 0.3, 0.5, 1, 2, 5 |
-| length (µm) | 0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8, 10 |
+| length (µm) | 0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8, 10, 14, 20, 28 |
 | VSB (V) | 0, 0.15, 0.3, 0.45, 0.6 |
 | VDS (V) | 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1, 1.2 |
 | VGS (V) | 0 to 1.2 in steps of 10 mV |
