@@ -17,6 +17,8 @@ ATTEMPTS = {
                       "the load mirror is 14 or 20 um long"),
     "mirror_past_knee": (replace(miller.RANGES, mirror_length_um=(28.0,)), "mirror",
                          "the load mirror is 28 um long, where its diode is past its knee at ff_hot"),
+    "mirror_common_centroid": (replace(miller.RANGES, mirror_units=(2,), mirror_length_um=(10.0, 14.0, 20.0, 28.0)), "mirror",
+                               "the load mirror has two units a side, for a common-centroid layout, 10 to 28 um long"),
     "second_stage_length": (replace(miller.RANGES, second_stage_length_um=tuple(
                                 round(2.0 + SECOND_STAGE_STEP_UM * step, 1) for step in range(21))), "m6",
                             "m6 is 2.0 to 4.0 um long in 0.1 um steps"),
@@ -30,7 +32,7 @@ class AttemptError(Exception):
 def _group(sizes, by):
     if by == "mirror":
         mirror = sizes.m3
-        return f"m3/m4 {mirror.fingers} x {mirror.finger:g}/{mirror.length:g}"
+        return f"m3/m4 {mirror.units} x {mirror.fingers} x {mirror.finger:g}/{mirror.length:g}"
     return f"m6 L {sizes.m6.length:g}"
 
 

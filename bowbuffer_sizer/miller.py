@@ -49,6 +49,7 @@ class Ranges:
     mirror_finger_um: tuple = MIRROR_FINGER_UM
     mirror_length_um: tuple = MIRROR_LENGTH_UM
     mirror_fingers: tuple = MIRROR_FINGERS
+    mirror_units: tuple = (MIRROR_UNITS,)
     second_stage_length_um: tuple = SECOND_STAGE_LENGTH_UM
 
 
@@ -889,8 +890,8 @@ def _bias_device(fingers):
 def _candidates_first_stage(ranges=RANGES):
     pairs = [Mos(PMOS, finger, length, fingers, PAIR_UNITS)
              for finger in PAIR_FINGER_UM for length in PAIR_LENGTH_UM for fingers in PAIR_FINGERS]
-    mirrors = [Mos(NMOS, finger, length, fingers, MIRROR_UNITS)
-               for finger in ranges.mirror_finger_um for length in ranges.mirror_length_um for fingers in ranges.mirror_fingers]
+    mirrors = [Mos(NMOS, finger, length, fingers, units) for finger in ranges.mirror_finger_um
+               for length in ranges.mirror_length_um for fingers in ranges.mirror_fingers for units in ranges.mirror_units]
     return sorted(pairs, key=lambda device: (device.area, -device.length)), sorted(mirrors, key=lambda device: (device.area, -device.length))
 
 

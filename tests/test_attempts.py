@@ -39,11 +39,21 @@ def entry(design, least_share, headroom_share, row="dc_gain"):
     return design, shares, dict(shares), tightest
 
 
-def test_each_attempt_widens_one_range_of_the_committed_search():
+CHANGED = {
+    "committed": [],
+    "mirror_fingers": ["mirror_fingers"],
+    "mirror_length": ["mirror_length_um"],
+    "mirror_past_knee": ["mirror_length_um"],
+    "mirror_common_centroid": ["mirror_length_um", "mirror_units"],
+    "second_stage_length": ["second_stage_length_um"],
+}
+
+
+def test_each_attempt_changes_only_the_ranges_it_names():
     fields = [field.name for field in dataclasses.fields(miller.Ranges)]
+    assert set(attempts.ATTEMPTS) == set(CHANGED)
     for name, (ranges, _, _) in attempts.ATTEMPTS.items():
-        changed = [field for field in fields if getattr(ranges, field) != getattr(miller.RANGES, field)]
-        assert len(changed) == (0 if name == "committed" else 1), (name, changed)
+        assert [field for field in fields if getattr(ranges, field) != getattr(miller.RANGES, field)] == CHANGED[name], name
 
 
 def test_the_second_stage_attempt_steps_by_a_tenth():
@@ -66,7 +76,7 @@ def test_picks_take_the_most_headroom_among_designs_that_hold_the_rows(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_picks_take_the_least_shortfall_among_designs_that_keep_headroom(order):
     deep, shallow = entry(sizes(mirror_length=20.0), -0.2, 0.1, "phase_margin"), entry(sizes(mirror_length=20.0, second_units=12), -0.1, 0.05)
-    found = attempts.picks([deep, shallow][::order], "mirror")["m3/m4 1 x 0.3/20"]
+    found = attempts.picks([deep, shallow][::order], "mirror")["m3/m4 1 x 1 x 0.3/20"]
     assert found["headroom_kept_least_shortfall"]["worst_row"] == "dc_gain"
     assert found["headroom_kept_least_shortfall"]["worst_share"] == -0.1
     assert found["rows_held_most_headroom"] is None
@@ -74,7 +84,7 @@ def test_picks_take_the_least_shortfall_among_designs_that_keep_headroom(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_picks_give_the_most_headroom_where_none_keeps_it(order):
-    found = attempts.picks([entry(sizes(), 0.01, -0.9), entry(sizes(second_units=12), 0.01, -0.3)][::order], "mirror")["m3/m4 1 x 0.3/10"]
+    found = attempts.picks([entry(sizes(), 0.01, -0.9), entry(sizes(second_units=12), 0.01, -0.3)][::order], "mirror")["m3/m4 1 x 1 x 0.3/10"]
     assert found["headroom_kept_least_shortfall"] is None
     assert found["most_headroom"]["headroom"]["share"] == -0.3
     assert found["most_headroom"]["headroom"]["value"] == pytest.approx(17.5)
@@ -82,7 +92,7 @@ def test_picks_give_the_most_headroom_where_none_keeps_it(order):
 
 def test_picks_keep_groups_apart():
     found = attempts.picks([entry(sizes(mirror_length=10.0), 0.01, 0.1), entry(sizes(mirror_length=20.0), -0.05, 0.2)], "mirror")
-    assert set(found) == {"m3/m4 1 x 0.3/10", "m3/m4 1 x 0.3/20"}
+    assert set(found) == {"m3/m4 1 x 1 x 0.3/10", "m3/m4 1 x 1 x 0.3/20"}
 
 
 @pytest.mark.parametrize("order", [1, -1])
