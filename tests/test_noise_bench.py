@@ -66,8 +66,25 @@ def recorded_noise(topology, corner):
 FOLDED_MISS = ("the folded sizer's estimate leaves out the cascodes, the output stage and the bias legs and reads "
                "about half of the bench (283.4 against 580.9 uV at sf_cold); listed in sizer:folded")
 
+# The folded error as the bench gives it now, -51.21 % at sf_cold (283.41 against 580.86 uV), is held to a point
+# either way. A mended estimate or a changed bench then fails instead of passing as the listed miss.
+FOLDED_ERROR = -0.5121
+BANDS = {"folded": (FOLDED_ERROR - 0.01, FOLDED_ERROR + 0.01)}
 
-@pytest.mark.parametrize("topology", ["miller", pytest.param("folded", marks=pytest.mark.xfail(reason=FOLDED_MISS, strict=False))])
+
+class ToleranceMiss(Exception):
+    pass
+
+
+def in_band(error, band):
+    low, high = band
+    return low <= error <= high
+
+
+@pytest.mark.parametrize("topology", [
+    "miller",
+    pytest.param("folded", marks=pytest.mark.xfail(reason=FOLDED_MISS, strict=True, raises=ToleranceMiss)),
+])
 def test_noise_prediction_against_the_bench(topology, tmp_path):
     path, corner = DESIGNS[topology]
     done = subprocess.run([sys.executable, "-m", "bowbuffer_sizer", "bench", path, "noise", "--corner", corner,
@@ -75,12 +92,27 @@ def test_noise_prediction_against_the_bench(topology, tmp_path):
     assert done.returncode == 0, done.stderr
     measured = measured_noise(done.stdout, corner)
     predicted = predicted_noise(topology, corner, tmp_path)
+    error = noise_error(predicted, measured)
     print(f"{topology} at {corner}: predicted {predicted:.2f} uV, bench {measured:.2f} uV, "
-          f"error {100 * noise_error(predicted, measured):+.2f} % of ±{100 * TOLERANCE:g} %")
-    assert held(predicted, measured)
+          f"error {100 * error:+.2f} % of ±{100 * TOLERANCE:g} %")
 
     # The design point carries the same prediction to its five digits.
     assert predicted == pytest.approx(recorded_noise(topology, corner), rel=1e-4)
+
+    if topology in BANDS:
+        low, high = BANDS[topology]
+        assert in_band(error, BANDS[topology]), f"error {100 * error:+.2f} % outside {100 * low:+.2f} to {100 * high:+.2f} %"
+
+    # Only this exception marks the folded miss, so that a failed bench is a failure and not the listed miss.
+    if not held(predicted, measured):
+        raise ToleranceMiss(f"{topology} at {corner}: error {100 * error:+.2f} % beyond ±{100 * TOLERANCE:g} %")
+
+
+@pytest.mark.parametrize("error, inside", [(FOLDED_ERROR - 0.0101, False), (FOLDED_ERROR - 0.0099, True),
+                                           (FOLDED_ERROR + 0.0099, True), (FOLDED_ERROR + 0.0101, False)],
+                         ids=["just_below", "just_inside_below", "just_inside_above", "just_above"])
+def test_folded_band_at_its_edges(error, inside):
+    assert in_band(error, BANDS["folded"]) is inside
 
 
 @pytest.mark.parametrize("factor, inside", [(1 + 1.01 * TOLERANCE, False), (1 + 0.99 * TOLERANCE, True),
