@@ -332,5 +332,11 @@ def test_tail_gate_held_at_its_bias_is_caught_by_the_gain_alone(tmp_path, record
 
 def test_reference_bench_without_a_reference_current_fails(tmp_path):
     unfed = dataclasses.replace(TT, params={**TT.params, "ibias": 0})
-    with pytest.raises(simulate.SimulationError):
-        simulate.run(bench("reference"), unfed, tmp_path / "reference", [str(NETLIST)])
+    folder = tmp_path / "reference"
+    with pytest.raises(simulate.SimulationError, match=rf"^ngspice failed in {re.escape(str(folder))}: Error$"):
+        simulate.run(bench("reference"), unfed, folder, [str(NETLIST)])
+
+    # The error names only its first word, so the log must show the step of zero that ngspice divided by.
+    log = (folder / "deck.log").read_text()
+    assert ("Error: argument out of range for divide\n"
+            "  in term: (-i(vsupply) - op1.iq_reference) / op1.reference_step\n") in log
