@@ -125,4 +125,7 @@ def test_sizer_estimates_the_devices_it_writes(monkeypatch):
     sizes = miller.Sizes(**mos, cc_side=entries["cc"]["w"], rz_length=entries["rz"]["l"])
 
     assert miller.device_entries(sizes) == entries
-    assert miller.area_estimate(sizes) == area.estimate_um2(entries)
+
+    # The design point was written with the area to four significant digits.
+    written = json.loads(DESIGN_POINT.read_text())["predictions"]["area_um2"]
+    assert float(f"{miller.area_estimate(sizes):.4g}") == written
