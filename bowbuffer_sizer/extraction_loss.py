@@ -12,6 +12,9 @@ from .simulate import NUMBER, SimulationError
 
 HEADER = ("row", "where", "value", "unit", "netlist")
 
+# The netlist column of a sign-off values file names the extracted netlist of the layout "layout".
+EXTRACTED = "layout"
+
 # Sign-off rows of the loop bench, each with the sizer's figure that predicts it
 LOOP_ROWS = {"ugb": "ugb", "ugb_input_ends": "ugb", "phase_margin": "phase_margin", "phase_margin_input_ends": "phase_margin"}
 FIGURES = {
@@ -81,7 +84,10 @@ def read_points(path, specification):
             continue
         if len(fields) != len(HEADER):
             raise LossError(f"{path}:{number}: {len(fields)} fields where the header names {len(HEADER)}")
-        row, where, value, unit, _ = fields
+        row, where, value, unit, netlist = fields
+        if netlist != EXTRACTED:
+            raise LossError(f"{path}:{number}: {row} at {where} was measured on the {netlist!r} netlist, "
+                            f"not the extracted one ({EXTRACTED!r})")
         if row not in LOOP_ROWS:
             continue
         figure = LOOP_ROWS[row]

@@ -55,11 +55,27 @@ def test_rows_of_other_figures_are_skipped(capsys, monkeypatch):
     (f"{CASES}/no_header.csv", "not the sign-off header"),
     (f"{CASES}/gain_only.csv", "no ugb and no phase_margin row"),
     (f"{CASES}/absent.csv", "cannot read the values file"),
+    (f"{CASES}/four_fields.csv", "four_fields.csv:2: 4 fields where the header names 5"),
+    (f"{CASES}/wrong_unit.csv", "wrong_unit.csv:2: ugb is in 'MHz', not kHz"),
+    (f"{CASES}/word_for_value.csv", "word_for_value.csv:3: phase_margin at tt vcm=0.5 has no measured value ('sixty')"),
+    (f"{CASES}/one_point_schematic.csv", "one_point_schematic.csv:2: ugb at tt_res_bcs_cap_wcs vcm=0.45 was measured "
+                                         "on the 'schematic' netlist, not the extracted one ('layout')"),
+    (f"{CASES}/one_schematic_row.csv", "one_schematic_row.csv:4: phase_margin at tt vcm=0.5 was measured "
+                                       "on the 'schematic' netlist, not the extracted one ('layout')"),
 ])
-def test_unreadable_values_exit_2(capsys, monkeypatch, values, message):
+def test_unreadable_values_exit_2(capsys, monkeypatch, without_ngspice, values, message):
     status, found, error = run(capsys, monkeypatch, values)
     assert status == 2 and not found
     assert len(error.strip().splitlines()) == 1 and message in error
+
+
+@pytest.mark.parametrize("values, status", [("one_point.csv", 0), ("one_point_schematic.csv", 2)])
+def test_only_the_extracted_netlist_is_read(capsys, monkeypatch, values, status):
+    # The two files differ in their netlist column alone.
+    found_status, found, error = run(capsys, monkeypatch, f"{CASES}/{values}")
+    assert found_status == status
+    assert bool(found) is (status == 0)
+    assert ("not the extracted one" in error) is (status == 2)
 
 
 def test_folded_design_point_is_refused(capsys, monkeypatch):

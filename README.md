@@ -40,7 +40,7 @@ A design point is a JSON file in designs/, written by the sizer, which "The Mill
 
 `predictions` and `prediction-test` exit 0 when every comparison holds and 1 when one lies outside its tolerance, with the line "prediction test failed: N of M comparisons outside their tolerance". A run that cannot size or simulate exits 2 with "prediction test could not run" and its reason on stderr.
 
-`extraction-loss` takes a Miller design point alone, the one the values were signed off on, and needs both a ugb and a phase-margin row in the file. A file it cannot read, a line without five fields, a place it cannot parse, a corner the specification lacks, a row in another unit than kHz or deg, or a value that is not a number stops it with one line on stderr and exit 2. A place is a corner of the specification, or one of its crossings named CORNER_res_R_cap_C, then optionally ` vcm=V`, the input the run was held at. Without a crossing it reads the corner's own res and cap, and without vcm= the corner's vcm.
+`extraction-loss` takes a Miller design point alone, the one the values were signed off on, and needs both a ugb and a phase-margin row in the file. Every row must name the extracted netlist, layout, in its netlist column, because the loss is measured against extraction and a schematic run would read as a smaller loss. A file it cannot read, a line without five fields, a row of another netlist, a place it cannot parse, a corner the specification lacks, a row in another unit than kHz or deg, or a value that is not a number stops it with one line on stderr and exit 2. A place is a corner of the specification, or one of its crossings named CORNER_res_R_cap_C, then optionally ` vcm=V`, the input the run was held at. Without a crossing it reads the corner's own res and cap, and without vcm= the corner's vcm.
 
 ## Layout of the repository
 
