@@ -8,7 +8,8 @@ from bowbuffer_sizer import cli, design, extraction_loss, miller
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "tests/fixtures/extraction_loss/trim_2p_miller_9b4b95d.json"
-EXTRACTED = "tests/fixtures/extraction_loss/extracted_values.csv"
+LATER_DESIGN = "tests/fixtures/extraction_loss/trim_2p_miller_920d317.json"
+LATER_EXTRACTED = "tests/fixtures/extraction_loss/extracted_values_920d317.csv"
 CASES = "tests/cases/values"
 SUMMARY = re.compile(r"^(\w+) loss, .*: points (\d+), places (\d+)$")
 EXTREME = re.compile(r"^  (most|least) +(\S+)(?: deg)? at (.+), row (\w+), line (\d+):")
@@ -79,7 +80,7 @@ def test_only_the_extracted_netlist_is_read(capsys, monkeypatch, values, status)
 
 
 def test_folded_design_point_is_refused(capsys, monkeypatch):
-    status, _, error = run(capsys, monkeypatch, EXTRACTED, "designs/trim_2p_folded.json")
+    status, _, error = run(capsys, monkeypatch, LATER_EXTRACTED, "designs/trim_2p_folded.json")
     assert status == 2 and "is not the Miller buffer" in error
 
 
@@ -108,12 +109,15 @@ def test_bare_corner_reads_its_own_passives_and_vcm(monkeypatch):
         assert bare.predicted == named.predicted
 
 
-def test_extracted_loss_is_inside_the_sizer_targets(capsys, monkeypatch):
-    # The rows of the fixture are at the places of the most and least loss of the full run.
-    status, found, _ = run(capsys, monkeypatch, EXTRACTED)
+def test_extracted_loss_of_a_later_design_point_is_inside_the_sizer_targets(capsys, monkeypatch):
+    # The targets were taken from the extraction of 9b4b95d. The design point of 920d317 was sized after them and
+    # extracted in its own run, and its rows here are at the places of that run's most and least loss.
+    status, found, _ = run(capsys, monkeypatch, LATER_EXTRACTED, LATER_DESIGN)
     assert status == 0
-    assert found["ugb"]["points"] == 12 and found["phase_margin"]["points"] == 12
-    assert found["ugb"]["most"] == (0.0183, "ss_hot_res_bcs_cap_bcs vcm=0.6")
-    assert found["phase_margin"]["most"] == (1.1122, "ss_cold_res_wcs_cap_bcs vcm=0.4")
-    assert 0 < found["ugb"]["least"][0] <= found["ugb"]["most"][0] <= miller.UGB_LOSS
-    assert 0 < found["phase_margin"]["least"][0] <= found["phase_margin"]["most"][0] <= miller.PHASE_MARGIN_LOSS_DEG
+    assert found["ugb"]["points"] == 6 and found["phase_margin"]["points"] == 6
+    assert found["ugb"]["most"] == (0.0211, "ss_hot_res_bcs_cap_bcs vcm=0.6")
+    assert found["ugb"]["least"] == (0.0125, "fs_cold_res_bcs_cap_wcs vcm=0.6")
+    assert found["phase_margin"]["most"] == (1.0357, "ss_cold_res_wcs_cap_bcs vcm=0.4")
+    assert found["phase_margin"]["least"] == (0.7511, "ff_hot_res_bcs_cap_wcs")
+    assert found["ugb"]["most"][0] <= miller.UGB_LOSS
+    assert found["phase_margin"]["most"][0] <= miller.PHASE_MARGIN_LOSS_DEG
