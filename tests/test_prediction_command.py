@@ -119,12 +119,14 @@ EDGES = pytest.mark.parametrize("corner, figure, instance", [
     ("ff_hot", "vgs", "xm6"),
     ("ss_cold", "gds", "xm1_2"),
 ], ids=["iq", "vgs", "gds"])
+SIDES = pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
 
 
 @EDGES
+@SIDES
 @pytest.mark.parametrize("command", ["prediction-test", "predictions"])
-def test_one_comparison_just_past_its_tolerance_fails(command, corner, figure, instance, tmp_path, at_root, capsys, monkeypatch):
-    monkeypatch.setattr(predictions, "measure", moved(corner, figure, instance, 1.01))
+def test_one_comparison_just_past_its_tolerance_fails(command, side, corner, figure, instance, tmp_path, at_root, capsys, monkeypatch):
+    monkeypatch.setattr(predictions, "measure", moved(corner, figure, instance, 1.01 * side))
     monkeypatch.setattr(cli, "size_design", sized_as_the_case(tmp_path))
     if command == "prediction-test":
         status = prediction_test(tmp_path / "out")
@@ -139,8 +141,9 @@ def test_one_comparison_just_past_its_tolerance_fails(command, corner, figure, i
 
 
 @EDGES
-def test_one_comparison_just_inside_its_tolerance_holds(corner, figure, instance, tmp_path, at_root, capsys, monkeypatch):
-    monkeypatch.setattr(predictions, "measure", moved(corner, figure, instance, 0.99))
+@SIDES
+def test_one_comparison_just_inside_its_tolerance_holds(side, corner, figure, instance, tmp_path, at_root, capsys, monkeypatch):
+    monkeypatch.setattr(predictions, "measure", moved(corner, figure, instance, 0.99 * side))
     monkeypatch.setattr(cli, "size_design", sized_as_the_case(tmp_path))
     status = prediction_test(tmp_path / "out")
     captured = capsys.readouterr()
