@@ -336,7 +336,7 @@ def test_reference_bench_without_a_reference_current_fails(tmp_path):
     with pytest.raises(simulate.SimulationError, match=rf"^ngspice failed in {re.escape(str(folder))}: Error$"):
         simulate.run(bench("reference"), unfed, folder, [str(NETLIST)])
 
-    # The error names only its first word, so the log must show the step of zero that ngspice divided by.
+    # The error keeps only the first word of ngspice's message, so the log must show the divide by the zero step.
     log = (folder / "deck.log").read_text()
     assert ("Error: argument out of range for divide\n"
             "  in term: (-i(vsupply) - op1.iq_reference) / op1.reference_step\n") in log

@@ -101,7 +101,7 @@ def test_noise_prediction_against_the_bench(topology, tmp_path):
 
     if topology in BANDS:
         low, high = BANDS[topology]
-        assert in_band(error, BANDS[topology]), f"error {100 * error:+.2f} % outside {100 * low:+.2f} to {100 * high:+.2f} %"
+        assert in_band(error, (low, high)), f"error {100 * error:+.2f} % outside {100 * low:+.2f} to {100 * high:+.2f} %"
 
     # Only this exception marks the folded miss, so that a failed bench is a failure and not the listed miss.
     if not held(predicted, measured):
