@@ -8,7 +8,8 @@ from bowbuffer_sizer import cli, design, extraction_loss, miller
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "tests/fixtures/extraction_loss/trim_2p_miller_9b4b95d.json"
-EXTRACTED = "tests/fixtures/extraction_loss/extracted_values.csv"
+LATER_DESIGN = "tests/fixtures/extraction_loss/trim_2p_miller_920d317.json"
+LATER_EXTRACTED = "tests/fixtures/extraction_loss/extracted_values_920d317.csv"
 CASES = "tests/cases/values"
 SUMMARY = re.compile(r"^(\w+) loss, .*: points (\d+), places (\d+)$")
 EXTREME = re.compile(r"^  (most|least) +(\S+)(?: deg)? at (.+), row (\w+), line (\d+):")
@@ -55,15 +56,31 @@ def test_rows_of_other_figures_are_skipped(capsys, monkeypatch):
     (f"{CASES}/no_header.csv", "not the sign-off header"),
     (f"{CASES}/gain_only.csv", "no ugb and no phase_margin row"),
     (f"{CASES}/absent.csv", "cannot read the values file"),
+    (f"{CASES}/four_fields.csv", "four_fields.csv:2: 4 fields where the header names 5"),
+    (f"{CASES}/wrong_unit.csv", "wrong_unit.csv:2: ugb is in 'MHz', not kHz"),
+    (f"{CASES}/word_for_value.csv", "word_for_value.csv:3: phase_margin at tt vcm=0.5 has no measured value ('sixty')"),
+    (f"{CASES}/one_point_schematic.csv", "one_point_schematic.csv:2: ugb at tt_res_bcs_cap_wcs vcm=0.45 was measured "
+                                         "on the 'schematic' netlist, not the extracted one ('layout')"),
+    (f"{CASES}/one_schematic_row.csv", "one_schematic_row.csv:4: phase_margin at tt vcm=0.5 was measured "
+                                       "on the 'schematic' netlist, not the extracted one ('layout')"),
 ])
-def test_unreadable_values_exit_2(capsys, monkeypatch, values, message):
+def test_unreadable_values_exit_2(capsys, monkeypatch, without_ngspice, values, message):
     status, found, error = run(capsys, monkeypatch, values)
     assert status == 2 and not found
     assert len(error.strip().splitlines()) == 1 and message in error
 
 
+@pytest.mark.parametrize("values, status", [("one_point.csv", 0), ("one_point_schematic.csv", 2)])
+def test_only_the_extracted_netlist_is_read(capsys, monkeypatch, values, status):
+    # The two files differ in their netlist column alone.
+    found_status, found, error = run(capsys, monkeypatch, f"{CASES}/{values}")
+    assert found_status == status
+    assert bool(found) is (status == 0)
+    assert ("not the extracted one" in error) is (status == 2)
+
+
 def test_folded_design_point_is_refused(capsys, monkeypatch):
-    status, _, error = run(capsys, monkeypatch, EXTRACTED, "designs/trim_2p_folded.json")
+    status, _, error = run(capsys, monkeypatch, LATER_EXTRACTED, "designs/trim_2p_folded.json")
     assert status == 2 and "is not the Miller buffer" in error
 
 
@@ -92,12 +109,15 @@ def test_bare_corner_reads_its_own_passives_and_vcm(monkeypatch):
         assert bare.predicted == named.predicted
 
 
-def test_extracted_loss_is_inside_the_sizer_targets(capsys, monkeypatch):
-    # The rows of the fixture are at the places of the most and least loss of the full run.
-    status, found, _ = run(capsys, monkeypatch, EXTRACTED)
+def test_extracted_loss_of_a_later_design_point_is_inside_the_sizer_targets(capsys, monkeypatch):
+    # The targets were taken from the extraction of 9b4b95d. The design point of 920d317 was sized after them and
+    # extracted in its own run, and its rows here are at the places of that run's most and least loss.
+    status, found, _ = run(capsys, monkeypatch, LATER_EXTRACTED, LATER_DESIGN)
     assert status == 0
-    assert found["ugb"]["points"] == 12 and found["phase_margin"]["points"] == 12
-    assert found["ugb"]["most"] == (0.0183, "ss_hot_res_bcs_cap_bcs vcm=0.6")
-    assert found["phase_margin"]["most"] == (1.1122, "ss_cold_res_wcs_cap_bcs vcm=0.4")
-    assert 0 < found["ugb"]["least"][0] <= found["ugb"]["most"][0] <= miller.UGB_LOSS
-    assert 0 < found["phase_margin"]["least"][0] <= found["phase_margin"]["most"][0] <= miller.PHASE_MARGIN_LOSS_DEG
+    assert found["ugb"]["points"] == 6 and found["phase_margin"]["points"] == 6
+    assert found["ugb"]["most"] == (0.0211, "ss_hot_res_bcs_cap_bcs vcm=0.6")
+    assert found["ugb"]["least"] == (0.0125, "fs_cold_res_bcs_cap_wcs vcm=0.6")
+    assert found["phase_margin"]["most"] == (1.0357, "ss_cold_res_wcs_cap_bcs vcm=0.4")
+    assert found["phase_margin"]["least"] == (0.7511, "ff_hot_res_bcs_cap_wcs")
+    assert found["ugb"]["most"][0] <= miller.UGB_LOSS
+    assert found["phase_margin"]["most"][0] <= miller.PHASE_MARGIN_LOSS_DEG
