@@ -168,7 +168,8 @@ def test_low_frequency_slope_is_near_one_over_f(characterised, off_grid, record_
 # floor sits about 1.75 times above 2qI/gm^2. The case stays in as a listed miss.
 @pytest.mark.parametrize("model", [
     "sg13_lv_nmos",
-    pytest.param("sg13_lv_pmos", marks=pytest.mark.xfail(strict=True, reason="the kit's PMOS thermal noise factor fnto is 1.85")),
+    pytest.param("sg13_lv_pmos", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                     reason="the kit's PMOS thermal noise factor fnto is 1.85")),
 ])
 @CORNERS
 def test_thermal_floor_is_shot_noise_in_weak_inversion(characterised, off_grid, record_property, model, process, temp):

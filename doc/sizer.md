@@ -31,7 +31,7 @@ The nulling resistor is rppd rather than rhigh because of temperature. The kit g
 | offset_sigma | the limit divided by 1.3 |
 | tracking | 70 % of the limit |
 
-The ugb and phase-margin targets are the loss from the sizer's nominal prediction to the extracted netlist, which takes in both the parasitics and the prediction's own error. It was measured on the design point of commit 9b4b95d at all 243 points of the loop rows at the three inputs. `signoff sim signoff/trim_2p_miller.toml loop --samples 0 --at vcm=0.4,0.5,0.6` ran the loop bench on the extracted netlist, and `python3 -m bowbuffer_sizer extraction-loss` compared its values.csv with the sizer's prediction at the same points. The loss ran from 1.38 to 2.27 % for ugb and from 1.08° to 1.56° for the phase margin, and the targets take the largest. Against the schematic of the same tree the prediction's own error was 0.28 to 0.85 % and 0.34° to 0.58°.
+The ugb and phase-margin targets are the loss from the sizer's nominal prediction to the extracted netlist, which takes in both the parasitics and the prediction's own error. It was measured on the design point of commit 9b4b95d at all 243 points of the loop rows at the three inputs. `signoff sim signoff/trim_2p_miller.toml loop --samples 0 --at vcm=0.4,0.5,0.6` ran the loop bench on the extracted netlist, and `python3 -m bowbuffer_sizer extraction-loss` compared its values.csv with the sizer's prediction at the same points. The loss ran from 1.38 to 2.27 % for ugb and from 1.08° to 1.56° for the phase margin, and the targets take the largest. Against the schematic of the same tree the prediction's own error was 0.28 to 0.85 % and 0.34° to 0.58°, from the command as it stood on 9b4b95d. The command now refuses a values.csv whose rows were not measured on the extracted netlist, so that comparison can only be run again on that commit.
 
 When no design holds every target, Cc is grown from the least that meets the ugb target until the crossing and the phase margin hold the same count of σ above their targets (`balanced_capacitor`). That way the miss is shared between the two rows rather than left on the phase margin alone.
 

@@ -16,6 +16,8 @@ Each ngspice run holds one single-finger device for every finger width and lengt
 | VDS (V) | 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1, 1.2 |
 | VGS (V) | 0 to 1.2 in steps of 10 mV |
 
+The lengths of 14, 20 and 28 µm are there for the load-mirror attempts in "The Miller sizer", section "What the topology cannot reach". The sizer's own ranges stop at 10 µm, and so does the noise characterisation, so a design with a longer device can be searched but has no noise prediction.
+
 Finger width is an axis of its own. At equal current density the kit's VGS moves by up to 36 mV for the NMOS and 23 mV for the PMOS between finger widths of 0.15 and 5 µm (tests/test_tables.py prints both, and these are from its run on commit a3a6ad4), and the prediction test will hold each device's VGS to 8 mV. Devices with several fingers scale exactly with the finger count in current, so one finger per width is enough.
 
 Every run has its own folder under build/tables/runs, with the kit's .spiceinit and one ngspice thread. The runs are spread over the cores that the process may use (`--jobs` sets the count). The raw files are deleted once they have been read, and the decks and logs stay.
