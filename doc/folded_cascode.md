@@ -86,11 +86,11 @@ Each margin is the worst figure's distance from its limit, as a share of the lim
 | area | 3462 µm², estimated | 3627 µm², estimated | 5297 µm², drawn |
 | noise (stretch) | not run | 682 µV at ff_hot, missed | 227 µV at ss_hot, missed |
 
-The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row but the offset with more margin, but it has no layout yet, and its area is the sizer's estimate, scaled from the first Miller layout. The Miller buffer is the one signed off on its extracted netlist.
+The folded cascode with its output stage draws about a quarter less than the Miller buffer and holds every row but the offset with more margin, but it has no layout yet, and its area is the sizer's estimate, scaled from the first Miller layout. That scaling reads about half of a drawn Miller block (see the open points below). The Miller buffer is the one signed off on its extracted netlist.
 
 ## The bare stage
 
-The bare folded cascode is sized by the same sizer with `--topology folded_bare` (designs/trim_2p_bare_folded.json, `make bare`). It is compensated by the load alone, and its crossing needs gm1 = 2 pi f CL, which the sizer asks of the pair at every corner. Under the headroom rule no candidate within 0.8 µA held every row, so the sizer wrote the design of least shortfall and marked its misses: iq (0.803 µA at 3 sigma), dc_gain (54.5 dB at the hot corners, where m12 is squeezed at vin_lo) and headroom (15.7 mV at ff_cold). Its closed-loop output resistance is about 1/gm1, 215 to 345 kΩ in the sizer's model, and with the fine ladder between two buffers each output errs by 1.95 to 2.96 mV, against 1.96 to 2.93 mV predicted. It misses the 1 mV row by a factor of two or more, so the class-A output stage is the folded topology's output option and the one carried to sign-off.
+The bare folded cascode is sized by the same sizer with `--topology folded_bare` (designs/trim_2p_bare_folded.json, `make bare`). It is compensated by the load alone, and its crossing needs gm1 = 2 pi f CL, which the sizer asks of the pair at every corner. Under the headroom rule no candidate within 0.8 µA held every row, so the sizer wrote the design of least shortfall and marked its misses: iq (0.803 µA at 3 sigma), dc_gain (54.5 dB at the hot corners, where m12 is squeezed at vin_lo) and headroom (15.7 mV at ff_cold). Its closed-loop output resistance is about 1/gm1, 215 to 345 kΩ in the sizer's model, and with the fine ladder between two buffers each output errs by 1.95 to 2.96 mV in `make bare` on commit 920d317, against 1.96 to 2.93 mV predicted. It misses the 1 mV row by a factor of two or more, so the class-A output stage is the folded topology's output option and the one carried to sign-off.
 
 ## Prediction test
 
@@ -109,21 +109,24 @@ The bare folded cascode is sized by the same sizer with `--topology folded_bare`
 | gm | +2.23 % | ±20 % | ff_hot, m23 |
 | gds | −17.84 % | ±20 % | sf_hot, mb |
 
-Note that the tracking error at fs_hot uses 99 % of its tolerance. The hot corners are where the junctions leak, and the residual there is the part of the leakage that differs between the two sides of the top mirror, which the sizer does not model. The phase margin reads about 2.5° high at every corner, because the tables hold no junction capacitance. The bare stage's design point held all 703 of its comparisons in the .ci/run of f664dda.
+Note that the tracking error at fs_hot uses 99 % of its tolerance. The hot corners are where the junctions leak, and the residual there is the part of the leakage that differs between the two sides of the top mirror, which the sizer does not model. The phase margin reads about 2.5° high at every corner, because the tables hold no junction capacitance. `make test` does not run the bare stage's prediction test. `python3 -m bowbuffer_sizer prediction-test specs/trim_2p.toml --topology folded_bare --out build/predictions/bare --jobs 3` on commit 920d317 held all 703 of its comparisons. Its tightest were gds at −18.31 % of ±20 % (m3 at ff_cold) and the tracking error at −0.0107 mV of ±0.020 mV (ff_cold).
 
 ## Planted faults
 
-Two faults are planted in a copy by signoff/trim_2p_folded.toml, and each must make a schematic row fail.
+Two faults are planted in a copy by signoff/trim_2p_folded.toml, and each must make a schematic row fail. Both were caught in the .ci/run of 920d317.
 
-| Fault | What the patch does | Row that must catch it |
-|---|---|---|
-| starved_cascode_bias | draws m23 at four 2 µm fingers, so the cascode gate voltage no longer clears the folding sinks | tracking |
-| compensation_on_first | ties cc to first instead of fold_b, which puts the second pole at about gm6 / CL | phase_margin |
+| Fault | What the patch does | Row that must catch it | Figure under the fault |
+|---|---|---|---|
+| starved_cascode_bias | draws m23 2 µm wide in four fingers of 0.5 µm instead of one finger of 0.15 µm, so the cascode gate voltage no longer clears the folding sinks | tracking | 3.61 mV at ss_cold, 45 of 81 corners outside |
+| compensation_on_first | ties cc to first instead of fold_b, which puts the second pole at about gm6 / CL | phase_margin | −0.96° at ss_cold, res and cap bcs, all 81 corners outside |
+
+Note that w in the design point is the total width of a device. The patch sets m23's w to 2 µm and its finger count to four, and keeps its length of 10 µm.
 
 Faults in the layout, such as the Miller buffer's opened tail mirror, wait for the folded layout.
 
 ## Open points
 
 - The noise stretch row is missed by far (562 to 682 µV on the schematic in the .ci/run of a3a6ad4, against 150 µV), and the sizer's estimate (362 µV in the same run's design point) leaves out the cascodes, the output stage and the bias legs. On the schematic of cab6582 with the corners' own passives the estimate reads 46 to 51 % below the noise bench, most at sf_cold (283.41 against 580.86 µV, the same in a run of that test on a3a6ad4). tests/test_noise_bench.py holds it to the Miller buffer's tolerance of ±18 % at sf_cold and fails, so that case is kept as an expected failure with this reason.
+- The design point marks the area stretch row as met at 3627 µm², but the folded sizer still scales its area from the first Miller layout. For the present Miller design point that scaling gives 2458 µm² (`python3 -c "from bowbuffer_sizer import design, folded, miller; print(folded.area_estimate(miller.sizes_of(design.load('designs/trim_2p_miller.json'))))"` on commit 920d317), where the block draws 5297 µm² in the .ci/run of 920d317. The mark therefore says only that the scaled estimate is below 4000 µm². The folded block's area stays unknown until it is drawn, and sizer:folded in signoff/pending says so.
 - The DC sweeps of the track and fine_load benches run at abstol 1e-14. At 1e-15 the two-buffer sweep of this design failed to converge at single points, and ngspice's transient fallback returned first at vdd and an error of 315 mV.
 - The folded sizer still reads its mismatch cases at vcm alone and judges headroom by the table's VDSsat alone. The Miller sizer now reads 4σ of the predicted spread at every input and judges a device below threshold by its gds, and the folded sizer has not been moved to those rules.
