@@ -86,7 +86,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The fine ladder, a resistor between two buffer outputs, is not stated, and the benches load out only with cload, so a buffer with a high closed-loop output resistance passes every row and still misses tracking in the ladder.
      - high
      - The fine ladder's total resistance is stated as 1 MΩ, and every topology is held to the tracking limit with that load between two buffers two coarse steps apart.
-     - The fine_load bench and the fine_load_tracking row of signoff/trim_2p_miller.toml. The folded buffer is not built yet, and its configuration must carry the same row (``trim_2p_folded:*``).
+     - The fine_load bench and the fine_load_tracking rows of signoff/trim_2p_miller.toml and signoff/trim_2p_folded.toml. In the .ci/run of 920d317 the Miller buffer's row read at most 0.531 mV on its extracted netlist. The folded buffer is built and simulated on its schematic, where fine_load_tracking/schematic read at most 0.270 mV in the same run. Its layout belongs to the next release, so its fine_load_tracking row waits for the extracted netlist as ``trim_2p_folded:spec:fine_load_tracking``, one of the folded buffer's 14 pending rows in signoff/pending.
    * - D1
      - At ff_hot with res and cap wcs the crossing was 199.75 kHz, and 22 of 40 mismatch samples fell below 200 kHz (least 190.8 kHz). The crossing had been set just above 200 kHz at typical Cc.
      - high
@@ -161,7 +161,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - In the layout mb was one finger at the open end of its row with no dummy, 13.5 µm from m5, m7 was a 12-finger row with bare ends, m6 had no dummies, and rppd and cap_cmim sat outside both guard rings.
      - medium
      - The bias mirror is one row of single fingers with mb in the middle, m5 either side of it and m7 outside, between dummies. m6 has a dummy at each end, and the passives stand in a ptap ring of their own.
-     - drc and lvs of signoff/trim_2p_miller.toml, tests/test_bias_row.py for the finger order and tests/test_layout.py, which draws the design point and four copies at the ends of the sizer's range. The load mirror is still one device a side between dummies. The row and the longer Rz make the block 5297 µm², over the area stretch row, listed in sizer:miller. No layout check of rings and dummies exists yet (layout:ring_and_dummy_check).
+     - drc and lvs of signoff/trim_2p_miller.toml, tests/test_bias_row.py for the finger order and tests/test_layout.py, which draws the design point and four edited copies. The copies reach both ends of the sizer's range for m5 and m7 and span more than it writes for m6 ("The trim_2p_miller design point", section Layout). The load mirror is still one device a side between dummies. The row and the longer Rz make the block 5297 µm², over the area stretch row, listed in sizer:miller. No layout check of rings and dummies exists yet (layout:ring_and_dummy_check).
    * - E5
      - At ss_cold with vdd 1.08 V and the input at 0.6 V, outside the 1.2 V of the specification, the tail m5 had VDS 0.072 V against vdss 0.098 V and its current was 7 % low.
      - low
@@ -173,10 +173,10 @@ This table carries each finding of "Design review of the first plan" with the te
      - A prediction test or predictions run that cannot size or run exits 2 with "prediction test could not run", and only comparisons outside their tolerance print "prediction test failed" with their count and exit 1. The fault entry expects that count. The planted bug now reads each device's gm, gds, gmb, cgg and cgd from the other polarity's table at its own bias, so sizing completes and the predictions reach ngspice.
      - tests/test_prediction_command.py (an empty tables folder, ngspice off PATH, missing and garbled inputs, a comparison at 1.01 and 0.99 of its tolerance, and the patch applied to a copy). The swapped_tables fault: in the .ci/run of a3a6ad4 sizing completed, 239 of 415 comparisons missed (gds at all 90, dc_gain and phase_margin at all nine corners) and the command exited 1 with the count.
    * - G2
-     - With the iq bound halved, the referred noise density doubled or the area constant doubled in a copy, every test still passed. The noise prediction read 12 % below the schematic's noise bench, and the area estimate 31 % below the drawn area, and neither figure had a second source.
+     - With the iq bound halved, the referred noise density doubled or the area constant doubled in a copy, every test still passed. The noise prediction read 12 % below the schematic's noise bench, the area estimate was scaled from the first layout, and neither figure had a second source.
      - medium
      - The noise prediction is held to the noise bench at its worst corner, the iq bound to its closed form, and the area estimate to the drawn layout. The area estimate is now made from the layout generator's own placement, which the generator and the sizer share.
-     - tests/test_noise_bench.py holds the Miller prediction within ±18 % of the bench at ff_hot (−15.7 % for the present design point, where a doubled density reads +19.2 %; −12.9 % and +23.2 % for the one before). The folded buffer's estimate is −51 % of its bench at sf_cold, and its case stays in as an expected failure (sizer:folded). tests/test_iq_bound.py holds the bound to ibias + b + 2√(ac) within 1 % at ff_hot (0.28621 µA both). tests/test_layout_area.py compares the placement's closed-form footprints with 206 PCells and the estimate with the drawn box of the design point and four edited copies within 1 %, and all five were equal to the nm in the test run of 276435e (5297.2 µm² for the design point).
+     - tests/test_noise_bench.py holds the Miller prediction within ±18 % of the bench at ff_hot (−15.7 % for the present design point, where a doubled density reads +19.2 %; −12.9 % and +23.2 % for the one before). The folded buffer's estimate is −51 % of its bench at sf_cold, and its case stays in as an expected failure (sizer:folded). tests/test_iq_bound.py holds the bound to ibias + b + 2√(ac) within 1 % at ff_hot (0.28621 µA both). tests/test_layout_area.py compares the placement's closed-form footprints with 206 PCells and the estimate with the drawn box of the design point and four edited copies within 1 %, and all five were equal to the nm in the test run of 276435e (5297.2 µm² for the design point). The folded sizer keeps the old scaling, because the folded cascode has no layout. For the present Miller design point that scaling gives 2458 µm² (``python3 -c "from bowbuffer_sizer import design, folded, miller; print(folded.area_estimate(miller.sizes_of(design.load('designs/trim_2p_miller.json'))))"`` on commit 920d317), 54 % below the 5297 µm² drawn in the .ci/run of 920d317. The folded design point's 3627 µm² is therefore no evidence that its area row is met (sizer:folded).
    * - G3
      - ``tables`` accepted 12 of 14 refused specification cases and wrote tables for kit nokit. A table with gds 0 loaded and a lookup divided by zero. A design point with cell "trim 2p" wrote a broken subcircuit, and "../escaped/trim" wrote outside the cells folder.
      - medium
@@ -191,7 +191,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - The opened tail mirror was caught by a current row only where its floating gate happened to starve or open the tail. In two CI runs of an earlier layout the gate settled low at 3 corners and at 12, so the second fault entry was caught by chance.
      - high
      - The patch puts both m5 fingers on one gate net of their own. iq_window holds iq between the sizer's floor and the specification's maximum, in place of iq_floor. The reference bench solves the operating point at ibias and 1.1·ibias and prints Δiq/Δibias, and reference_gain holds it between bounds that the sizer writes (13.11 to 15.02 for the present design point, around 14 with the tail and 12 without it). The fault open_tail_mirror_gain is judged by that row.
-     - In the .ci/run of a3a6ad4 reference_gain read 15.03 to 15.08 on the extracted netlist, and under open_tail_mirror_gain 78 of 81 corners were outside its bounds. The 36 hot corners read 13.05 to 13.08. At the cold corners and tt the floating gate does not settle alike in the bench's two operating points, and the gain read from −138.7 to 156.5, with three ss_cold corners at 14.19, inside the bounds. An earlier run read 14.86 at three fs_cold corners. So the row catches the fault in every run at the hot corners, but not at every corner. For the present design point the row read 14.03 to 14.08 in the sign-off run of 0d2c7de, and under the fault all 81 corners were outside, from −264.6 to 159.4. tests/test_miller.py compares the bounds with a hand sum of the mirror ratios from the finger counts, tests/test_design.py checks that the configuration carries the design point's numbers, and tests/test_bench_checks.py compares the bench with two op runs and holds a tail gate at its own bias inside the iq window.
+     - In the .ci/run of 920d317 reference_gain read 14.03 to 14.08 on the extracted netlist, and under open_tail_mirror_gain all 81 corners were outside its bounds. The 36 hot corners read 12.05 to 12.07. At the cold corners and tt the floating gate does not settle alike in the bench's two operating points, and the gain read from −117.4 to 19.17 there. The sign-off run of 0d2c7de, on the same design point, also had all 81 corners outside, from −264.6 to 159.4. For the design point before this one the .ci/run of a3a6ad4 read 13.05 to 13.08 at the hot corners and left three ss_cold corners at 14.19, inside that design point's bounds, and an earlier run read 14.86 at three fs_cold corners. So the row catches the fault in every run at the hot corners, but not at every corner in every run. tests/test_miller.py compares the bounds with a hand sum of the mirror ratios from the finger counts, tests/test_design.py checks that the configuration carries the design point's numbers, and tests/test_bench_checks.py compares the bench with two op runs and holds a tail gate at its own bias inside the iq window.
    * - G6
      - Figures in the documents named no run, and several came from older netlists (the drawn area, the iq_floor catch count, "Bench checks", the worst gds error and the fault rows).
      - low

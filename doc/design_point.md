@@ -95,7 +95,7 @@ The same run planted the five faults of the configuration, and each was caught.
 
 The two faults of the tail mirror plant different patches. open_tail_mirror_lvs leaves out the tail's gate straps, so each finger of m5 has a gate of its own. open_tail_mirror_gain puts both fingers on one gate net of their own, so the tail has one gate, cut from ibias. In the extraction of that patched layout in the run above, 12 PMOS gate channels lie on ibias and the two channels of m5 on one net of their own, where the clean layout, which passes LVS, has all 14 on ibias.
 
-The floating gate is held only by leakage and the shunt on every node, and the tail no longer follows ibias wherever it settles. In the run above the gain read 12.05 to 12.07 at all 36 hot corners, near mb's 1 plus m7's ratio of 11, and between 12.05 and 12.09 at 60 of 81. At the other corners, at ss_cold, fs_cold and tt, the two operating points of the bench did not settle alike, and the gain read from −264.6 to 159.4. No corner read inside the row. For the design point before this one, the .ci/run of a3a6ad4 read 13.05 to 13.08 at the 36 hot corners and 14.19, inside the row, at three corners of ss_cold, and two runs of the same patch on the tree of 9fe3781 read 13.03 to 13.08 at the 36 hot corners in both. The hot corners read near 1 plus m7's ratio in every run, and the cold corners and tt change from run to run.
+The floating gate is held only by leakage and the shunt on every node, and the tail no longer follows ibias wherever it settles. In the run above the gain read 12.05 to 12.07 at all 36 hot corners, near mb's 1 plus m7's ratio of 11, and between 12.05 and 12.09 at 60 of 81. At the other corners, at ss_cold, fs_cold and tt, the two operating points of the bench did not settle alike, and the gain read from −264.6 to 159.4. No corner read inside the row. The .ci/run of 920d317, on the same design point, read 12.05 to 12.07 at the hot corners again and between 12.05 and 12.09 at 63 of 81. The other 18 corners read from −117.4 to 19.17, and again all 81 corners were outside. For the design point before this one, the .ci/run of a3a6ad4 read 13.05 to 13.08 at the 36 hot corners and 14.19, inside the row, at three corners of ss_cold, and two runs of the same patch on the tree of 9fe3781 read 13.03 to 13.08 at the 36 hot corners in both. The hot corners read near 1 plus m7's ratio in every run, and the cold corners and tt change from run to run.
 
 The earlier of the two runs on 9fe3781 also judged the patch by iq_window, and iq lay between −0.092 and 0.667 µA, below that design point's floor of 0.706 µA at all 81 corners, because the gate starved the tail everywhere. A supply current below zero, at six corners of ss_cold and fs_cold, shows that some of the cold operating points are not physical. No fault entry is judged by iq_window, because iq catches the opened tail only where its gate starves it. With the gate held at mb's predicted bias, tests/test_bench_checks.py read iq of 0.7033 µA, inside the window, and a gain of 12.06 at tt in a run of that test alone on commit 9d95eb5.
 
@@ -117,4 +117,4 @@ The bias mirror is one row at the head of the PMOS region. mb, m5 and m7 share o
 
 m6 is drawn as one multi-finger device with a dummy of one of its fingers at each end. The load mirror stays dummy, m3, m4, dummy, for the reasons in the section above. The rppd resistor is drawn in series pieces beside the capacitor, and both stand in a ptap ring of their own, which a Metal1 bar along the floor ties to the NMOS ring. The gate straps of the tail source are drawn by a step of their own, so that the patch of open_tail_mirror_lvs cuts exactly those straps.
 
-The block draws 5297 µm² in the sign-off of commit 0d2c7de, over the 4000 µm² of the area stretch row (sizer:miller in signoff/pending). The sizer's estimate is the outline of the generator's own placement and gives the same 5297 µm² in the design point ("The Miller sizer", section Area). In the placement that the estimate reads, on commit 9d95eb5, the block is 218.7 µm wide and 24.2 µm high. The bias row, at 9.3 µm a finger, and the passives' ring beside it, 63.5 µm wide around the 499 µm of rppd, set the width. The two MOS regions set the height, and the passives' ring falls short of it by 0.06 µm. tests/cases/layouts holds edited copies of the design point at the ends of the range that the sizer writes (m5 of 2 and 3 fingers, m7 of 6 to 16, m6 of 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm), and tests/test_layout.py draws each.
+The block draws 5297 µm² in the sign-off of commit 0d2c7de, over the 4000 µm² of the area stretch row (sizer:miller in signoff/pending). The sizer's estimate is the outline of the generator's own placement and gives the same 5297 µm² in the design point ("The Miller sizer", section Area). In the placement that the estimate reads, on commit 9d95eb5, the block is 218.7 µm wide and 24.2 µm high. The bias row, at 9.3 µm a finger, and the passives' ring beside it, 63.5 µm wide around the 499 µm of rppd, set the width. The two MOS regions set the height, and the passives' ring falls short of it by 0.06 µm. tests/cases/layouts holds four edited copies of an earlier design point, with its Rz of 147 µm, and tests/test_layout.py draws each. They reach both ends of the sizer's range for m5, 2 and 3 fingers, and for m7, 6 to 16 fingers. m6 spans more than the sizer writes, 1 to 12 fingers of 0.15 to 0.5 µm by 2 to 10 µm, where the sizer draws m6 in fingers of 0.3 µm at 2.0 to 3.6 µm long.
