@@ -90,7 +90,7 @@ The folded cascode with its output stage draws about a quarter less than the Mil
 
 ## The bare stage
 
-The bare folded cascode is sized by the same sizer with `--topology folded_bare` (designs/trim_2p_bare_folded.json, `make bare`). It is compensated by the load alone, and its crossing needs gm1 = 2 pi f CL, which the sizer asks of the pair at every corner. Under the headroom rule no candidate within 0.8 µA held every row, so the sizer wrote the design of least shortfall and marked its misses: iq (0.803 µA at 3 sigma), dc_gain (54.5 dB at the hot corners, where m12 is squeezed at vin_lo) and headroom (15.7 mV at ff_cold). Its closed-loop output resistance is about 1/gm1, 215 to 345 kΩ in the sizer's model, and with the fine ladder between two buffers each output errs by 1.95 to 2.96 mV in `make bare` on commit 920d317, against 1.96 to 2.93 mV predicted. It misses the 1 mV row by a factor of two or more, so the class-A output stage is the folded topology's output option and the one carried to sign-off.
+The bare folded cascode is sized by the same sizer with `--topology folded_bare` (designs/trim_2p_bare_folded.json, `make bare`). It is compensated by the load alone, and its crossing needs gm1 = 2 pi f CL, which the sizer asks of the pair at every corner. Under the headroom rule no candidate within 0.8 µA held every row, so the sizer wrote the design of least shortfall and marked its misses: iq (0.803 µA at 3 sigma), dc_gain (54.5 dB at the hot corners, where m12 is squeezed at vin_lo) and headroom (15.7 mV at ff_cold). Its closed-loop output resistance is about 1/gm1, 215 to 345 kΩ in the sizer's model, and with the fine ladder between two buffers each output errs by 1.95 to 2.96 mV in `make bare` on commit 920d317, against a worst of 2.93 mV at ff_hot predicted in the design point. It misses the 1 mV row by a factor of two or more, so the class-A output stage is the folded topology's output option and the one carried to sign-off.
 
 ## Prediction test
 
