@@ -30,6 +30,8 @@ The project signs its blocks off with `signoff`, the machine's sign-off command.
 | `python3 -m bowbuffer_sizer bench DESIGN BENCH [--corner NAME]` | runs one bench on a design's schematic at every corner of its specification and prints each figure with its least and greatest corner |
 | `python3 -m bowbuffer_sizer extraction-loss DESIGN VALUES_CSV [--tables build/tables] [--jobs N]` | reads every ugb and phase-margin row of a values.csv that `signoff` left, predicts each with the Miller sizer at the same corner, passives and input, and prints the most and least loss, (predicted − measured) / predicted for ugb and predicted − measured in degrees for phase margin |
 | `python3 -m bowbuffer_sizer offset-shares DESIGN [--samples 200] [--jobs 1]` | divides the schematic's offset variance at tt between the input pair, the load mirror and the rest, from mismatch runs with each group at ten times its gate area, into build/offset_shares/report.md |
+| `python3 -m bowbuffer_sizer attempt SPEC NAME [--jobs N]` | searches the Miller buffer with one of its ranges widened, over every count within the iq row, and writes the trade-off per mirror or m6 length into build/attempts/NAME.json ("The Miller sizer", section "What the topology cannot reach") |
+| `python3 -m bowbuffer_sizer knee SPEC --corner NAME --lengths L1,L2` | prints VGS − VDSsat of a diode-connected sg13_lv_nmos at each length, 0.3 µm wide and carrying 50 nA unless `--width` and `--current` say otherwise |
 | `python3 -m bowbuffer_sizer plots` | draws gm/ID, gm/gds and fT of both devices from the tables into doc/tables (`make plots`) |
 | `python3 -m bowbuffer_sizer netlist DESIGN` | writes cells/CELL.spice from a design point |
 | `python3 -m bowbuffer_sizer benches DESIGN` | writes the bench decks benches/CELL_*.sp |
