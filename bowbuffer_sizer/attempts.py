@@ -49,6 +49,7 @@ def _summary(entry):
         "worst_share": round(with_margin[worst], 4),
         "worst_share_at_limit": round(bare[worst], 4),
         "shares": {row: round(share, 4) for row, share in with_margin.items()},
+        "shares_at_limit": {row: round(share, 4) for row, share in bare.items()},
         "headroom": {"device": tightest["device"], "test": tightest["test"],
                      "value": round(value, 2), "unit": "mV" if tightest["test"] == "vdsat" else "ratio",
                      "share": round(tightest["share"], 4), "corner": tightest["corner"], "case": tightest["case"]},
@@ -56,23 +57,31 @@ def _summary(entry):
 
 
 def picks(tried, by):
-    """Per group of candidates, the one of most headroom among those that hold every row with margin, and
-    the one of least worst shortfall among those that keep the headroom margin, or, with none that keeps
-    it, the one of most headroom."""
+    """Per group of candidates, the one of least worst shortfall and the one of most headroom, and among
+    those that hold every row with margin the one of most headroom, and among those that keep the
+    headroom margin the one of least worst shortfall."""
     groups = {}
     for entry in tried:
         groups.setdefault(_group(entry[0], by), []).append(entry)
+
+    def shortfall(entry):
+        return min(entry[1].values())
+
+    def headroom(entry):
+        return entry[3]["share"]
+
     found = {}
     for name, entries in sorted(groups.items()):
-        holding = [entry for entry in entries if min(entry[1].values()) >= 0]
-        keeping = [entry for entry in entries if entry[3]["share"] >= 0]
+        holding = [entry for entry in entries if shortfall(entry) >= 0]
+        keeping = [entry for entry in entries if headroom(entry) >= 0]
         found[name] = {
             "candidates": len(entries),
             "holding_rows": len(holding),
             "keeping_headroom": len(keeping),
-            "rows_held_most_headroom": _summary(max(holding, key=lambda entry: entry[3]["share"])) if holding else None,
-            "headroom_kept_least_shortfall": _summary(max(keeping, key=lambda entry: min(entry[1].values()))) if keeping else None,
-            "most_headroom": None if keeping else _summary(max(entries, key=lambda entry: entry[3]["share"])),
+            "least_shortfall": _summary(max(entries, key=shortfall)),
+            "most_headroom": _summary(max(entries, key=headroom)),
+            "rows_held_most_headroom": _summary(max(holding, key=headroom)) if holding else None,
+            "headroom_kept_least_shortfall": _summary(max(keeping, key=shortfall)) if keeping else None,
         }
     return found
 
@@ -96,6 +105,7 @@ def run(specification_path, name, tables_folder, jobs=1):
         "candidates": len(tried),
         "chosen": _summary(choice),
         "groups": picks(tried, by),
+        "tried": [_summary(entry) for entry in tried],
     }
 
 
@@ -109,13 +119,12 @@ def _cell(summary):
 
 def table(found):
     lines = [f"attempt {found['attempt']}: {found['about']}, {found['candidates']} candidates",
-             "| Group | Candidates | Rows held, most headroom | Headroom kept, least shortfall |",
-             "|---|---|---|---|"]
+             "| Group | Candidates | Least shortfall | Most headroom | Rows held, most headroom | Headroom kept, least shortfall |",
+             "|---|---|---|---|---|---|"]
     for name, group in found["groups"].items():
-        kept = group["headroom_kept_least_shortfall"]
-        kept_cell = _cell(kept) if kept else f"none keeps it; most headroom: {_cell(group['most_headroom'])}"
-        lines.append(f"| {name} | {group['candidates']} ({group['holding_rows']} hold the rows, {group['keeping_headroom']} keep headroom) "
-                     f"| {_cell(group['rows_held_most_headroom'])} | {kept_cell} |")
+        cells = [_cell(group[key]) for key in ("least_shortfall", "most_headroom", "rows_held_most_headroom", "headroom_kept_least_shortfall")]
+        lines.append(f"| {name} | {group['candidates']} ({group['holding_rows']} hold the rows, {group['keeping_headroom']} keep headroom) | "
+                     + " | ".join(cells) + " |")
     lines.append(f"chosen: {_cell(found['chosen'])}")
     return "\n".join(lines)
 

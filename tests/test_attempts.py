@@ -70,15 +70,19 @@ def test_picks_take_the_most_headroom_among_designs_that_hold_the_rows(order):
     assert found["candidates"] == 3 and found["holding_rows"] == 2 and found["keeping_headroom"] == 1
     assert found["rows_held_most_headroom"]["bias_units"] == 15
     assert found["headroom_kept_least_shortfall"]["bias_units"] == 16
-    assert found["most_headroom"] is None
+    assert found["least_shortfall"]["bias_units"] == 14
+    assert found["most_headroom"]["bias_units"] == 16
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_picks_take_the_least_shortfall_among_designs_that_keep_headroom(order):
-    deep, shallow = entry(sizes(mirror_length=20.0), -0.2, 0.1, "phase_margin"), entry(sizes(mirror_length=20.0, second_units=12), -0.1, 0.05)
-    found = attempts.picks([deep, shallow][::order], "mirror")["m3/m4 1 x 1 x 0.3/20"]
+    deep, shallow, refused = (entry(sizes(mirror_length=20.0), -0.2, 0.1, "phase_margin"), entry(sizes(mirror_length=20.0, second_units=12), -0.1, 0.05),
+                              entry(sizes(mirror_length=20.0, second_units=13), -0.05, -0.2))
+    found = attempts.picks([deep, shallow, refused][::order], "mirror")["m3/m4 1 x 1 x 0.3/20"]
     assert found["headroom_kept_least_shortfall"]["worst_row"] == "dc_gain"
     assert found["headroom_kept_least_shortfall"]["worst_share"] == -0.1
+    assert found["least_shortfall"]["worst_share"] == -0.05
+    assert found["most_headroom"]["worst_row"] == "phase_margin"
     assert found["rows_held_most_headroom"] is None
 
 
