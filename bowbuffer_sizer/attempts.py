@@ -38,7 +38,7 @@ def _group(sizes, by):
 
 def _summary(entry):
     sizes, with_margin, bare, tightest = entry
-    worst = min(with_margin, key=with_margin.get)
+    worst, worst_at_limit = min(with_margin, key=with_margin.get), min(bare, key=bare.get)
     value = tightest["value"] * 1e3 if tightest["test"] == "vdsat" else tightest["value"]
     return {
         "bias_units": sizes.bias_units,
@@ -47,7 +47,8 @@ def _summary(entry):
         "rz_length_um": sizes.rz_length,
         "worst_row": worst,
         "worst_share": round(with_margin[worst], 4),
-        "worst_share_at_limit": round(bare[worst], 4),
+        "worst_row_at_limit": worst_at_limit,
+        "worst_share_at_limit": round(bare[worst_at_limit], 4),
         "shares": {row: round(share, 4) for row, share in with_margin.items()},
         "shares_at_limit": {row: round(share, 4) for row, share in bare.items()},
         "headroom": {"device": tightest["device"], "test": tightest["test"],
@@ -113,7 +114,8 @@ def _cell(summary):
     if summary is None:
         return "none"
     headroom = summary["headroom"]
-    return (f"{summary['worst_row']} {100 * summary['worst_share']:+.1f} % ({100 * summary['worst_share_at_limit']:+.1f} % at the limit), "
+    return (f"{summary['worst_row']} {100 * summary['worst_share']:+.1f} % of its target, "
+            f"{summary['worst_row_at_limit']} {100 * summary['worst_share_at_limit']:+.1f} % of its limit, "
             f"{headroom['device']} {headroom['value']:+g} {headroom['unit']} at {headroom['corner']}")
 
 

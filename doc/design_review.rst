@@ -156,7 +156,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - At ff_hot m4 had VDS 0.178 to 0.180 V against PSP's vdss of 0.186 V, and its gds was three times its gds at 0.30 V, so the gain spread there was 0.70 dB.
      - high
      - A headroom rule in the Miller sizer: every saturated device keeps VDS 25 mV above its table VDSsat at every corner, input and mismatch case, and a device below threshold keeps its gds within 1.5 times its gds 100 mV higher. The design point lists VDS and VDSsat of every device and marks "headroom" among its misses.
-     - tests/test_headroom.py, with cases 10 mV either side of the margin, ratios either side of the bound, the tightest device and case in both orders, and m4's VDS − VDSsat against ngspice at ff_hot. With nominal devices m4 stays 1.0 to 5.2 mV below its knee at ff_hot in ngspice (a run of the file on 0d2c7de), because the mirror diode itself is below its knee there at any size; this stays listed in sizer:miller.
+     - tests/test_headroom.py, with cases 10 mV either side of the margin, ratios either side of the bound, the tightest device and case in both orders, and m4's VDS − VDSsat against ngspice at ff_hot. With nominal devices m4 stays 1.0 to 5.2 mV below its knee at ff_hot in ngspice (a run of the file on 0d2c7de), because the mirror diode of 0.3 µm by 10 µm is itself 16.9 mV below its knee there. The diode clears its knee only between 14 and 20 µm long, and the longer mirrors cost the phase margin (H2). This stays listed in sizer:miller.
    * - E4
      - In the layout mb was one finger at the open end of its row with no dummy, 13.5 µm from m5, m7 was a 12-finger row with bare ends, m6 had no dummies, and rppd and cap_cmim sat outside both guard rings.
      - medium

@@ -32,11 +32,11 @@ def sizes(second_units=11, mirror_length=10.0, m6_length=2.8):
                         m6=miller.Mos(miller.NMOS, 0.3, m6_length, 3), cc_side=20.68, rz_length=499.16)
 
 
-def entry(design, least_share, headroom_share, row="dc_gain"):
+def entry(design, least_share, headroom_share, row="dc_gain", limits=None):
     shares = {"iq": 0.05, "dc_gain": 0.05, "ugb": 0.05, "phase_margin": 0.05, "tracking": 0.05, row: least_share}
     tightest = {"device": "m4", "test": "vdsat", "value": miller.HEADROOM_V * (1 + headroom_share),
                 "share": headroom_share, "corner": "ff_hot", "case": "vin_hi 0.6 V, m6 -4 sigma"}
-    return design, shares, dict(shares), tightest
+    return design, shares, {**shares, **(limits or {})}, tightest
 
 
 CHANGED = {
@@ -92,6 +92,17 @@ def test_picks_give_the_most_headroom_where_none_keeps_it(order):
     assert found["headroom_kept_least_shortfall"] is None
     assert found["most_headroom"]["headroom"]["share"] == -0.3
     assert found["most_headroom"]["headroom"]["value"] == pytest.approx(17.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_summary_names_the_worst_row_at_the_limits_apart(order):
+    rows = [("ugb", -0.105), ("phase_margin", -0.043)][::order]
+    found = attempts.picks([entry(sizes(), -0.153, 0.1, "tracking", dict(rows + [("tracking", 0.193)]))], "mirror")
+    summary = found["m3/m4 1 x 1 x 0.3/10"]["least_shortfall"]
+    assert (summary["worst_row"], summary["worst_share"]) == ("tracking", -0.153)
+    assert (summary["worst_row_at_limit"], summary["worst_share_at_limit"]) == ("ugb", -0.105)
+    assert "tracking -15.3 % of its target, ugb -10.5 % of its limit" in attempts.table(
+        {"attempt": "committed", "about": "", "candidates": 1, "groups": found, "chosen": summary})
 
 
 def test_picks_keep_groups_apart():

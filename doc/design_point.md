@@ -34,7 +34,7 @@ The figures of this section are those of the design point, which a run of `pytho
 | area (stretch) | at most 4000 µm² | | 5297 µm², missed | bounding box of the generator's placement |
 | noise (stretch) | at most 150 µV | | 187.5 µV | ss_hot |
 
-No loop row falls short of its 4σ target now. The crossing meets its target with no room to spare, and the phase margin holds 3.5° above its own, because the longer Rz puts the nulling zero in the left half-plane. The headroom rule still refuses m4 at ff_hot and fs_hot. Its tightest case is ff_hot at vin_hi with m6 moved −4σ, where m4 sits 15.4 mV below its VDSsat, and with nominal devices m4 sits 1.1 to 5.3 mV below it at ff_hot. At fs_hot m4 keeps 14.2 mV above its VDSsat in the same case, short of the 25 mV margin. "The Miller sizer" gives the analysis and three attempts.
+No loop row falls short of its 4σ target now. The crossing meets its target with no room to spare, and the phase margin holds 3.5° above its own, because the longer Rz puts the nulling zero in the left half-plane. The headroom rule still refuses m4 at ff_hot and fs_hot. Its tightest case is ff_hot at vin_hi with m6 moved −4σ, where m4 sits 15.4 mV below its VDSsat, and with nominal devices m4 sits 1.1 to 5.3 mV below it at ff_hot. At fs_hot m4 keeps 14.2 mV above its VDSsat in the same case, short of the 25 mV margin. "The Miller sizer" gives the analysis and the attempts, each a command that can be run again.
 
 With a quarter-width pair σ is predicted at 4.98 mV, and with Cc halved the phase margin at 47.4°, so both planted faults can be caught. Rz·gm6 is at most 2.625 at the corners of the specification and 2.893 with res at wcs, both at ff_cold. The nulling zero sits at least 3.01 times above the crossing, at ff_cold with res and cap wcs, the input at vin_lo and mb moved −4σ, and the pole of Rz with C1 at least 28.5 times above it, against the rule's 3 and 5. iq_floor is 0.656 µA, halfway between the least predicted iq (0.702 µA) and the most that an opened tail mirror can leave when its gate starves the tail (0.609 µA). The predicted reference gain runs from 14.04 at ss_cold to 14.10 at ff_hot against the hand sum of 1 + 2 + 11 = 14, and without the tail it is at most 12.18 (ff_cold) against 12, so the reference_gain row holds the gain between 13.11 and 15.02. On the schematic `python3 -m bowbuffer_sizer bench designs/trim_2p_miller.json reference` read 14.028 at ss_cold to 14.076 at ff_cold on commit 9d95eb5. The physical bound on iq is 0.289 µA, and the worst iq is 2.44 times that bound.
 
