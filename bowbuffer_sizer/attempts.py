@@ -19,6 +19,8 @@ ATTEMPTS = {
                          "the load mirror is 28 um long, where its diode is past its knee at ff_hot"),
     "mirror_common_centroid": (replace(miller.RANGES, mirror_units=(2,), mirror_length_um=(10.0, 14.0, 20.0, 28.0)), "mirror",
                                "the load mirror has two units a side, for a common-centroid layout, 10 to 28 um long"),
+    "mirror_common_centroid_narrow": (replace(miller.RANGES, mirror_units=(2,), mirror_finger_um=(0.15,), mirror_length_um=(10.0,)),
+                                      "mirror", "the load mirror has two units a side of 0.15/10 um, with the W/L and gate area of one 0.3/10 um"),
     "second_stage_length": (replace(miller.RANGES, second_stage_length_um=tuple(
                                 round(2.0 + SECOND_STAGE_STEP_UM * step, 1) for step in range(21))), "m6",
                             "m6 is 2.0 to 4.0 um long in 0.1 um steps"),

@@ -45,6 +45,7 @@ CHANGED = {
     "mirror_length": ["mirror_length_um"],
     "mirror_past_knee": ["mirror_length_um"],
     "mirror_common_centroid": ["mirror_length_um", "mirror_units"],
+    "mirror_common_centroid_narrow": ["mirror_finger_um", "mirror_length_um", "mirror_units"],
     "second_stage_length": ["second_stage_length_um"],
 }
 

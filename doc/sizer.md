@@ -123,16 +123,36 @@ The swapped_tables fault of signoff/trim_2p_miller.toml finds each device's bias
 
 ## What the topology cannot reach
 
-For specs/trim_2p.toml the sizer finds no Miller design that keeps m4 25 mV past its VDSsat at ff_hot. The design point carries "headroom" among its misses, and sizer:miller in signoff/pending says so. The limit comes from the load mirror. The loop rows no longer bind. Since the nulling rule lets Rz·gm6 rise above 1, the design point holds every row at 4σ of its spread with the loss to extraction, with one second-stage unit fewer than the design point before it.
+For specs/trim_2p.toml the sizer finds no Miller design that keeps m4 25 mV past its VDSsat at ff_hot and fs_hot. The design point carries "headroom" among its misses, and sizer:miller in signoff/pending says so. The limit comes from the load mirror. The loop rows no longer bind. Since the nulling rule lets Rz·gm6 rise above 1, the design point holds every row at 4σ of its spread with the loss to extraction, with one second-stage unit fewer than the design point before it.
 
-At ff_hot the kit's NMOS threshold is so low that the mirror diode m3 sits below its own knee at 50 nA, whatever its size. m4 has the diode's VDS when the first stage is balanced, so it sits there too, and m6's mismatch moves m4's drain voltage by its own gate voltage. A single-device op deck of sg13_lv_nmos at mos_ff and 125 °C, a diode carrying 50 nA, run through the project's simulation header on commit a3a6ad4, gave VGS − vdss of −17, −5, +8 and +22 mV at 0.3 µm width and lengths of 10, 14, 20 and 28 µm, and −27 mV at 0.15 µm by 10 µm. A wider mirror sits lower still.
+### The mirror diode's knee
 
-Three attempts were made with sizer runs before the capacitor balance of commit b8e2057 and the nulling rule came in, each with one rule or range changed. Their figures are those of the design point of that time.
+At ff_hot the kit's NMOS threshold is low, and a mirror diode of 0.3 µm carrying 50 nA sits below its own knee unless it is long. m4 has the diode's VDS when the first stage is balanced, so it sits there too, and m6's mismatch moves m4's drain voltage by its own gate voltage. `python3 -m bowbuffer_sizer knee specs/trim_2p.toml --corner ff_hot --lengths 5.6,8,10,14,20,28` runs one op deck of single diodes through the project's simulation header. On commit e5f7628 it gave the following.
 
-| Attempt | What was changed | Best figure | Why it was not kept |
+| L (µm) | VGS (mV) | VDSsat (mV) | VGS − VDSsat (mV) |
 |---|---|---|---|
-| 1 | the mirror may have 2 or 3 fingers of 0.3 µm | phase margin holds its target at 4σ (share +0.08) | m4 falls deeper below its knee, and the gain at 4σ falls to 52.6 dB at best against 60 dB |
-| 2 | the device tables run to 14 and 20 µm, and the mirror may be that long | phase margin at 4σ short by 3 % (14 µm) and 13 to 16 % (20 µm) of its target | the mirror's pole falls with its gate area, and the phase margin with it |
-| 3 | m6 is made longer, in 0.1 µm steps, while the tracking error stays within its target | m4 at −1.2 mV instead of −11.5 mV past VDSsat in its worst mismatch case at ff_hot | the phase margin at 4σ falls by a further 1.1°, and the tracking error rises from 0.42 to 0.68 mV |
+| 5.6 | 133.9 | 168.8 | −34.9 |
+| 8 | 154.2 | 178.3 | −24.1 |
+| 10 | 168.7 | 185.5 | −16.9 |
+| 14 | 193.6 | 198.8 | −5.2 |
+| 20 | 224.5 | 216.3 | +8.3 |
+| 28 | 258.7 | 236.7 | +22.0 |
 
-The mirror would need a topology of its own, such as a cascoded or level-shifted load, to keep m4 saturated at ff_hot.
+So the diode leaves its knee between 14 and 20 µm, and even at 28 µm it sits 3 mV short of the 25 mV that m4 must keep. A wider diode sits lower. With `--width 0.6` the same command gave −3.4 mV at 20 µm and +9.1 mV at 28 µm, and with `--width 0.9` it gave −4.1 mV at 28 µm. m4 can only be lifted further by letting m6 stand above the balance, which costs tracking, or by a longer mirror, which costs the loop. tests/test_attempts.py holds the probe at 14 and 20 µm to 0.1 mV and compares it with the tables at 10, 20 and 28 µm, where they agree within 1.2 mV.
+
+### Attempts
+
+Each attempt is a run of `python3 -m bowbuffer_sizer attempt specs/trim_2p.toml NAME`, which searches with one range of the sizer widened (bowbuffer_sizer/attempts.py). Unlike `size`, it tries every count of bias units within the iq row and not only the first at which a design holds. It writes every candidate into build/attempts/NAME.json and prints, for each mirror or m6 length, the candidate of least shortfall, the one of most headroom, the one of most headroom among those that hold every row with the sizer's margins, and the one of least shortfall among those that keep the headroom margin. The device tables run to 28 µm for these attempts ("Device tables"). Every figure below comes from those files, written by runs on commit 30216da with `--jobs 4`. Commit 93df094 only prints the worst row at the limits apart from the worst row against the targets, and its runs of `committed` and `mirror_past_knee` wrote the same figures. A share below is the distance of the worst case from the limit, as a share of the limit.
+
+| Attempt (NAME) | What is changed | Best figure | Why it was not kept |
+|---|---|---|---|
+| committed | nothing, 60 candidates | 3 designs hold every row with margin. The one of most headroom draws 15 units and leaves m4 9.57 mV below VDSsat at ff_hot, against 15.37 mV for the design point | no design keeps the headroom margin. The one of most headroom leaves m4 22.0 mV above VDSsat, but its phase margin falls 19.9 % below its limit |
+| mirror_fingers | the mirror has 2 or 3 fingers of 0.3 µm | no design holds every limit. The nearest, two fingers of 10 µm, is 5.8 % short on the gain, with m4 27.9 mV below VDSsat | a wider mirror puts m4 deeper below its knee (22 to 65 mV below at best), and the gain at ff_hot falls with it |
+| mirror_length | the mirror is 14 or 20 µm long | at 14 µm, 4 designs hold every row with margin, the best leaving m4 0.88 mV below VDSsat, and 4 keep the headroom margin | of the designs that keep the headroom margin, the one of least shortfall misses the ugb limit by 10.5 % at 14 µm and 9.0 % at 20 µm. The attempt does not divide that shortfall between the mirror's gate capacitance and the other sizes of those designs |
+| mirror_past_knee | the mirror is 28 µm long | 10 designs keep the headroom margin | none holds every limit. The nearest is 5.1 % short on ugb, and the nearest of those that keep the headroom margin is 11.7 % short |
+| mirror_common_centroid | two units a side, 10 to 28 µm long, as a common-centroid layout would need | at 14 µm a side the gain is 0.2 % short of its limit, with m4 17.2 mV below VDSsat | no design holds every limit. At 28 µm 3 designs keep the headroom margin, and the nearest of them is 16.3 % short on ugb |
+| second_stage_length | m6 is 2.0 to 4.0 µm long in 0.1 µm steps | among designs that hold every row with margin, m6 of 0.6/2.7 µm at 15 units leaves m4 0.03 mV above VDSsat | no design keeps the headroom margin. The search's own choice moves to 13 units, with m6 of 0.9/3.1 µm and m4 15.9 mV below VDSsat |
+
+Two attempts found designs that hold every row with margin and that the committed ranges leave out. With the finer m6 step the search's choice draws 13 bias units instead of 14, and a 14 µm mirror at 14 units leaves m4 6.6 mV below VDSsat instead of 15.37 mV. Neither was taken here. The noise characterisation stops at 10 µm, so a 14 µm mirror has no noise prediction, and a new design point must be signed off before it replaces the committed one.
+
+The mirror would need a topology of its own, such as a cascoded or level-shifted load, to keep m4 saturated at ff_hot with every row held.
