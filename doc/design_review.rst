@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65, and the .ci/run of a3a6ad4 read the same sampled figures. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, and a case found while G2 was fixed as G7. The findings of the section "Review of the plan for any specification and refinement" follow as P1 to P5. Their figures come from the .ci/run of a3a6ad4 unless a row names another run. The cases of a review that ran the loop benches of trim_2p_miller on the extracted netlist of a55b42d with two fresh seeds, where each loop row binds, follow as M1 to M3. The design point was sized again for them, and the rows that name the present design point take their figures from ``signoff run signoff/trim_2p_miller.toml`` on commit 0d2c7de.
+This table carries each finding of "Design review of the first plan" with the test or run that covers it. A finding whose covering part is not built yet says so, and its part stands in signoff/pending. Two cases found later by reading the architecture and the specification follow as C1 and C2. The cases of a later review of the signed-off trim_2p_miller, which ran its benches at crossings of the passive corners and in fresh mismatch draws, follow as D1 to D7. The cases found while the folded cascode was sized and first simulated follow as F1 to F4. The cases of a second review of trim_2p_miller, which ran its benches on the extracted netlist with fresh seeds and at the input ends, read every device's operating point and read the layout, follow as E1 to E5. Their figures after the fix come from ``signoff run signoff/trim_2p_miller.toml`` on commit 4b7cf65, and the .ci/run of a3a6ad4 read the same sampled figures. The cases of a review of the project's own checks and documents, which probed them in a scratch copy, follow as G1 to G6, and a case found while G2 was fixed as G7. The findings of the section "Review of the plan for any specification and refinement" follow as P1 to P5. Their figures come from the .ci/run of a3a6ad4 unless a row names another run. The cases of a review that ran the loop benches of trim_2p_miller on the extracted netlist of a55b42d with two fresh seeds, where each loop row binds, follow as M1 to M3. The design point was sized again for them, and the rows that name the present design point take their figures from ``signoff run signoff/trim_2p_miller.toml`` on commit 0d2c7de. The cases of a reading of the project's own claims and tests at a55b42d, with small probes on one core, follow as H1 to H6.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - At ff_hot m4 had VDS 0.178 to 0.180 V against PSP's vdss of 0.186 V, and its gds was three times its gds at 0.30 V, so the gain spread there was 0.70 dB.
      - high
      - A headroom rule in the Miller sizer: every saturated device keeps VDS 25 mV above its table VDSsat at every corner, input and mismatch case, and a device below threshold keeps its gds within 1.5 times its gds 100 mV higher. The design point lists VDS and VDSsat of every device and marks "headroom" among its misses.
-     - tests/test_headroom.py, with cases 10 mV either side of the margin, ratios either side of the bound, the tightest device and case in both orders, and m4's VDS − VDSsat against ngspice at ff_hot. With nominal devices m4 stays 1.0 to 5.2 mV below its knee at ff_hot in ngspice (a run of the file on 0d2c7de), because the mirror diode of 0.3 µm by 10 µm is itself 16.9 mV below its knee there. The diode clears its knee only between 14 and 20 µm long, and the longer mirrors cost the phase margin (H2). This stays listed in sizer:miller.
+     - tests/test_headroom.py, with cases 10 mV either side of the margin, ratios either side of the bound, the tightest device and case in both orders, and m4's VDS − VDSsat against ngspice at ff_hot. With nominal devices m4 stays 1.0 to 5.2 mV below its knee at ff_hot in ngspice (a run of the file on 0d2c7de), because the mirror diode of 0.3 µm by 10 µm is itself 16.9 mV below its knee there. The diode clears its knee only between 14 and 20 µm long, and the designs with such mirrors that keep the headroom margin miss the ugb limit (H1, H2). This stays listed in sizer:miller.
    * - E4
      - In the layout mb was one finger at the open end of its row with no dummy, 13.5 µm from m5, m7 was a 12-finger row with bare ends, m6 had no dummies, and rppd and cap_cmim sat outside both guard rings.
      - medium
@@ -242,3 +242,33 @@ This table carries each finding of "Design review of the first plan" with the te
      - high
      - A nulling rule on where the zero and the pole sit. Above Rz·gm6 = 1 the left-half-plane zero must stay 3 times above the crossing and the pole of Rz with C1 5 times above it, at every corner, input, res and cap corner and mismatch case. Rz is the longest that keeps the rule. The loop model carries the resistor's own capacitance to the bulk, which a 0.5 µm rppd of 499 µm puts at about 47 fF. The halved_miller_cap fault stays and is judged as before.
      - tests/test_nulling_resistor.py, with zeros at 2.9 and 3.1 times the crossing, poles at 4.9 and 5.1 times, the lowest of each in both orders, refused inputs, and the lowest zero of the design point worked out from ngspice (3.23 predicted against 3.24 from ngspice, at ff_cold with res and cap wcs and the input at vin_lo, in a run on 0d2c7de). tests/test_nulling_step.py steps the input by 10 mV at the lowest zero's corner and at ss_hot with res and cap bcs, and the design settles to 0.1 % sooner than a copy with Rz·gm6 = 1 at both (the section "Nulling rule" of "The Miller sizer").
+   * - H1
+     - The three attempts behind sizer:miller and "What the topology cannot reach" were sizer runs on an uncommitted tree. The committed sizer could run none of them (one mirror finger, tables to 10 µm, no 0.1 µm step for m6), and their figures (52.6 dB, 3 %, 13 to 16 %, −1.2 mV) named no run. The load mirror's reason in "The trim_2p_miller design point" was of the same kind.
+     - high
+     - Each attempt is a command, ``python3 -m bowbuffer_sizer attempt specs/trim_2p.toml NAME``, that searches with one range widened over every count within the iq row (``miller.Ranges``). The tables run to 28 µm. The attempts were run again on the current sizer, with a 28 µm mirror and common-centroid mirrors added, and the reasons follow their figures.
+     - tests/test_attempts.py checks that each attempt changes only the ranges it names, the picks and the search's choice with unequal values in both orders, and refuses an unknown attempt and a missing tables folder. The table of "What the topology cannot reach" names each command, and its figures come from runs on 30216da (the common-centroid attempt of 0.15 µm units from a run on 5b5da9b). In no attempt does a design keep the headroom margin and hold every row, even at the limits. sizer:miller now gives those figures.
+   * - H2
+     - "The mirror diode sits below its own knee at 50 nA, whatever its size" was false beyond 20 µm. A 0.3 µm diode at ff_hot read VGS − VDSsat of −34.9, −24.1, −16.9, −5.2, +8.3 and +22.0 mV at 5.6, 8, 10, 14, 20 and 28 µm.
+     - medium
+     - The claim is restated in "The Miller sizer", in E3 and in sizer:miller, with the probe as a command, ``python3 -m bowbuffer_sizer knee``. What the longer mirrors cost is the attempts' figures (H1).
+     - tests/test_attempts.py runs the probe at 14 and 20 µm and holds it to −5.2 and +8.3 mV within 0.1 mV, and compares it with the tables at 10, 20 and 28 µm within 2 mV (at most 1.2 mV apart in a run of the file on 30216da). ``knee specs/trim_2p.toml --corner ff_hot --lengths 5.6,8,10,14,20,28`` on e5f7628 printed the six figures of the case to 0.1 mV.
+   * - H3
+     - The starved_cascode_bias patch said "4 fingers of 2 um", but w is the total width, so it draws 2 µm in four fingers of 0.5 µm instead of one finger of 0.15 µm.
+     - low
+     - The patch's comment and "The folded-cascode buffer" say what the patch draws. The patch itself is unchanged.
+     - The fault runs of the .ci/run of 920d317, where the patched copy caught tracking at 3.61 mV at ss_cold with 45 of 81 corners outside.
+   * - H4
+     - Three own tests could not fail for want of their tool or figure. The folded noise case was a loose xfail, so it read XFAIL without ngspice and would pass once mended. The unfed reference bench accepted any SimulationError. tests/test_layout_area.py compared the area estimate with itself.
+     - medium
+     - The folded noise case holds its error within a point of the measured −51.21 % and is a strict xfail on its own exception, so a failed bench is a failure. The reference case matches its own error text and the divide in its log. The area case compares the estimate with the area the design point was written with. The PMOS thermal-floor miss of tests/test_noise.py, strict but without its exception, now names AssertionError too.
+     - tests/test_noise_bench.py (with the band's edges just inside and outside), tests/test_bench_checks.py, tests/test_layout_area.py and tests/test_noise.py. With ngspice taken off PATH, both noise-bench cases, the reference case and the thermal-floor cases fail or error instead of passing.
+   * - H5
+     - "The folded-cascode buffer" said the bare stage's 703 comparisons came from a .ci/run, which never runs them. C2 said the folded buffer was not built, and G2 gave a 31 % area figure with no run.
+     - low
+     - Each figure names the run that made it, or is dropped.
+     - ``prediction-test specs/trim_2p.toml --topology folded_bare`` on 920d317 held 703 of 703 comparisons, named in the note. C2 and G2 are restated from the .ci/run of 920d317, and G2 gives the old scaling's 2458 µm² against the 5297 µm² drawn.
+   * - H6
+     - Lesser points. extraction-loss had no tests for a short line, a wrong unit or a word for a number, and read a file of schematic rows as loss to extraction. Its target test compared the targets with the file they came from. sizer:miller left out the headroom refusal at fs_hot. The folded design point marked area met from the old scaling, and sizer:folded did not say so. The prediction command's tolerance tests tried only the upper side. The layout cases were called the ends of the sizer's range. The docs gave open_tail_mirror_gain as 78 of 81 corners outside.
+     - low
+     - extraction-loss refuses a row of any netlist but the extracted one. The target test reads a later extraction. sizer:miller names fs_hot, and sizer:folded the area mark. The layout cases are described as what they are, and the fault's figures come from the .ci/run of 920d317.
+     - tests/test_extraction_loss.py (each garbled line exits 2 with its own message, the same file passes as layout rows and is refused as schematic rows, and the targets hold over the extraction of 920d317, ugb loss 1.25 to 2.11 % and phase-margin loss 0.75° to 1.04°). tests/test_prediction_command.py tries 0.99 and 1.01 of each command-level tolerance on both sides. tests/test_layout.py checks that the cases span what the sizer writes. G5 gives all 81 corners outside.

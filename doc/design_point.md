@@ -101,13 +101,17 @@ The earlier of the two runs on 9fe3781 also judged the patch by iq_window, and i
 
 ## The load mirror
 
-The mirror is drawn dummy, m3, m4, dummy. A common-centroid mirror needs two units a side, and no such mirror held every row at 0.8 µA in the sizer's model of the design point before the nulling rule:
+The mirror is drawn dummy, m3, m4, dummy. A common-centroid mirror needs two units a side, and no such mirror holds every limit at 0.8 µA in the sizer's model. Two attempts of "The Miller sizer" (section "What the topology cannot reach") searched with two units a side.
 
-- Two units of 0.3 µm by up to 14 µm a side at least double the mirror's W/L against 0.3/10 µm. The mirror diode's gate voltage, which m4's drain follows, falls at ff_hot, and the gain there falls below 60 dB.
-- Two units of 0.3/20 µm a side keep W/L but quadruple the gate area on the mirror node, whose pole then comes down towards the crossing and costs phase margin at the hot bcs corners. L of 20 µm is also outside the noise characterisation, because the PMOS cannot reach its highest current density there.
-- Two units of 0.15/10 µm a side keep W/L and area, but the narrow-width effect moves the gate voltages so that the gain and the phase margin are both short.
+| Units a side | Worst row at the limits, design of least shortfall | m4 past VDSsat at ff_hot |
+|---|---|---|
+| 0.3/10 µm, twice the W/L | gain 5.8 % short | −27.9 mV |
+| 0.3/14 µm | gain 0.2 % short | −17.2 mV |
+| 0.3/20 µm, the same W/L | gain 1.3 % short | −23.9 mV |
+| 0.3/28 µm | iq 4.7 % over | −25.6 mV |
+| 0.15/10 µm, the same W/L and area | ugb 1.8 % short | −39.2 mV |
 
-These were sizer runs on the working tree while that earlier design point was made, and they were not kept. They have not been tried again under the nulling rule. The mirror's share of 38 % above holds for random mismatch. A gradient across the two mirror devices is not cancelled.
+The 0.3 µm rows come from `python3 -m bowbuffer_sizer attempt specs/trim_2p.toml mirror_common_centroid` on commit 30216da, and the 0.15 µm row from `attempt specs/trim_2p.toml mirror_common_centroid_narrow` on commit 5b5da9b. A 14 µm mirror is also outside the noise characterisation. The mirror's share of 38 % above holds for random mismatch. A gradient across the two mirror devices is not cancelled.
 
 ## Layout
 

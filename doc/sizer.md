@@ -142,7 +142,7 @@ So the diode leaves its knee between 14 and 20 µm, and even at 28 µm it sits 3
 
 ### Attempts
 
-Each attempt is a run of `python3 -m bowbuffer_sizer attempt specs/trim_2p.toml NAME`, which searches with one range of the sizer widened (bowbuffer_sizer/attempts.py). Unlike `size`, it tries every count of bias units within the iq row and not only the first at which a design holds. It writes every candidate into build/attempts/NAME.json and prints, for each mirror or m6 length, the candidate of least shortfall, the one of most headroom, the one of most headroom among those that hold every row with the sizer's margins, and the one of least shortfall among those that keep the headroom margin. The device tables run to 28 µm for these attempts ("Device tables"). Every figure below comes from those files, written by runs on commit 30216da with `--jobs 4`. Commit 93df094 only prints the worst row at the limits apart from the worst row against the targets, and its runs of `committed` and `mirror_past_knee` wrote the same figures. A share below is the distance of the worst case from the limit, as a share of the limit.
+Each attempt is a run of `python3 -m bowbuffer_sizer attempt specs/trim_2p.toml NAME`, which searches with one range of the sizer widened (bowbuffer_sizer/attempts.py). Unlike `size`, it tries every count of bias units within the iq row and not only the first at which a design holds. It writes every candidate into build/attempts/NAME.json and prints, for each mirror or m6 length, the candidate of least shortfall, the one of most headroom, the one of most headroom among those that hold every row with the sizer's margins, and the one of least shortfall among those that keep the headroom margin. The device tables run to 28 µm for these attempts ("Device tables"). Every figure below comes from those files, written by runs on commit 30216da with `--jobs 4`, except mirror_common_centroid_narrow, which was added and run on commit 5b5da9b. Commit 93df094 only prints the worst row at the limits apart from the worst row against the targets, and its runs of `committed` and `mirror_past_knee` wrote the same figures. A share below is the distance of the worst case from the limit, as a share of the limit. "The nearest" is the candidate of least shortfall against the sizer's targets, with the share of its worst row at the limits.
 
 | Attempt (NAME) | What is changed | Best figure | Why it was not kept |
 |---|---|---|---|
@@ -151,7 +151,10 @@ Each attempt is a run of `python3 -m bowbuffer_sizer attempt specs/trim_2p.toml 
 | mirror_length | the mirror is 14 or 20 µm long | at 14 µm, 4 designs hold every row with margin, the best leaving m4 0.88 mV below VDSsat, and 4 keep the headroom margin | of the designs that keep the headroom margin, the one of least shortfall misses the ugb limit by 10.5 % at 14 µm and 9.0 % at 20 µm. The attempt does not divide that shortfall between the mirror's gate capacitance and the other sizes of those designs |
 | mirror_past_knee | the mirror is 28 µm long | 10 designs keep the headroom margin | none holds every limit. The nearest is 5.1 % short on ugb, and the nearest of those that keep the headroom margin is 11.7 % short |
 | mirror_common_centroid | two units a side, 10 to 28 µm long, as a common-centroid layout would need | at 14 µm a side the gain is 0.2 % short of its limit, with m4 17.2 mV below VDSsat | no design holds every limit. At 28 µm 3 designs keep the headroom margin, and the nearest of them is 16.3 % short on ugb |
+| mirror_common_centroid_narrow | two units a side of 0.15/10 µm, which keep the W/L and gate area of one 0.3/10 µm device | none holds every limit. The nearest is 1.8 % short on ugb | m4 sits 37.7 mV below VDSsat at best, because the narrow-width effect lowers the diode's gate voltage |
 | second_stage_length | m6 is 2.0 to 4.0 µm long in 0.1 µm steps | among designs that hold every row with margin, m6 of 0.6/2.7 µm at 15 units leaves m4 0.03 mV above VDSsat | no design keeps the headroom margin. The search's own choice moves to 13 units, with m6 of 0.9/3.1 µm and m4 15.9 mV below VDSsat |
+
+In no attempt does a candidate keep the headroom margin and hold every row, even at the limits without the sizer's margins.
 
 Two attempts found designs that hold every row with margin and that the committed ranges leave out. With the finer m6 step the search's choice draws 13 bias units instead of 14, and a 14 µm mirror at 14 units leaves m4 6.6 mV below VDSsat instead of 15.37 mV. Neither was taken here. The noise characterisation stops at 10 µm, so a 14 µm mirror has no noise prediction, and a new design point must be signed off before it replaces the committed one.
 
