@@ -251,7 +251,7 @@ This table carries each finding of "Design review of the first plan" with the te
      - "The mirror diode sits below its own knee at 50 nA, whatever its size" was false beyond 20 µm. A 0.3 µm diode at ff_hot read VGS − VDSsat of −34.9, −24.1, −16.9, −5.2, +8.3 and +22.0 mV at 5.6, 8, 10, 14, 20 and 28 µm.
      - medium
      - The claim is restated in "The Miller sizer", in E3 and in sizer:miller, with the probe as a command, ``python3 -m bowbuffer_sizer knee``. What the longer mirrors cost is the attempts' figures (H1).
-     - tests/test_attempts.py runs the probe at 14 and 20 µm and holds it to −5.2 and +8.3 mV within 0.1 mV, and compares it with the tables at 10, 20 and 28 µm within 2 mV (at most 1.2 mV apart in a run of the file on 30216da). ``knee specs/trim_2p.toml --corner ff_hot --lengths 5.6,8,10,14,20,28`` on e5f7628 printed the six figures of the case to 0.1 mV.
+     - tests/test_attempts.py runs the probe at 14 and 20 µm and holds it to −5.2 and +8.3 mV within 0.1 mV, and compares it with the tables at 10, 20 and 28 µm within 2 mV (at most 1.2 mV apart in a run of the file on 59727b3). ``knee specs/trim_2p.toml --corner ff_hot --lengths 5.6,8,10,14,20,28`` on e5f7628 printed the six figures of the case to 0.1 mV.
    * - H3
      - The starved_cascode_bias patch said "4 fingers of 2 um", but w is the total width, so it draws 2 µm in four fingers of 0.5 µm instead of one finger of 0.15 µm.
      - low
