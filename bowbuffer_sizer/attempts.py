@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import miller, simulate, spec
 
-# Each attempt widens one range of the committed search. The mirror attempts try only the new mirrors,
+# Each attempt changes the ranges of the committed search that it names. The mirror attempts try only the new mirrors,
 # because the committed run gives the figures of the committed ones.
 SECOND_STAGE_STEP_UM = 0.1
 ATTEMPTS = {

@@ -1274,9 +1274,9 @@ def search(conditions, rows, jobs=1, ranges=RANGES, every_level=False):
 
 
 def chosen(tried):
-    """The search's choice over its candidates: at the least current that holds every row with margin, the
-    one that keeps the headroom margin or else has most headroom, then least area; with none, the one that
-    holds every limit and has the least worst shortfall."""
+    """The search's choice over its candidates. At the least current at which a design holds every row
+    with margin, the one that keeps the headroom margin or else has most headroom, then the one of least
+    area. With none, the one that holds every limit and has the least worst shortfall."""
     passing = [entry for entry in tried if min(entry[1].values()) >= 0]
     if passing:
         least = min(entry[0].bias_units for entry in passing)
