@@ -6,8 +6,8 @@ from pathlib import Path
 
 from . import miller, simulate, spec
 
-# Each attempt changes the ranges of the committed search that it names. The mirror attempts try only the new mirrors,
-# because the committed run gives the figures of the committed ones.
+# Each attempt changes the ranges of the committed search that it names. The mirror attempts try only
+# the new mirrors, because the committed run gives the figures of the committed ones.
 SECOND_STAGE_STEP_UM = 0.1
 ATTEMPTS = {
     "committed": (miller.RANGES, "mirror", "the committed ranges"),
