@@ -1,10 +1,9 @@
 import json
-import math
 import tempfile
 from dataclasses import replace
 from pathlib import Path
 
-from . import miller, simulate, spec
+from . import miller, simulate, spec, tables
 
 # Each attempt changes the ranges of the committed search that it names. The mirror attempts try only
 # the new mirrors, because the committed run gives the figures of the committed ones.
@@ -156,7 +155,7 @@ def knee_deck(width, lengths, current):
     lines += [".control", "op"]
     for index in range(len(lengths)):
         lines += [f"let vgs{index} = v(d{index})",
-                  f"let vdss{index} = @n.x{index}.n{KNEE_DEVICE}[vdss]",
+                  f"let vdss{index} = {tables._vector(KNEE_DEVICE, f'x{index}', 'vdss')}",
                   f"print vgs{index} vdss{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -170,16 +169,13 @@ def knee(specification_path, corner_name, width, lengths, current, folder):
     values = simulate.run(knee_deck(width, lengths, current), corner, folder)
     found = []
     for index, length in enumerate(lengths):
-        vgs, vdss = simulate.figure(values, f"vgs{index}"), simulate.figure(values, f"vdss{index}")
-        if not math.isfinite(vgs - vdss):
-            raise AttemptError(f"the diode of {length:g} um has no finite VGS or VDSsat")
-        found.append((length, vgs, vdss))
+        found.append((length, simulate.figure(values, f"vgs{index}"), simulate.figure(values, f"vdss{index}")))
     return found
 
 
 def knee_main(specification_path, corner_name, width, lengths, current, folder):
     found = knee(specification_path, corner_name, width, lengths, current, folder)
-    print(f"sg13_lv_nmos diode of {width:g} um carrying {current * 1e9:g} nA at {corner_name}")
+    print(f"{KNEE_DEVICE} diode of {width:g} um carrying {current * 1e9:g} nA at {corner_name}")
     print("| L (um) | VGS (mV) | VDSsat (mV) | VGS - VDSsat (mV) |")
     print("|---|---|---|---|")
     for length, vgs, vdss in found:

@@ -57,6 +57,14 @@ def build_tables(args):
     return 0
 
 
+def worker_count(jobs):
+    """The runs at once that --jobs asks for, or the cores this process may use."""
+    jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
+    if jobs < 1:
+        raise SimulationError(f"jobs must be at least 1, not {jobs}")
+    return jobs
+
+
 def design_text(data, command):
     text = json.dumps({"generator": command, **data}, indent=2)
     return "{" + text[1:].lstrip("\n ") + "\n"
@@ -71,9 +79,7 @@ def size_design(args):
     sizers = {"miller": miller.size,
               "folded": lambda *given: folded.size(*given, output="class_a"),
               "folded_bare": lambda *given: folded.size(*given, output="bare")}
-    jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
-    if jobs < 1:
-        raise SimulationError(f"jobs must be at least 1, not {jobs}")
+    jobs = worker_count(args.jobs)
     with tempfile.TemporaryDirectory(prefix="bowbuffer-size-") as scratch:
         data = sizers[args.topology](specification, args.tables, scratch, jobs)
     command = f"python3 -m bowbuffer_sizer size {args.specification} --topology {args.topology}"
@@ -144,9 +150,7 @@ def run_bench(args):
     if args.bench not in benches.BENCHES:
         raise DesignError(f"unknown bench {args.bench!r}; known: {', '.join(benches.BENCHES)}")
     corners = specification.corners if args.corner is None else [specification.corner(args.corner)]
-    jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
-    if jobs < 1:
-        raise SimulationError(f"jobs must be at least 1, not {jobs}")
+    jobs = worker_count(args.jobs)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     cells = out / f"{design.cell}.spice"
@@ -291,8 +295,7 @@ def main(argv=None):
         if args.command == "extraction-loss":
             return extraction_loss_of(args)
         if args.command == "attempt":
-            jobs = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
-            return attempts.main(args.specification, args.attempt, args.tables, args.out, jobs)
+            return attempts.main(args.specification, args.attempt, args.tables, args.out, worker_count(args.jobs))
         if args.command == "knee":
             return attempts.knee_main(args.specification, args.corner, args.width, knee_lengths(args.lengths), args.current, args.out)
         return build_views(args)

@@ -145,6 +145,13 @@ def test_an_attempt_without_tables_is_refused(tmp_path):
     assert not (tmp_path / "committed.json").exists()
 
 
+def test_an_attempt_with_no_workers_is_refused(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "bowbuffer_sizer", "attempt", str(SPECIFICATION), "committed",
+                           "--jobs", "0", "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and "jobs must be at least 1, not 0" in done.stderr, done.stderr
+    assert not (tmp_path / "committed.json").exists()
+
+
 @pytest.mark.parametrize("lengths", ["", "10,abc", "10,-4"])
 def test_the_knee_probe_refuses_garbled_lengths(lengths, tmp_path):
     done = subprocess.run([sys.executable, "-m", "bowbuffer_sizer", "knee", str(SPECIFICATION), "--corner", "ff_hot",
